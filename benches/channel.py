@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""channel: the whole Girnel channel on transistors, calibrating itself, then counting.
+
+One run is one corner and one mismatch sample (the sign-off run hands over the header with
+the corner's models, temperature, vdd and seed, and the cells' netlist). Steps:
+  1. gain of the corner without mismatch (1640 e pulse, zero leakage): sets VTH;
+  2. gain of this sample (the same pulse with its mismatch): refers its threshold to the input;
+  3. .noise of this sample at zero leakage: the rms at SHO, and the integral of |Z(f)|^2 from
+     IN's current to SHO, which size the injected noise (design review R1, R7);
+  4. one transient from the operating point with the calibrator in d_cosim (Verilator): the
+     calibration with seeded noise at IN (trrandom), VTH stepped to VREF + 820 e x G(corner),
+     5 us of baseline, a 1640 e pulse and a 6100 e pulse, noise on until the end;
+  5. the trip point with the final code frozen and no noise, and again at code 16, by .dc
+     sweeps of VTH falling towards the baseline (as a rising pulse meets it; design review R6).
+Prints: cycles, thr_e, pretrim_e, hits_5p9, false_hits, hits_22 (the locked figures) and the
+gains, peaking time, baseline, code, votes and their spacing, noise and CPU time.
+"""
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from girnel import measure  # noqa: E402
+from girnel.spice import ROOT, SimulationError, deck, environment_value, figures, nominal_header, read_wrdata, run  # noqa: E402
+
+QE = 1.602177e-19
+VREF = 0.27            # reference and baseline level (V), as in every bench
+IBIAS = 500e-9         # bench current (A)
+THRESHOLD_E = 820      # threshold above baseline, electrons (half a 5.9 keV photon)
+CLOCK_NS = 100         # 10 MHz calibrator clock
+T_RST = 0.5e-6         # release of RST_N, after the operating point
+T_VTH = 9.0e-6         # VTH steps from VREF to its set level (calibration is over by 8.5 us)
+WIN_BASE = (10e-6, 15e-6)     # 5 us of baseline for false hits
+T_Q1, WIN_Q1 = 15.5e-6, (15.3e-6, 17.8e-6)   # 1640 e pulse and its window
+T_Q2, WIN_Q2 = 18.0e-6, (17.9e-6, 21.8e-6)   # 6100 e pulse and its window (tail included)
+T_END = 22e-6
+NOISE_STEP = 10e-9     # the injected noise holds each value for 10 ns (100 MHz >> the shaper's band)
+
+FIXTURE = f'.include "{ROOT / "benches" / "fixture.inc"}"'
+
+
+def bits(code):
+    return " ".join(f"b{k}={(code >> k) & 1}" for k in range(5))
+
+
+def params(code, vth, ileak=0.0, qin=0.0, tq=2e-6):
+    return (f".param ileak={ileak} qin={qin} tq={tq} vref0={VREF} vth0={vth} ibias0={IBIAS}\n"
+            f".param {bits(code)}\n{FIXTURE}\n")
+
+
+def pulse_body(code):
+    """1640 e at zero leakage; echo baseline, peak height and peaking time."""
+    return params(code, 0.6, 0.0, 1640 * QE) + """
+vthsrc vth_src 0 {vth0}
+rthsrc vth_src VTH 10k
+cthpad VTH 0 1p
+iq 0 IN PULSE(0 {qin/10n} {tq} 1n 1n 9n 1)
+xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
+.save v(xch.xcore.sho)
+.control
+set num_threads=1
+tran 1n 4u
+meas tran base FIND v(xch.xcore.sho) AT=1.99u
+meas tran peak MAX v(xch.xcore.sho) from=2u to=4u
+meas tran tpk MAX_AT v(xch.xcore.sho) from=2u to=4u
+let height = peak - base
+let tpkns = (tpk - 2u)*1e9
+echo "res_base = $&base"
+echo "res_height = $&height"
+echo "res_tpk = $&tpkns"
+.endc
+"""
+
+
+def noise_body(code):
+    """.noise at SHO at zero leakage, and the integral of |Z|^2 from IN's current to SHO."""
+    return params(code, 0.6) + """
+vthsrc vth_src 0 {vth0}
+rthsrc vth_src VTH 10k
+cthpad VTH 0 1p
+iq 0 IN DC 0 AC 1
+xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
+.control
+set num_threads=1
+noise v(xch.xcore.sho) iq dec 20 1 1g
+let vn = onoise_total
+set vnv = "$&vn"
+ac dec 50 1 1g
+let z2 = mag(v(xch.xcore.sho))^2
+let iz = integ(z2)
+let nz = length(iz)
+let z2int = iz[nz-1]
+echo "res_vn = $vnv"
+echo "res_z2 = $&z2int"
+.endc
+"""
+
+
+def trip_body(code, top, bottom, step, out):
+    """DC sweep of VTH from top down to bottom with the code frozen and no noise."""
+    return params(code, top) + f"""
+vthsrc vth_src 0 {{vth0}}
+rthsrc vth_src VTH 10k
+cthpad VTH 0 1p
+xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
+.control
+set num_threads=1
+dc vthsrc {top} {bottom} {-step}
+wrdata {out} v(HIT)
+.endc
+"""
+
+
+def calibration_body(vth_set, sigma, vdd, vddd):
+    """The calibration and hit test in one transient from the operating point."""
+    so = ROOT / "build" / "cosim" / "calibrator_cosim.so"
+    if not so.exists():
+        raise SimulationError(f"{so} is missing: build it first (make cosim)")
+    q1, q2 = 1640 * QE, 6100 * QE
+    return params(16, VREF) + f"""
+* VTH: at VREF during the search, then stepped (100 ns edge) to VREF + 820 e x G(corner).
+vthsrc vth_src 0 DC {VREF} PWL(0 {VREF} {T_VTH} {VREF} {T_VTH + 100e-9} {vth_set})
+rthsrc vth_src VTH 10k
+cthpad VTH 0 1p
+* Charge: a 1640 e and a 6100 e photon, 10 ns pulses with 1 ns edges.
+iq1 0 IN PULSE(0 {q1 / 10e-9} {T_Q1} 1n 1n 9n 1)
+iq2 0 IN PULSE(0 {q2 / 10e-9} {T_Q2} 1n 1n 9n 1)
+* Noise: seeded gaussian current at IN, a new value every {NOISE_STEP * 1e9:g} ns, sized from .noise.
+inoise 0 IN DC 0 TRRANDOM(2 {NOISE_STEP} 0.3u {sigma} 0)
+xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
+
+* Calibrator interface, supplied at vddd. Clock: 10 MHz from a 50 ohm driver with 2 ns edges,
+* 100 cycles from 0.25 us, then stopped; RST_N released at {T_RST * 1e6:g} us with a 2 ns edge.
+vclk clk_src 0 PULSE(0 {vddd} 0.25u 2n 2n {CLOCK_NS / 2 - 2}n {CLOCK_NS}n 100)
+rclk clk_src clk 50
+cclk clk 0 50f
+vrst rst_src 0 DC 0 PWL(0 0 {T_RST} 0 {T_RST + 2e-9} {vddd})
+rrst rst_src rstn 50
+crst rstn 0 50f
+.model to_logic adc_bridge(in_low={vddd * 0.5} in_high={vddd * 0.5} rise_delay=1n fall_delay=1n)
+.model to_level dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=2n t_fall=2n)
+.model calmod d_cosim simulation="{so}" delay=1n
+ain [clk rstn HIT] [clk_d rst_d dec_d] to_logic
+acal [clk_d rst_d dec_d] [t0_d t1_d t2_d t3_d t4_d done_d vote_d] calmod
+aout [t0_d t1_d t2_d t3_d t4_d done_d vote_d] [t0_o t1_o t2_o t3_o t4_o done vote] to_level
+* The calibrator's output drivers, 1 kohm each, into the trim DAC's switch gates.
+rt0 t0_o T0 1k
+rt1 t1_o T1 1k
+rt2 t2_o T2 1k
+rt3 t3_o T3 1k
+rt4 t4_o T4 1k
+cdone done 0 20f
+cvote vote 0 20f
+.save v(HIT) v(clk) v(done) v(vote) v(T0) v(T1) v(T2) v(T3) v(T4) v(xch.xcore.sho)
+.control
+set num_threads=1
+tran 2n {T_END} 0 5n
+wrdata cal_wave.txt v(HIT) v(clk) v(done) v(vote) v(T0) v(T1) v(T2) v(T3) v(T4) v(xch.xcore.sho)
+.endc
+"""
+
+
+def main():
+    start = time.time()
+    folder = Path(environment_value("SIGNOFF_DIR"))
+    header = Path(environment_value("SIGNOFF_HEADER"))
+    netlist = Path(environment_value("SIGNOFF_NETLIST"))
+    vdd = float(environment_value("SIGNOFF_VDD"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    seeded = bool(os.environ.get("SIGNOFF_SEED", ""))
+    nominal = folder / "header_nominal.spice"
+    nominal.write_text(nominal_header(header.read_text()))
+
+    # 1, 2: gains (V/C) of the corner and of this sample
+    log = run(folder, "gain_corner", deck("gain of the corner", nominal, netlist, pulse_body(16)))
+    g = figures(log, ["base", "height", "tpk"], "gain_corner")
+    gain_corner = g["height"] / (1640 * QE)
+    if seeded:
+        log = run(folder, "gain_sample", deck("gain of the sample", header, netlist, pulse_body(16)))
+        s = figures(log, ["base", "height", "tpk"], "gain_sample")
+    else:
+        s = g
+    gain_sample = s["height"] / (1640 * QE)
+    if gain_corner <= 0 or gain_sample <= 0:
+        raise SimulationError("the channel gives no positive pulse at SHO")
+
+    # 3: noise of this sample at zero leakage, and the current that reproduces it in a transient
+    log = run(folder, "noise", deck("noise at zero leakage", header, netlist, noise_body(16)))
+    n = figures(log, ["vn", "z2"], "noise")
+    sigma = measure.noise_sigma(n["vn"], n["z2"], NOISE_STEP)
+
+    # 4: calibration and hit test
+    vth_set = VREF + THRESHOLD_E * QE * gain_corner
+    run(folder, "calibration", deck("calibration and hit test", header, netlist,
+                                   calibration_body(vth_set, sigma, vdd, vddd)), minutes=35)
+    t, (hit, clk, done, vote, *rest) = read_wrdata(folder / "cal_wave.txt", 10)
+    trim, sho = rest[:5], rest[5]
+    edges = measure.rising_edges(t, clk, vddd / 2)
+    done_at = measure.rising_edges(t, done, vddd / 2)
+    if not done_at:
+        raise SimulationError("the calibrator never raised done")
+    cycles = measure.clock_cycles(edges, T_RST, done_at[0])
+    code = measure.code_of([bit[-1] for bit in trim], vddd / 2)
+    votes = measure.rising_edges(t, vote, vddd / 2, T_RST, done_at[0] + 1e-9)
+    gap = measure.min_gap(votes)
+    false_hits = measure.count_hits(t, hit, vdd / 2, *WIN_BASE)
+    hits_5p9 = measure.count_hits(t, hit, vdd / 2, *WIN_Q1)
+    hits_22 = measure.count_hits(t, hit, vdd / 2, *WIN_Q2)
+    noise_tran = _rms([v for ti, v in zip(t, sho) if WIN_BASE[0] <= ti <= WIN_BASE[1]])
+
+    # 5: trip points approached from above, final code and mid-scale
+    trips = {}
+    for label, c in (("final", code), ("mid", 16)):
+        coarse = f"trip_{label}_coarse.txt"
+        run(folder, f"trip_{label}_coarse", deck("trip point, coarse", header, netlist,
+                                                 trip_body(c, VREF + 0.08, VREF - 0.08, 1e-3, coarse)))
+        x, (h,) = read_wrdata(folder / coarse, 1)
+        rough = measure.trip_from_above(x, h, vdd / 2)
+        fine = f"trip_{label}_fine.txt"
+        run(folder, f"trip_{label}_fine", deck("trip point, fine", header, netlist,
+                                               trip_body(c, rough + 2e-3, rough - 2e-3, 20e-6, fine)))
+        x, (h,) = read_wrdata(folder / fine, 1)
+        trips[label] = measure.trip_from_above(x, h, vdd / 2)
+    thr_e = measure.electrons(vth_set - trips["final"], gain_sample)
+    pretrim_e = measure.electrons(vth_set - trips["mid"], gain_sample)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures_out = {
+        "cycles": cycles, "thr_e": thr_e, "pretrim_e": pretrim_e,
+        "hits_5p9": hits_5p9, "false_hits": false_hits, "hits_22": hits_22,
+        "trim_code": code, "votes": len(votes),
+        "gain_corner_vfc": gain_corner * 1e-15, "gain_sample_vfc": gain_sample * 1e-15,
+        "tpeak_ns": s["tpk"], "baseline_v": s["base"], "vth_set_v": vth_set,
+        "trip_final_v": trips["final"], "trip_mid_v": trips["mid"],
+        "noise_rms_mv": n["vn"] * 1e3, "noise_tran_rms_mv": noise_tran * 1e3, "noise_sigma_na": sigma * 1e9,
+        "cpu_s": cpu.ru_utime + cpu.ru_stime, "wall_s": time.time() - start,
+    }
+    if gap is not None:
+        figures_out["vote_gap_clk"] = gap / (CLOCK_NS * 1e-9)
+    for name, value in figures_out.items():
+        print(f"{name} = {value:.6g}")
+
+
+def _rms(values):
+    if len(values) < 2:
+        raise SimulationError("too few samples in the baseline window")
+    mean = sum(values) / len(values)
+    return (sum((v - mean) ** 2 for v in values) / len(values)) ** 0.5
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"channel bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

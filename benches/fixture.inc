@@ -1,0 +1,53 @@
+* Girnel bench fixture: what sits around the channel on a test board and the sensor.
+* Every source reaches the channel through a real source impedance with real edges.
+* Parameters a deck sets before including this file:
+*   ileak  sensor leakage into IN (A)      qin   charge of the test pulse (C)
+*   tq     start of the charge pulse (s)    vref0 reference level (V)
+*   vth0   threshold level (V)              b0..b4 trim bits (0 or 1)
+*   ibias0 bench current (A)         ramp0 1 = steady supply, 0 = supply ramp from zero
+* vdd comes from the corner.
+
+* Supply: a regulator with 2 ohm output resistance. (A 100 pF board capacitor on VDD made
+* ngspice stop with 'timestep too small' at node vdd in the start-up run.) With ramp0 = 0
+* (startup bench) the supply and the bench current rise from zero in 1 us; by default (1) flat.
+* The DC values serve the operating point (source stepping in ngspice does not scale a PWL).
+.param ramp0=1
+vsup   vdd_src 0 DC {vdd} PWL(0 {vdd*ramp0} 1u {vdd})
+rsup   vdd_src VDD 2
+vgnd   VSS 0 0
+
+* Bench current: a current source with 200 Mohm output resistance and 1 pF of pad and trace.
+ibsrc  VDD IBIAS DC {ibias0} PWL(0 {ibias0*ramp0} 1u {ibias0})
+rbsrc  VDD IBIAS 200Meg
+cbpad  IBIAS 0 1p
+
+* Reference and threshold: DAC outputs with 10 kohm source resistance, 1 pF of trace.
+vrsrc  vref_src 0 {vref0}
+rrsrc  vref_src VREF 10k
+crpad  VREF 0 1p
+
+* Trim bits held by the bench through 1 kohm (logic levels at the corner's supply).
+vtb0 t0_src 0 {b0*vdd}
+vtb1 t1_src 0 {b1*vdd}
+vtb2 t2_src 0 {b2*vdd}
+vtb3 t3_src 0 {b3*vdd}
+vtb4 t4_src 0 {b4*vdd}
+rtb0 t0_src T0 1k
+rtb1 t1_src T1 1k
+rtb2 t2_src T2 1k
+rtb3 t3_src T3 1k
+rtb4 t4_src T4 1k
+
+* Sensor: 50 fF, leakage into IN (holes), and the leakage's shot noise 2qI (design review R7):
+* a resistor held at 0 V carries thermal noise 4kT/R, and a unity current mirror copies that
+* noise current into IN; R = 2kT/(q*ileak) at the resistor's own 27 C gives 4kT/R = 2q*ileak.
+* At DC the resistor carries nothing, so only ileak flows.
+cdet   IN 0 50f
+ileak  0 IN {ileak}
+.param rshotk=1
+rshot  nshot 0 {rshotk*2*1.380649e-23*300.15/(1.602177e-19*max(ileak,1e-18))} temp=27
+vshot  nshot 0 0
+fshot  0 IN vshot 1
+
+* HIT drives a pad buffer's input, about 20 fF.
+chit   HIT 0 20f

@@ -1,0 +1,30 @@
+* Girnel channel: the level above the five leaf blocks. It only wires them and carries the
+* estimated wire loads of the sensitive nets; it is not a listed cell, and decks include it.
+*
+* channel_core keeps three loop-break points as separate nets so that the loops bench can
+* open each feedback loop (Tian's double injection); channel ties them, as the drawn wires do:
+*   FB  - the CSA feedback node (Cf and Mf drains) against IN, the CSA input gate;
+*   SHF - the integrator feedback node (Rf, Cfs) against SHI, the integrator input gate;
+*   BLR - the baseline restorer's output current against SHI.
+* Signal flow: IN -> preamp -> OUT -> pole-zero (Mpz, Cpz) -> SHI -> shaper -> SHO -> disc -> HIT.
+
+.subckt channel_core VDD VSS IBIAS IN FB SHI SHF BLR VREF VTH T0 T1 T2 T3 T4 HIT
+xbias VDD VSS IBIAS VBN VCN VBP VCP IN VGF VSF FAST bias
+xpre  VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF preamp
+xsh   VDD VSS SHI SHF BLR SHO VREF VBN VCN VBP VCP FAST shaper
+xdisc VDD VSS SHO VTH TRIMP TRIMN HIT VBN VCN VBP VCP disc
+xdac  VDD VSS VBN T0 T1 T2 T3 T4 TRIMP TRIMN trimdac
+* Estimated wire loads (metal over substrate, about 0.1 fF/um for the routes a ~60 x 50 um
+* core needs); plain capacitors because they model routing, not a drawn device.
+cw_in   IN   VSS 5f     $ detector bump to the CSA gate, ~50 um
+cw_out  OUT  VSS 8f     $ CSA output to Cf, Mf, 100 Mpz units and Cpz, ~80 um
+cw_shi  SHI  VSS 8f     $ 100 Mpz drains and Cpz to the integrator gate, ~80 um
+cw_sho  SHO  VSS 4f     $ shaper output to the discriminator and the restorer, ~40 um
+cw_vgf  VGF  VSS 10f    $ VGF from the bias bank across Mf and the Mpz array, ~100 um
+cw_trp  TRIMP VSS 3f    $ trim DAC to the discriminator load, ~30 um
+cw_trn  TRIMN VSS 3f    $ trim DAC to the discriminator load, ~30 um
+.ends channel_core
+
+.subckt channel VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT
+xcore VDD VSS IBIAS IN IN SHI SHI SHI VREF VTH T0 T1 T2 T3 T4 HIT channel_core
+.ends channel

@@ -1,0 +1,1 @@
+"""Girnel's own measurements and the channel bench's simulation driver."""

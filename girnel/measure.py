@@ -1,0 +1,143 @@
+"""Measurements on simulated waveforms of the Girnel channel.
+
+Each function takes plain sequences (times, voltages) as ngspice writes them and raises
+MeasureError when the input can't give an answer: a measurement that can't be made is
+never a zero.
+"""
+import math
+
+
+class MeasureError(ValueError):
+    """The waveform can't give the asked figure (missing, garbled or out of range)."""
+
+
+def _checked(xs, ys, what):
+    if xs is None or ys is None or len(xs) != len(ys) or len(xs) < 2:
+        raise MeasureError(f"{what}: need two equal-length series of at least two points")
+    for x, y in zip(xs, ys):
+        if not (math.isfinite(x) and math.isfinite(y)):
+            raise MeasureError(f"{what}: a value is not finite")
+    if any(b < a for a, b in zip(xs, xs[1:])):
+        raise MeasureError(f"{what}: the time axis runs backwards")
+    return list(xs), list(ys)
+
+
+def rising_edges(t, v, level, t0=None, t1=None):
+    """Times at which v rises through level inside [t0, t1], linearly interpolated.
+
+    A rise is counted once v goes from below the level to at or above it, so a signal
+    that starts high inside the window is not a rising edge there.
+    """
+    t, v = _checked(t, v, "rising_edges")
+    lo = t[0] if t0 is None else t0
+    hi = t[-1] if t1 is None else t1
+    if hi <= lo:
+        raise MeasureError("rising_edges: the window is empty")
+    if lo < t[0] or hi > t[-1]:
+        raise MeasureError("rising_edges: the window lies outside the waveform")
+    found = []
+    for i in range(1, len(t)):
+        if v[i - 1] < level <= v[i]:
+            at = t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+            if lo <= at <= hi:
+                found.append(at)
+    return found
+
+
+def count_hits(t, v, level, t0, t1):
+    """Hits of the discriminator output in a window: its rising edges through level."""
+    return len(rising_edges(t, v, level, t0, t1))
+
+
+def trip_from_above(x, hit, level):
+    """The swept threshold at which the discriminator first fires, approached from above.
+
+    x is a threshold sweep in falling order (as a rising pulse meets it) and hit the
+    output at each point; returns x where hit first crosses level upward, interpolated.
+    """
+    x, hit = list(x), list(hit)
+    if len(x) != len(hit) or len(x) < 2:
+        raise MeasureError("trip_from_above: need two equal-length series of at least two points")
+    if any(not (math.isfinite(a) and math.isfinite(b)) for a, b in zip(x, hit)):
+        raise MeasureError("trip_from_above: a value is not finite")
+    if any(b >= a for a, b in zip(x, x[1:])):
+        raise MeasureError("trip_from_above: the sweep must fall strictly (approach from above)")
+    if hit[0] >= level:
+        raise MeasureError("trip_from_above: the output is already high at the top of the sweep")
+    for i in range(1, len(x)):
+        if hit[i - 1] < level <= hit[i]:
+            return x[i - 1] + (level - hit[i - 1]) * (x[i] - x[i - 1]) / (hit[i] - hit[i - 1])
+    raise MeasureError("trip_from_above: the output never fires inside the sweep")
+
+
+def pulse_peak(t, v, t_base, t0, t1):
+    """(baseline, peak above baseline, time of the peak) of a pulse in [t0, t1].
+
+    The baseline is v at t_base (before the pulse), interpolated.
+    """
+    t, v = _checked(t, v, "pulse_peak")
+    if not (t[0] <= t_base <= t[-1]) or not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError("pulse_peak: a time lies outside the waveform")
+    base = value_at(t, v, t_base)
+    inside = [(vi, ti) for ti, vi in zip(t, v) if t0 <= ti <= t1]
+    if not inside:
+        raise MeasureError("pulse_peak: no sample inside the window")
+    peak, at = max(inside)
+    return base, peak - base, at
+
+
+def value_at(t, v, at):
+    """v at time at, linearly interpolated."""
+    t, v = _checked(t, v, "value_at")
+    if not (t[0] <= at <= t[-1]):
+        raise MeasureError("value_at: the time lies outside the waveform")
+    for i in range(1, len(t)):
+        if t[i] >= at:
+            if t[i] == t[i - 1]:
+                return v[i]
+            return v[i - 1] + (at - t[i - 1]) * (v[i] - v[i - 1]) / (t[i] - t[i - 1])
+    return v[-1]
+
+
+def code_of(bits, level):
+    """Binary code from bit levels, least significant first, each judged against level."""
+    if not bits:
+        raise MeasureError("code_of: no bits")
+    code = 0
+    for k, b in enumerate(bits):
+        if not math.isfinite(b):
+            raise MeasureError("code_of: a bit level is not finite")
+        code |= (b >= level) << k
+    return code
+
+
+def clock_cycles(t_clock_edges, t_start, t_end):
+    """Clock rising edges that fall after t_start and up to t_end (cycles of a count)."""
+    if t_end < t_start:
+        raise MeasureError("clock_cycles: the count ends before it starts")
+    return sum(1 for e in t_clock_edges if t_start < e <= t_end)
+
+
+def min_gap(times):
+    """Smallest interval between successive events; None for fewer than two events."""
+    times = sorted(times)
+    if len(times) < 2:
+        return None
+    return min(b - a for a, b in zip(times, times[1:]))
+
+
+def electrons(volts, gain_v_per_c):
+    """A voltage at the shaper output referred to the input in electrons through a gain."""
+    if not (math.isfinite(volts) and math.isfinite(gain_v_per_c)) or gain_v_per_c <= 0:
+        raise MeasureError("electrons: the gain must be a positive finite number")
+    return volts / (gain_v_per_c * 1.602177e-19)
+
+
+def noise_sigma(vn_rms, z2_integral, step):
+    """Standard deviation of a piecewise-constant random current (new value every step s)
+    that gives vn_rms at the output through a transimpedance whose |Z(f)|^2 integrates to
+    z2_integral (V^2/A^2 * Hz) over frequency. Such a current has a one-sided density
+    2*sigma^2*step well below 1/step, so vn^2 = 2*sigma^2*step*z2_integral."""
+    if not all(math.isfinite(x) and x > 0 for x in (vn_rms, z2_integral, step)):
+        raise MeasureError("noise_sigma: every input must be a positive finite number")
+    return vn_rms / math.sqrt(2 * step * z2_integral)

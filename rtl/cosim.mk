@@ -1,0 +1,28 @@
+# cosim.mk: builds the calibrator as a d_cosim library for ngspice (Verilator through
+# ngspice's vlnggen script). Include from the top Makefile; ROOT defaults to the
+# repository root (this file's parent folder).
+#
+#   make cosim   ->  build/cosim/calibrator_cosim.so
+#
+# vlnggen names its output after the first source ending in ".v"; with .sv sources it
+# finds none and writes ".so" and "_obj_dir" in the working folder, so the rule renames
+# the library. It also refuses to run where an inputs.h lies, hence its own folder.
+
+ROOT        ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+COSIM_DIR   := $(ROOT)/build/cosim
+COSIM_LIB   := $(COSIM_DIR)/calibrator_cosim.so
+COSIM_SRCS  := $(ROOT)/rtl/calibrator_cosim.sv $(ROOT)/rtl/calibrator.sv
+VERILATOR_OPTS ?= --top-module calibrator_cosim -Wall
+
+.PHONY: cosim cosim-clean
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(COSIM_SRCS) $(ROOT)/rtl/cosim.mk
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- $(VERILATOR_OPTS) $(COSIM_SRCS) > vlnggen.log 2>&1
+	test -f $(COSIM_DIR)/.so || { tail -20 $(COSIM_DIR)/vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+cosim-clean:
+	rm -rf $(COSIM_DIR)

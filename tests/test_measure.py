@@ -1,0 +1,123 @@
+"""Short tests of the channel bench's measurements: known answers, edge direction, worst
+picked in both orders, and inputs that must fail."""
+import math
+
+import pytest
+
+from girnel import measure as m
+
+
+def ramp(n=101, t1=1.0):
+    return [t1 * i / (n - 1) for i in range(n)]
+
+
+def test_rising_edges_known_times_and_direction():
+    t = [0, 1, 2, 3, 4, 5, 6]
+    v = [0, 0, 1, 1, 0, 1, 1]           # up at 1..2, down at 3..4, up at 4..5
+    assert m.rising_edges(t, v, 0.5) == pytest.approx([1.5, 4.5])
+    # a falling edge is not a hit: the inverted signal rises only at 3.5
+    assert m.rising_edges(t, [1 - x for x in v], 0.5) == pytest.approx([3.5])
+
+
+def test_count_hits_in_window():
+    t = [0, 1, 2, 3, 4, 5, 6]
+    v = [0, 0, 1, 1, 0, 1, 1]
+    assert m.count_hits(t, v, 0.5, 0, 6) == 2
+    assert m.count_hits(t, v, 0.5, 2, 6) == 1
+    assert m.count_hits(t, v, 0.5, 0, 1.4) == 0
+
+
+def test_signal_high_from_the_start_is_not_a_hit():
+    assert m.count_hits([0, 1, 2], [1, 1, 1], 0.5, 0, 2) == 0
+
+
+@pytest.mark.parametrize("bad", [
+    ([0, 1], [0]),                       # lengths differ
+    ([0], [0]),                          # too short
+    ([0, 1, 0.5], [0, 1, 0]),            # time runs backwards
+    ([0, 1], [0, float("nan")]),         # garbled value
+])
+def test_rising_edges_rejects_garbled_input(bad):
+    with pytest.raises(m.MeasureError):
+        m.rising_edges(*bad, 0.5)
+
+
+def test_window_outside_waveform_fails():
+    with pytest.raises(m.MeasureError):
+        m.count_hits([0, 1], [0, 1], 0.5, 0, 2)
+
+
+def test_trip_from_above_known_answer():
+    x = [0.30, 0.29, 0.28, 0.27, 0.26]
+    hit = [0.0, 0.0, 0.0, 1.2, 1.2]      # fires between 0.28 and 0.27
+    assert m.trip_from_above(x, hit, 0.6) == pytest.approx(0.275, abs=1e-9)
+
+
+def test_trip_from_above_refuses_a_rising_sweep():
+    with pytest.raises(m.MeasureError):
+        m.trip_from_above([0.26, 0.27, 0.28], [1.2, 0, 0], 0.6)
+
+
+def test_trip_from_above_needs_a_low_start_and_a_trip():
+    with pytest.raises(m.MeasureError):
+        m.trip_from_above([0.3, 0.2], [1.2, 1.2], 0.6)
+    with pytest.raises(m.MeasureError):
+        m.trip_from_above([0.3, 0.2], [0.0, 0.0], 0.6)
+
+
+def test_pulse_peak_known_answer_and_sign():
+    t = ramp(1001, 4e-6)
+    v = [0.27 + (0.05 * math.exp(-((x - 2.25e-6) / 0.2e-6) ** 2) if x > 2e-6 else 0) for x in t]
+    base, height, at = m.pulse_peak(t, v, 1.99e-6, 2e-6, 4e-6)
+    assert base == pytest.approx(0.27, abs=1e-6)
+    assert height == pytest.approx(0.05, rel=1e-3)
+    assert at == pytest.approx(2.25e-6, abs=5e-9)
+    # a negative-going pulse has no positive peak above its baseline
+    neg = [2 * 0.27 - x for x in v]
+    assert m.pulse_peak(t, neg, 1.99e-6, 2e-6, 4e-6)[1] == pytest.approx(0, abs=1e-9)
+
+
+def test_value_at_interpolates():
+    assert m.value_at([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
+    with pytest.raises(m.MeasureError):
+        m.value_at([0, 1], [0, 1], 2)
+
+
+def test_code_of_is_lsb_first():
+    assert m.code_of([1.2, 0, 0, 0, 1.2], 0.6) == 17
+    assert m.code_of([0, 0, 0, 0, 1.2], 0.6) == 16
+    assert m.code_of([1.2, 1.2, 0, 0, 0], 0.6) == 3
+    with pytest.raises(m.MeasureError):
+        m.code_of([], 0.6)
+
+
+def test_clock_cycles_counts_edges_after_start():
+    edges = [0.05 + 0.1 * k for k in range(100)]
+    assert m.clock_cycles(edges, 0.5, 1.0) == 5
+    with pytest.raises(m.MeasureError):
+        m.clock_cycles(edges, 1.0, 0.5)
+
+
+def test_min_gap_picks_the_smallest_in_either_order():
+    assert m.min_gap([0, 4, 6, 14]) == 2
+    assert m.min_gap([14, 6, 4, 0]) == 2
+    assert m.min_gap([0, 2, 10]) == 2
+    assert m.min_gap([0, 8, 10]) == 2
+    assert m.min_gap([3]) is None
+
+
+def test_electrons_known_answer():
+    # 1640 e at 0.33 V/fC is 0.0866 V
+    v = 1640 * 1.602177e-19 * 0.33e15
+    assert m.electrons(v, 0.33e15) == pytest.approx(1640, rel=1e-6)
+    assert m.electrons(v, 0.66e15) == pytest.approx(820, rel=1e-6)
+    with pytest.raises(m.MeasureError):
+        m.electrons(v, 0)
+
+
+def test_noise_sigma_known_answer():
+    # vn^2 = 2 sigma^2 step Z2: sigma = 1 nA, step 10 ns, Z2 = 5e19 -> vn = 1e-3 V
+    assert m.noise_sigma(1e-3, 5e19, 10e-9) == pytest.approx(1e-9, rel=1e-9)
+    assert m.noise_sigma(2e-3, 5e19, 10e-9) == pytest.approx(2e-9, rel=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.noise_sigma(0, 5e19, 10e-9)
