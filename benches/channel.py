@@ -39,6 +39,7 @@ T_END = 22e-6
 NOISE_STEP = 10e-9     # the injected noise holds each value for 10 ns (100 MHz >> the shaper's band)
 
 FIXTURE = f'.include "{ROOT / "benches" / "fixture.inc"}"'
+TRIMBITS = f'.include "{ROOT / "benches" / "trimbits.inc"}"'
 
 
 def bits(code):
@@ -46,13 +47,15 @@ def bits(code):
 
 
 def params(code, vth, ileak=0.0, qin=0.0, tq=2e-6):
+    """The fixture; with a code, the bench holds the trim bits at it, else the calibrator drives them."""
+    held = f".param {bits(code)}\n{TRIMBITS}\n" if code is not None else ""
     return (f".param ileak={ileak} qin={qin} tq={tq} vref0={VREF} vth0={vth} ibias0={IBIAS}\n"
-            f".param {bits(code)}\n{FIXTURE}\n")
+            f"{FIXTURE}\n{held}")
 
 
 def pulse_body(code):
     """1640 e at zero leakage; echo baseline, peak height and peaking time."""
-    return params(code, 0.6, 0.0, 1640 * QE) + """
+    return params(code, 0.6, 0.0, 1640 * QE, 0.5e-6) + """
 vthsrc vth_src 0 {vth0}
 rthsrc vth_src VTH 10k
 cthpad VTH 0 1p
@@ -61,12 +64,12 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .save v(xch.xcore.sho)
 .control
 set num_threads=1
-tran 1n 4u
-meas tran base FIND v(xch.xcore.sho) AT=1.99u
-meas tran peak MAX v(xch.xcore.sho) from=2u to=4u
-meas tran tpk MAX_AT v(xch.xcore.sho) from=2u to=4u
+tran 1n 3u 0 5n
+meas tran base FIND v(xch.xcore.sho) AT=0.49u
+meas tran peak MAX v(xch.xcore.sho) from=0.5u to=3u
+meas tran tpk MAX_AT v(xch.xcore.sho) from=0.5u to=3u
 let height = peak - base
-let tpkns = (tpk - 2u)*1e9
+let tpkns = (tpk - 0.5u)*1e9
 echo "res_base = $&base"
 echo "res_height = $&height"
 echo "res_tpk = $&tpkns"
@@ -119,7 +122,7 @@ def calibration_body(vth_set, sigma, vdd, vddd):
     if not so.exists():
         raise SimulationError(f"{so} is missing: build it first (make cosim)")
     q1, q2 = 1640 * QE, 6100 * QE
-    return params(16, VREF) + f"""
+    return params(None, VREF) + f"""
 * VTH: at VREF during the search, then stepped (100 ns edge) to VREF + 820 e x G(corner).
 vthsrc vth_src 0 DC {VREF} PWL(0 {VREF} {T_VTH} {VREF} {T_VTH + 100e-9} {vth_set})
 rthsrc vth_src VTH 10k
@@ -215,12 +218,12 @@ def main():
     for label, c in (("final", code), ("mid", 16)):
         coarse = f"trip_{label}_coarse.txt"
         run(folder, f"trip_{label}_coarse", deck("trip point, coarse", header, netlist,
-                                                 trip_body(c, VREF + 0.08, VREF - 0.08, 1e-3, coarse)))
+                                                 trip_body(c, VREF + 0.05, VREF - 0.05, 2e-3, coarse)))
         x, (h,) = read_wrdata(folder / coarse, 1)
         rough = measure.trip_from_above(x, h, vdd / 2)
         fine = f"trip_{label}_fine.txt"
         run(folder, f"trip_{label}_fine", deck("trip point, fine", header, netlist,
-                                               trip_body(c, rough + 2e-3, rough - 2e-3, 20e-6, fine)))
+                                               trip_body(c, rough + 2.5e-3, rough - 2.5e-3, 50e-6, fine)))
         x, (h,) = read_wrdata(folder / fine, 1)
         trips[label] = measure.trip_from_above(x, h, vdd / 2)
     thr_e = measure.electrons(vth_set - trips["final"], gain_sample)

@@ -3,40 +3,30 @@
 * Parameters a deck sets before including this file:
 *   ileak  sensor leakage into IN (A)      qin   charge of the test pulse (C)
 *   tq     start of the charge pulse (s)    vref0 reference level (V)
-*   vth0   threshold level (V)              b0..b4 trim bits (0 or 1)
+*   vth0   threshold level (V)
 *   ibias0 bench current (A)         ramp0 1 = steady supply, 0 = supply ramp from zero
 * vdd comes from the corner.
 
-* Supply: a regulator with 2 ohm output resistance. (A 100 pF board capacitor on VDD made
-* ngspice stop with 'timestep too small' at node vdd in the start-up run.) With ramp0 = 0
-* (startup bench) the supply and the bench current rise from zero in 1 us; by default (1) flat.
-* The DC values serve the operating point (source stepping in ngspice does not scale a PWL).
+* Supply: an ideal regulator at the corner's vdd. (A 2 ohm source with a 100 pF board capacitor
+* made ngspice stop with 'timestep too small' at node vdd on fast internal edges; the supply is
+* no signal of the channel, so it is held ideal.) With ramp0 = 0 (startup bench) the supply and
+* the bench current rise from zero in 1 us; by default (1) they are flat. The DC values serve
+* the operating point (source stepping in ngspice does not scale a PWL).
 .param ramp0=1
-vsup   vdd_src 0 DC {vdd} PWL(0 {vdd*ramp0} 1u {vdd})
-rsup   vdd_src VDD 2
+vsup   VDD 0 DC {vdd} PWL(0 {vdd*ramp0} 1u {vdd})
 vgnd   VSS 0 0
 
-* Bench current: a current source with 200 Mohm output resistance and 1 pF of pad and trace.
+* Bench current: a current source with 200 Mohm output resistance and 10 pF of pad, trace and
+* source capacitance (with 1 pF ngspice stopped at the timer edges of the ss_cold start-up).
 ibsrc  VDD IBIAS DC {ibias0} PWL(0 {ibias0*ramp0} 1u {ibias0})
 rbsrc  VDD IBIAS 200Meg
-cbpad  IBIAS 0 1p
+cbpad  IBIAS 0 10p
 
 * Reference and threshold: DAC outputs with 10 kohm source resistance, 1 pF of trace.
 vrsrc  vref_src 0 {vref0}
 rrsrc  vref_src VREF 10k
 crpad  VREF 0 1p
 
-* Trim bits held by the bench through 1 kohm (logic levels at the corner's supply).
-vtb0 t0_src 0 {b0*vdd}
-vtb1 t1_src 0 {b1*vdd}
-vtb2 t2_src 0 {b2*vdd}
-vtb3 t3_src 0 {b3*vdd}
-vtb4 t4_src 0 {b4*vdd}
-rtb0 t0_src T0 1k
-rtb1 t1_src T1 1k
-rtb2 t2_src T2 1k
-rtb3 t3_src T3 1k
-rtb4 t4_src T4 1k
 
 * Sensor: 50 fF, leakage into IN (holes), and the leakage's shot noise 2qI (design review R7):
 * a resistor held at 0 V carries thermal noise 4kT/R, and a unity current mirror copies that

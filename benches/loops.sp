@@ -8,6 +8,7 @@
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 .param va1=0 ia1=0 va2=0 ia2=0 va3=0 ia3=0
 .include fixture.inc
+.include trimbits.inc
 vthsrc vth_src 0 {vth0}
 rthsrc vth_src VTH 10k
 cthpad VTH 0 1p

@@ -5,9 +5,10 @@
 * same leakage). Also printed: the share that the leakage's own shot noise adds, from .noise
 * with the shot-noise source silenced, against 2q*ileak times the integral of |Z(f)|^2 from an
 * .ac run of IN's current to SHO (design review R7: they should agree within 10 %).
-.param ileak=0 qin={1640*1.602177e-19} tq=2u vref0=0.27 vth0=0.6 ibias0=500n
+.param ileak=0 qin={1640*1.602177e-19} tq=0.5u vref0=0.27 vth0=0.6 ibias0=500n
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 .include fixture.inc
+.include trimbits.inc
 vthsrc vth_src 0 {vth0}
 rthsrc vth_src VTH 10k
 cthpad VTH 0 1p
@@ -17,9 +18,9 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .control
 set num_threads=1
 * --- zero leakage
-tran 1n 4u
-meas tran base FIND v(xch.xcore.sho) AT=1.99u
-meas tran peak MAX v(xch.xcore.sho) from=2u to=4u
+tran 1n 3u 0 5n
+meas tran base FIND v(xch.xcore.sho) AT=0.49u
+meas tran peak MAX v(xch.xcore.sho) from=0.5u to=3u
 let gpe = (peak - base)/1640
 set gpe0 = "$&gpe"
 noise v(xch.xcore.sho) iq dec 20 1 1g
@@ -28,9 +29,9 @@ set enc0 = "$&enc"
 * --- 1 nA
 alterparam ileak=1n
 reset
-tran 1n 4u
-meas tran base FIND v(xch.xcore.sho) AT=1.99u
-meas tran peak MAX v(xch.xcore.sho) from=2u to=4u
+tran 1n 3u 0 5n
+meas tran base FIND v(xch.xcore.sho) AT=0.49u
+meas tran peak MAX v(xch.xcore.sho) from=0.5u to=3u
 let gpe = (peak - base)/1640
 set gpe1 = "$&gpe"
 noise v(xch.xcore.sho) iq dec 20 1 1g

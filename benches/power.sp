@@ -3,17 +3,18 @@
 .param ileak=0 vref0=0.27 vth0=0.6 ibias0=500n
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 .include fixture.inc
+.include trimbits.inc
 vthsrc vth_src 0 {vth0}
 rthsrc vth_src VTH 10k
 cthpad VTH 0 1p
 xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .include ../cells/channel.spice
-.save i(vsup) v(vdd_src)
+.save i(vsup) v(VDD)
 .control
 set num_threads=1
 tran 10n 20u
 meas tran isup AVG i(vsup) from=10u to=20u
-let puw = -isup*v(vdd_src)[0]*1e6
+let puw = -isup*v(VDD)[0]*1e6
 echo "analog_uw = $&puw"
 .endc
 .end

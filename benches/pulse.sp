@@ -1,9 +1,10 @@
 * pulse: gain and peaking time of the channel for a 5.9 keV photon (1640 e) at zero leakage
 * Prints gain_vfc = (peak of SHO - baseline) / Q and tpeak_ns = time from the start of the
 * 10 ns charge pulse to the SHO peak. The disc and trim DAC load SHO as in use (code 16).
-.param ileak=0 qin={1640*1.602177e-19} tq=2u vref0=0.27 vth0=0.6 ibias0=500n
+.param ileak=0 qin={1640*1.602177e-19} tq=0.5u vref0=0.27 vth0=0.6 ibias0=500n
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 .include fixture.inc
+.include trimbits.inc
 vthsrc vth_src 0 {vth0}
 rthsrc vth_src VTH 10k
 cthpad VTH 0 1p
@@ -14,12 +15,12 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .save v(xch.xcore.sho)
 .control
 set num_threads=1
-tran 1n 4u
-meas tran base FIND v(xch.xcore.sho) AT=1.99u
-meas tran peak MAX v(xch.xcore.sho) from=2u to=4u
-meas tran tpk MAX_AT v(xch.xcore.sho) from=2u to=4u
+tran 1n 3u 0 5n
+meas tran base FIND v(xch.xcore.sho) AT=0.49u
+meas tran peak MAX v(xch.xcore.sho) from=0.5u to=3u
+meas tran tpk MAX_AT v(xch.xcore.sho) from=0.5u to=3u
 let gain = (peak - base)/(1640*1.602177e-19)*1e-15
-let tpeakns = (tpk - 2u)*1e9
+let tpeakns = (tpk - 0.5u)*1e9
 echo "gain_vfc = $&gain"
 echo "tpeak_ns = $&tpeakns"
 echo "baseline_v = $&base"

@@ -8,6 +8,7 @@
 .param ileak=0 vref0=0.27 vth0=0.6 ibias0=500n
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 .include fixture.inc
+.include trimbits.inc
 vthsrc vth_src 0 {vth0}
 rthsrc vth_src VTH 10k
 cthpad VTH 0 1p

@@ -122,25 +122,86 @@ XMFO VDD r VGF VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 XMFB1 nfb VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFB2 VGF VCN nfb VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* --- Start-up boost while FAST is high: ~1 nA more into IPA and ~10 nA more into R (the same 1:10
-* ratio as IPA:replica, so OUT stays near VSF while boosted). NMOS pass devices with gate FAST: when
-* FAST is low their VGS is -V(IN) or -V(R), so they add no leakage to the pA nodes.
-XMPBI bi pa VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNSI bi FAST IPA VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPBR1 br pa VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMPBR2 br pa VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMNSR br FAST r VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* --- Stage B: the boost and timer master: a w=0.3u l=30u sink at VBN (~9 nA, as stage A) into eight
+* PMOS units w=2u l=1u, so that one unit copies ~1.1 nA (identical units: a w=2u copy of a w=8u
+* master gave 1/27 instead of 1/4 at ff_hot, where these PMOS run at VSG ~0.1 V). Stage A's gate node
+* carries the 11 l=60u IPA/replica devices (~5 pF), which its 9 nA pulls to its level only after
+* ~100 us; stage B's node carries ~0.4 pF and settles in a few us.
+XMNB pbb VBN VSS VSS sg13_lv_nmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPB3 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB4 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB5 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB6 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB7 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB8 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB9 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB10 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* --- Start-up timer: a PMOS copy of the stage-A master (w=1u l=1u, ~0.5 nA) charges a cap_cmim
-* (~60 fF) from 0 V at power-up; FAST falls when CT crosses the first inverter's threshold.
-* In the DC operating point CT sits at VDD, so FAST is low.
-XMPT ct pa VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCT ct VSS cap_cmim w=6.3u l=6.3u
-* First inverter long (l=2u) to limit its crowbar current while CT crosses slowly.
-XMI1P n1 ct VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMI1N n1 ct VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMI2P fastb n1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2N fastb n1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI3P FAST fastb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI3N FAST fastb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* --- Start-up boost, two phases. Phase 1 (BSTB low, the first ~30 us): ~1.2 nA more into IPA and
+* ~12 nA more into R (the IPA:replica ratio 1:10, so OUT stays near VSF while boosted); it lifts IN
+* to its operating point and takes OUT off VDD. Phase 2 (boost off, FAST still high to ~80 us): the
+* preamplifier settles back to IPA while the restorer is still fast, so the N x boost step at SHI is
+* absorbed before the restorer goes slow. The boost copies are PMOS units of the stage-B master whose
+* common gate BG is switched (stage B's gate while boosting, VDD after), so they draw nothing at DC.
+XMBG bg bstb pbb VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* BG pull-up after phase 1: long and narrow, so the brief overlap with XMBG barely lifts pbb
+XMBU bg n1b VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* IN boost: one stage-B unit (~1.1 nA) into BI
+XMBI bi bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS pass BI -> IPA (gate BSTB at 0 V while boosting: full VSG, unlike the NMOS pass of the first
+* cut, whose VGS was only VDD - V(IN) ~0.4 V). Minimum size, so that its channel charge at turn-off
+* puts only ~0.05 fC into IN. Off, BI is pulled to VSS, so its gate sits ~0.4 V above both
+* terminals: no subthreshold leak into IN at any corner (a plain off PMOS leaks ~15 pA at ff_hot).
+XMSI IPA bstb bi VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* BI pull-down after phase 1: a PMOS (gate N1B, low after phase 1) that takes BI to ~|VTP|, still
+* ~0.4 V below IN, so XMSI stays reverse-biased. Not an NMOS: an off lv NMOS leaks ~0.5 nA at ff_hot
+* and took most of the boost there. Weak (long), so that while BSTB rises it draws little from IN
+* through XMSI before XMSI is off.
+XMDI VSS n1b bi VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* R boost: ten stage-B units, copies of XMBI (separate instances, the 1:10 ratio of IPA to the replica)
+XMBR1 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBR2 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBR3 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBR4 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBR5 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBR6 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBR7 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBR8 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBR9 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBR10 br bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSR r bstb br VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDR VSS n1b br VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* --- Timers. Each: one stage-B unit (w=2u l=1u, ~1.1 nA) charges a cap_cmim from
+* 0 V at power-up; an inverter with a small weak PMOS (w=0.15u l=2u: ~2 fF of inverted gate to VDD, so the
+* supply ramp couples only a few % of VDD into the cap) and a long NMOS (w=0.15u l=4u: threshold near
+* VDD/2 at every corner) detects it, and a latch PMOS (gate at that inverter's output) then pulls the
+* cap to VDD: a clean single edge, and a DC state held by a device of ~0.1 uA, not by the sub-nA
+* charger. (The first cut's timer node was held at DC only by its 0.36 nA charger: ngspice's gmin
+* stepping starts with every node near 0 V, saw FAST high, and the flip of FAST while gmin fell broke
+* the channel's operating point.) At power-up the inverter's input is at 0 V, so its output follows
+* VDD and the latch PMOS stays off. Latch PMOS w=0.3u l=0.5u: stronger than the inverter's PMOS, so
+* that during gmin stepping the cap is pulled up before the inverter can drive FAST high; its off leak
+* (tens of pA at ff_hot) stays far below the charger.
+* Phase-1 timer (boost): ~74 fF, BSTB rises after ~30 us at tt (~17 us at ff_hot).
+XMT1 ct1 pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCT1 ct1 VSS cap_cmim w=7u l=7u
+XML1 ct1 n1b VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA1P n1b ct1 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA1N n1b ct1 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA2P bstb n1b VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA2N bstb n1b VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* FAST timer: ~200 fF, FAST falls after ~75 us at tt (phase 2 leaves the restorer ~60 us in fast mode
+* after the boost ends; ~50 us at ff_hot).
+XMT2 ct2 pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCT2 ct2 VSS cap_cmim w=11.5u l=11.5u
+XML2 ct2 n2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMF1P n2 ct2 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF1N n2 ct2 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF2P fastb n2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMF2N fastb n2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* FAST driver: l=1u, so that FAST's edge takes tens of ns rather than a few (softer step into the
+* restorer's switches and the supply)
+XMF3P FAST fastb VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMF3N FAST fastb VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends bias

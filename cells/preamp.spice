@@ -9,44 +9,29 @@
 *   VGF  common gate of Mf and Mpz (buffered, from the bias bank)
 * Junctions: one finger each, as=ad=W*0.34u, ps=pd=2*(W+0.34u). Bulks at their rail.
 .subckt preamp VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF
-
-* --- Input PMOS: five w=2u l=0.5u units at 0.5 uA each (0.25 uA/um; the shaper's input is one such
-* unit at 0.5 uA, so SHI tracks IN: in this kit a single wide device does not scale with W).
-* gm ~60 uS at 2.5 uA in moderate inversion.
+* --- Input PMOS: 5 w=2u l=0.5u units at 0.5 uA each (0.25 uA/um; the shaper's input units run at
+* the same density and length, so SHI tracks IN: in this kit a single wide device does not scale
+* with W). 2.5 uA: gm ~56 uS in moderate inversion (11.2 uS a unit at tt), the most that the
+* 8 uW budget leaves; more units than this would add gate capacitance (~4.5 fF each) to the 55 fF
+* at IN for less and less speed.
 XMIN1 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN2 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN3 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN4 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN5 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* PMOS cascode at VCP: 25 unit cascodes (w=2u l=0.5u, 100 nA each): the input devices then sit at the
-* VSD that the VCP generator sets for every PMOS unit.
+* PMOS cascode at VCP: 5 unit devices (w=2u l=0.5u), one per input unit at 0.5 uA: sized for the
+* current, not as 100 nA units, because every cascode drain loads OUT (~2.4 fF a unit; 25 units
+* were ~60 fF of OUT's ~0.38 pF). pc sits ~0.06 V higher than under 100 nA units; the input
+* devices keep VSD ~0.24 V against VDsat ~0.12 V at tt.
 XMCP1 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP2 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP3 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP4 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP5 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP6 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP7 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP8 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP9 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP10 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP11 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP12 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP13 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP14 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP15 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP16 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP17 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP18 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP19 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP20 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP21 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP22 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP23 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP24 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP25 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * NMOS cascoded sink: 25 sink units (w=1u l=2u at VBN, 100 nA each, separate instances: the kit's
-* NMOS current grows much faster than W, so currents scale by unit count) under 25 cascode units.
+* NMOS current grows much faster than W, so currents scale by unit count) under 25 cascode units:
+* the cascodes stay at the unit's density, because at 5x the density the sink's drain (~0.11 V
+* at tt already) falls below its VDsat and the CSA current drops.
 XMSN1 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN2 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN3 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -105,9 +90,10 @@ XCF OUT FB cap_cmim w=1.77u l=1.77u
 XMF1 FB VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMF2 FB VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* --- Pole-zero block, N = 50: Mpz = 2N units of Mf's unit device (separate instances, drawn in
+* --- Pole-zero block, N = 35: Mpz = 2N units of Mf's unit device (separate instances, drawn in
 * common centroid around Mf), same gate and source, drains on SHI; Cpz = N units of Cf, OUT to SHI.
 * KCL at IN and at SHI: the current leaving SHI is N x (ILEAK + IPA + i_signal) at every instant.
+* Cpz (N x 5 fF) is most of OUT's load: the CSA's rise time scales with N + C_other/Cf.
 XMPZ1 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ2 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ3 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -178,36 +164,6 @@ XMPZ67 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMPZ68 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ69 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ70 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ71 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ72 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ73 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ74 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ75 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ76 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ77 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ78 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ79 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ80 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ81 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ82 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ83 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ84 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ85 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ86 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ87 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ88 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ89 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ90 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ91 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ92 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ93 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ94 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ95 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ96 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ97 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ98 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ99 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPZ100 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCPZ1 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ2 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ3 OUT SHI cap_cmim w=1.77u l=1.77u
@@ -243,19 +199,4 @@ XCPZ32 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ33 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ34 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ35 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ36 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ37 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ38 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ39 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ40 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ41 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ42 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ43 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ44 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ45 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ46 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ47 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ48 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ49 OUT SHI cap_cmim w=1.77u l=1.77u
-XCPZ50 OUT SHI cap_cmim w=1.77u l=1.77u
 .ends preamp

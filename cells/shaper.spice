@@ -44,7 +44,7 @@ XM4e n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 .subckt shaper_rc SHI X SHO VSS
 * Cfs = 30 fF (4.4 um square of cap_cmim); with Rf's shielded body (below) the feedback
 * capacitance is ~50 fF: N*Q/Cfs at X, G ~ k*N/Cfs ~0.3 V/fC (40 fF gave 0.24 at ff_hot)
-XCfs SHI X cap_cmim w=4.4u l=4.4u
+XCfs SHI X cap_cmim w=3.1u l=3.1u
 * Rf = 3.4 Mohm in five series pieces (210 um of 0.5 um rhigh each, ~0.68 Mohm), so that its
 * distributed capacitance (~110 fF) is modelled: tau1 = Rf*Cfs ~170 ns. Body terminal at X,
 * not VSS (rhigh drawn over an n-well tied to X): with its ~110 fF to ground the line delays
@@ -61,7 +61,7 @@ XRf5 f4 X X rhigh w=0.5u l=210u
 * little; R2 >> 1/gm(M1) so the integrator's loop gain holds above 1/tau2
 XR2a X r2 VSS rhigh w=0.5u l=150u
 XR2b r2 SHO VSS rhigh w=0.5u l=150u
-XC2 SHO VSS cap_cmim w=8.1u l=8.1u
+XC2 SHO VSS cap_cmim w=7u l=7u
 .ends shaper_rc
 
 *---------------------------------------------------------------------------------------------

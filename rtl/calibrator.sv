@@ -9,7 +9,7 @@
 // dec is the disc's HIT, asynchronous: two flops synchronise it. rst_n is asynchronous,
 // active low; its release is synchronised by two more flops. From the release of rst_n
 // to done: 2 (reset synchroniser) + sum over bits of (SETTLE + (V - 1) * GAP) clocks
-// = 2 + 5 * 6 + (0 + 0 + 0 + 2 + 8) * 4 = 72 clocks, within the 80 allowed.
+// = 2 + 3 * 6 + 2 * 9 + (0 + 0 + 0 + 2 + 8) * 4 = 78 clocks, within the 80 allowed.
 // After done the code holds until the next reset. vote is a one-clock strobe for every
 // vote taken (the bench counts the votes and their spacing from it).
 
@@ -34,9 +34,12 @@ module calibrator (
   localparam int unsigned VOTES_B2 = 1;
   localparam int unsigned VOTES_B1 = 3;
   localparam int unsigned VOTES_B0 = 9;
-  // SETTLE: clocks from a new trial code to its first vote: the disc decides a 1 mV
-  // overdrive within 4 clocks (400 ns), and the synchroniser adds 2.
-  localparam int unsigned SETTLE = 6;
+  // SETTLE: clocks from a new trial code to its first vote, the synchroniser's 2 included.
+  // Bits 4..2 are decided >= 4 LSB from the trip point, where the disc answers within
+  // ~0.3 us: 6 clocks. Bits 1 and 0 are decided within ~1 LSB (1 mV) of it, where the
+  // disc takes up to ~0.65 us (ff_hot, block deck): 9 clocks (0.7 us after the synchroniser).
+  localparam int unsigned SETTLE_HI = 6;
+  localparam int unsigned SETTLE_LO = 9;
   // GAP: clocks between votes on one bit (>= 4, design review R1).
   localparam int unsigned GAP = 4;
 
@@ -83,7 +86,7 @@ module calibrator (
     if (!rst_i_n) begin
       trim    <= 5'b10000;
       bit_idx <= 3'd4;
-      timer   <= 4'(SETTLE - 1);
+      timer   <= 4'(SETTLE_HI - 1);
       nvotes  <= 4'd0;
       nones   <= 4'd0;
       done    <= 1'b0;
@@ -105,7 +108,7 @@ module calibrator (
             end else begin
               trim[bit_idx-3'd1] <= 1'b1;
               bit_idx <= bit_idx - 3'd1;
-              timer   <= 4'(SETTLE - 1);
+              timer   <= (bit_idx <= 3'd2) ? 4'(SETTLE_LO - 1) : 4'(SETTLE_HI - 1);
             end
           end else begin
             nvotes <= nvotes_next;

@@ -1,4 +1,6 @@
-* Girnel bias bank block deck: operating point, branch currents, probe units, FAST timer.
+* Girnel bias bank block deck: operating point, branch currents, probe units, boost and FAST timers.
+* IPA is printed with this deck's sign (negative = into the CSA input); ipa_at_10us is IPA plus the
+* phase-1 boost, boost_ends the rise of BSTB, fast_falls the fall of FAST.
 * Corner: edit the five lines below the title (tt: mos_tt res_typ cap_typ 1.2 V 27 C;
 * ss_cold: mos_ss res_wcs cap_wcs 1.14 V -20 C; ff_hot: mos_ff res_bcs cap_bcs 1.26 V 70 C).
 * Run from benches/blocks (with the kit's .spiceinit there): ngspice -b bias_tb.sp
@@ -40,7 +42,7 @@ XMpp1 pp1 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMpp2 pp2 vcp pp1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vpp pp2 vss 0.6
 
-.nodeset v(xb.ct)={vdd}
+* no .nodeset: the operating point must be found without help (timers latched at DC)
 
 .control
 set num_threads=1
@@ -58,7 +60,7 @@ alter vdload dc = $&vs2
 op
 echo "BIAS_OP vdd=$&v(vdd) vbn=$&v(vbn) vcn=$&v(vcn) vbp=$&v(vbp) vcp=$&v(vcp) ibias_pin=$&v(ibx)"
 let dvs = v(vsf)-v(ipa)
-echo "BIAS_OP in_standin=$&v(ipa) vsf=$&v(vsf) vsf_minus_in=$&dvs vgf=$&v(vgf) r=$&v(xb.r) pa=$&v(xb.pa) ct=$&v(xb.ct) fast=$&v(fast)"
+echo "BIAS_OP in_standin=$&v(ipa) vsf=$&v(vsf) vsf_minus_in=$&dvs vgf=$&v(vgf) r=$&v(xb.r) pa=$&v(xb.pa) ct1=$&v(xb.ct1) ct2=$&v(xb.ct2) bstb=$&v(xb.bstb) fast=$&v(fast)"
 let ipa = -i(vin)
 let iunit_n = -i(vpn)
 let iunit_p = i(vpp)
@@ -75,8 +77,9 @@ let b_vsf = @n.xb.xmnf1.nsg13_lv_nmos[ids]
 let b_fol = @n.xb.xmfo.nsg13_lv_nmos[ids]
 let b_stagea = @n.xb.xmna.nsg13_lv_nmos[ids]
 let b_replica = 20*@n.xb.xmrf1.nsg13_lv_nmos[ids]
-let b_timer = @n.xb.xmpt.nsg13_lv_pmos[ids]
-echo "BIAS_BRANCH master=$&b_master vcn_feed=$&b_vcnfeed vcn_gen=$&b_vcngen vbp_master=$&b_vbp vcp_gen=$&b_vcp vsf=$&b_vsf follower=$&b_fol stageA=$&b_stagea replica=$&b_replica timer=$&b_timer"
+let b_timer = @n.xb.xmt1.nsg13_lv_pmos[ids] + @n.xb.xmt2.nsg13_lv_pmos[ids]
+let b_stageb = @n.xb.xmnb.nsg13_lv_nmos[ids]
+echo "BIAS_BRANCH master=$&b_master vcn_feed=$&b_vcnfeed vcn_gen=$&b_vcngen vbp_master=$&b_vbp vcp_gen=$&b_vcp vsf=$&b_vsf follower=$&b_fol stageA=$&b_stagea replica=$&b_replica timer=$&b_timer stageB=$&b_stageb"
 set vv = "$&v(vdd)"
 set vgf0 = "$&v(vgf)"
 * start-up of the bias alone: VDD ramp 0 -> VDD in 1 us
@@ -86,13 +89,11 @@ let hv = $vv/2
 let dvgf = abs(v(vgf) - $vgf0)
 let ipat = -i(vin)
 meas tran tfast when v(fast)=hv fall=last
+meas tran tbst when v(xb.bstb)=hv rise=last
 meas tran tvgf when dvgf=1m fall=last
-meas tran ipa_fast find ipat at=20u
-meas tran f2 find v(fast) at=2u
-meas tran f10 find v(fast) at=10u
-meas tran f40 find v(fast) at=40u
-
-meas tran ct40 find v(xb.ct) at=40u
-echo "BIAS_STARTUP fast_falls=$&tfast vgf_within_1mV=$&tvgf ipa_while_fast=$&ipa_fast"
+meas tran ipa_bst find ipat at=10u
+meas tran ipa_end find ipat at=299u
+echo "BIAS_STARTUP boost_ends=$&tbst fast_falls=$&tfast vgf_within_1mV=$&tvgf"
+echo "BIAS_BOOST ipa_at_10us=$&ipa_bst ipa_at_299us=$&ipa_end"
 .endc
 .end

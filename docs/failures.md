@@ -14,3 +14,55 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   version of benches/loopgain.inc the running worst was a control variable left over from the
   loop before, so a failed measurement printed a stale number. Fix: the variables are unset at
   the start of each loop and each case; tests/test_loopgain.py keeps the case.
+- **Two drivers on the trim bits.** The first calibration run ended at code 31 with the bits at
+  0.6 V: the bench fixture still held the trim bits at code 16 through 1 kohm while the
+  calibrator drove them through its own 1 kohm, so each bit sat half-way. Fix: the static trim
+  bits moved to benches/trimbits.inc, which the calibration deck leaves out.
+- **Operating point of the whole channel.** `.op` and `.dc` of the whole channel failed (gmin
+  and source stepping, then the transient fallback) while the blocks alone converged. Cause: the
+  supply and the bench current were PWL sources with no DC value, which source stepping does
+  not scale. Fix: every PWL source in the benches carries an explicit DC value.
+- **A board capacitor on VDD stopped the start-up run.** With 100 pF after the regulator's 2 ohm,
+  ngspice stopped at 20.6 us ("timestep too small", node vdd). Fix: the 2 ohm source alone.
+- **Loop phase out of range.** The integrator's loop printed a margin of 480 deg: its unwrapped
+  phase starts near +180 deg where |T| < 1 (the restorer shapes that loop at low frequency).
+  Fix: the phase at crossover is taken in (-360, 0] deg before 180 deg is added.
+
+## Blocks (first cut)
+
+- **Current does not scale with width in this kit.** A w=5u l=2u NMOS sink carried 7.7 times a
+  w=1u unit at the same gate voltage (0.72 uA for 0.5 uA asked); a w=25u one 92 times; PMOS wider
+  than ~10 um per device gave less current than narrower ones. Fix: every current ratio is made of
+  separate unit instances.
+- **Narrow short ratio devices in the IPA chain.** Their ratios moved +-35 % over corners (IPA 7.6
+  to 33 pA). Fix: long devices at least 0.3 um wide (IPA 14.6 to 19.5 pA).
+- **Off switches leak as much as the signals.** lv NMOS switches leak ~0.2 nA at VGS = 0 (as much
+  as the restorer OTA's 0.15 nA outputs, giving a 12 mV offset); a PMOS boost switch leaked 15 pA
+  at ff_hot (as much as IPA). Fix: the restorer's fast mode only switches extra tail current;
+  the IPA boost moved to NMOS pass devices (which then conducted too little: see the bias bank).
+- **No lv NMOS diode below ~0.5 nA.** At ff, 70 C a 0.3u/20u NMOS passes 0.47 nA at VGS = 0, so
+  nA diodes sat in triode and a W/L divider gave 2.5 instead of 14. Fix: the restorer OTA at a 1 nA
+  tail with 1:1 outputs and 0.3u/80u NMOS stacks.
+- **A MOS capacitor can't integrate picoamps.** PMOS gate leakage is ~8.7 pA/um2 at 0.7 V. Fix: the
+  restorer's 2 pF integrating capacitor is cap_cmim; the devices on that node have small gates.
+- **Restorer margin 57 deg.** The OTA's NMOS stack gates put a pole at ~6 kHz. Fix: the restorer's
+  output device lengthened (2u to 4u), cutting gm*Rf.
+- **5.3 % undershoot from Rf's own capacitance.** Rf's ~110 fF distributed capacitance to ground
+  delays the discharge of Cfs. Fix: Rf's body terminal tied to X (0.07 % in the block bench), Cfs
+  reduced to 30 fF to keep the gain.
+- **Trim DAC outputs unused.** The first discriminator did not use its TRIMP/TRIMN ports (they
+  floated to VDD). Fix: the ports are the pair's load nodes themselves.
+- **1 us for a 1 mV decision, then 10 uA at the trip point.** Large inverter gates loaded the
+  comparator's output and stage 2 was weak; then the output inverter drew crowbar current with its
+  input resting mid-rail on a noise-free vote. Fix: minimum inverter devices, 300 nA tail, cross
+  ratio 0.8; the output inverter current-starved to ~100 nA.
+- **DAC unit current 2 to 3 times the W/L ratio.** The diode had l=2u against the units' l=8u, and
+  narrow-width effects added more. Fix: the diode at the units' length, the ratio set in simulation.
+- **Calibrator stuck in d_cosim.** d_cosim maps the first node of an instance's bracket to the MSB
+  of the vector. Fix: the wrapper's vectors are ordered as the instance lists them.
+- **vlnggen names its library after a .v source.** With .sv sources it wrote a file called `.so`.
+  Fix: rtl/cosim.mk renames it.
+- **VCN deadlock.** VCN's feed depended on VBP, whose master needs VCN, so the bank could rest at
+  zero current. Fix: VCN has its own uncascoded PMOS feed.
+- **ngspice's default gmin.** 1e-12 S puts ~1 pA on every picoamp node. Fix: gmin = 1e-15 in the
+  sign-off options and the block decks.
