@@ -10,8 +10,9 @@ the corner's models, temperature, vdd and seed, and the cells' netlist). Steps:
   4. one transient from the operating point with the calibrator in d_cosim (Verilator): the
      calibration with seeded noise at IN (trrandom), VTH stepped to VREF + 820 e x G(corner),
      5 us of baseline, a 1640 e pulse and a 6100 e pulse, noise on until the end;
-  5. the trip point with the final code frozen and no noise, and again at code 16, by .dc
-     sweeps of VTH falling towards the baseline (as a rising pulse meets it; design review R6).
+  5. the trip point with the final code frozen and no noise, and again at code 16, VTH falling
+     towards the baseline (as a rising pulse meets it; design review R6): a coarse .dc sweep,
+     then a slow ramp through the trip.
 Prints: cycles, thr_e, pretrim_e, hits_5p9, false_hits, hits_22 (the locked figures) and the
 gains, peaking time, baseline, code, votes and their spacing, noise and CPU time.
 """
@@ -102,7 +103,7 @@ echo "res_z2 = $&z2int"
 
 
 def trip_body(code, top, bottom, step, out):
-    """DC sweep of VTH from top down to bottom with the code frozen and no noise."""
+    """Coarse DC sweep of VTH from top down to bottom with the code frozen and no noise."""
     return params(code, top) + f"""
 vthsrc vth_src 0 {{vth0}}
 rthsrc vth_src VTH 10k
@@ -112,6 +113,31 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 set num_threads=1
 dc vthsrc {top} {bottom} {-step}
 wrdata {out} v(HIT)
+.endc
+"""
+
+
+RAMP_RATE = 0.25e-3 / 1e-6   # V/s: 0.25 mV/us, slow beside the disc's ~0.3 us decision
+RAMP_ABOVE, RAMP_BELOW = 3e-3, 2e-3
+
+
+def ramp_body(code, rough, out):
+    """VTH held 50 mV above the reference (an easy operating point), brought in 2 us to 3 mV above
+    the coarse trip, then falling 0.25 mV/us to 2 mV below it, with the code frozen and no noise:
+    the disc's trip approached from above. A DC sweep through the comparator's regenerative
+    flip failed to converge on some seeds, where the transient integrates through it."""
+    start, slow_from = VREF + 0.05, rough + RAMP_ABOVE
+    end = 2.5e-6 + (RAMP_ABOVE + RAMP_BELOW) / RAMP_RATE
+    return params(code, start) + f"""
+vthsrc vth_src 0 DC {start} PWL(0 {start} 0.5u {start} 2.5u {slow_from} {end} {rough - RAMP_BELOW})
+rthsrc vth_src VTH 10k
+cthpad VTH 0 1p
+xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
+.save v(HIT) v(VTH)
+.control
+set num_threads=1
+tran 5n {end} 0 20n
+wrdata {out} v(HIT) v(VTH)
 .endc
 """
 
@@ -213,7 +239,8 @@ def main():
     hits_22 = measure.count_hits(t, hit, vdd / 2, *WIN_Q2)
     noise_tran = _rms([v for ti, v in zip(t, sho) if WIN_BASE[0] <= ti <= WIN_BASE[1]])
 
-    # 5: trip points approached from above, final code and mid-scale
+    # 5: trip points approached from above, final code and mid-scale: a coarse .dc sweep, then a
+    # slow VTH ramp through the trip
     trips = {}
     for label, c in (("final", code), ("mid", 16)):
         coarse = f"trip_{label}_coarse.txt"
@@ -221,11 +248,11 @@ def main():
                                                  trip_body(c, VREF + 0.05, VREF - 0.05, 2e-3, coarse)))
         x, (h,) = read_wrdata(folder / coarse, 1)
         rough = measure.trip_from_above(x, h, vdd / 2)
-        fine = f"trip_{label}_fine.txt"
-        run(folder, f"trip_{label}_fine", deck("trip point, fine", header, netlist,
-                                               trip_body(c, rough + 2.5e-3, rough - 2.5e-3, 50e-6, fine)))
-        x, (h,) = read_wrdata(folder / fine, 1)
-        trips[label] = measure.trip_from_above(x, h, vdd / 2)
+        fine = f"trip_{label}_ramp.txt"
+        run(folder, f"trip_{label}_ramp", deck("trip point on a slow ramp", header, netlist,
+                                               ramp_body(c, rough, fine)))
+        tr, (h, vth) = read_wrdata(folder / fine, 2)
+        trips[label] = measure.trip_on_ramp(tr, vth, h, vdd / 2)
     thr_e = measure.electrons(vth_set - trips["final"], gain_sample)
     pretrim_e = measure.electrons(vth_set - trips["mid"], gain_sample)
 

@@ -11,6 +11,9 @@
 *   VSF    source level of the Mf replica; tracks the CSA input level minus ~0.12 V (OUT baseline)
 *   FAST   start-up flag: VDD from power-up for some tens of us, then 0 V; 0 V in the DC operating point
 * Junctions: one finger each, as=ad=W*0.34u, ps=pd=2*(W+0.34u). Bulks at their rail.
+* Noise: the four convention lines leave the block through RC low-pass filters (section at the end);
+* every device inside the block uses the unfiltered nodes IBIAS, vcni, vbpi, vcpi, so that the
+* block's own loops and the start-up timers do not see the filters' delay.
 .subckt bias VDD VSS IBIAS VBN VCN VBP VCP IPA VGF VSF FAST
 
 * --- NMOS master: five sink units, cascoded, diode-connected from the cascode drain (IBIAS node).
@@ -21,45 +24,45 @@ XMNM2 nm IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMNM3 nm IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNM4 nm IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNM5 nm IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC1 IBIAS VCN nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC2 IBIAS VCN nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC3 IBIAS VCN nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC4 IBIAS VCN nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC5 IBIAS VCN nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* VBN is the IBIAS node through a small rhigh (no DC current: gates only): two ports need a real element.
-XRBN IBIAS VBN VSS rhigh w=0.5u l=10u
+XMNC1 IBIAS vcni nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNC2 IBIAS vcni nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNC3 IBIAS vcni nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNC4 IBIAS vcni nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNC5 IBIAS vcni nm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* VBN is the IBIAS node through the VBN filter (end of the block): the sink units of the other blocks
+* copy the master's current noise times their number (25 in the CSA) unless VBN is filtered.
 
 * --- VCN generator: 50 nA into a diode (w=0.5u l=0.5u, the density of the cascode units) on a weak
 * device (w=0.3u l=15u, W/L 50x lower, gate also at VCN): in weak inversion the weak device drops
 * a few UT, so every sink unit sits at VDS ~0.08 to 0.13 V over the corners (block deck).
 * Its 50 nA comes from an uncascoded PMOS mirror fed by an NMOS half unit, so VCN does not depend
 * on VBP or VCP (no zero-current state: VBP's master needs VCN to start).
-XMNS1 ps VBN VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNS1 ps IBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPS1 ps ps VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPS2 VCN ps VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNG1 VCN VCN ng VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNG2 ng VCN VSS VSS sg13_lv_nmos w=0.3u l=15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPS2 vcni ps VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNG1 vcni vcni ng VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNG2 ng vcni VSS VSS sg13_lv_nmos w=0.3u l=15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * --- VBP master: an NMOS unit with its cascode sinks 100 nA from the PMOS unit and its cascode
 * (low-voltage cascode: VBP is taken at the cascode drain).
-XMNB1 nb VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB2 VBP VCN nb VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPB1 pb VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPB2 VBP VCP pb VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB1 nb IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB2 vbpi vcni nb VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPB1 pb vbpi VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB2 vbpi vcpi pb VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * --- VCP generator: a cascoded NMOS half unit sinks 50 nA from a PMOS diode (w=1u l=0.5u, the
 * density of the PMOS cascode units) under a weak PMOS (w=0.3u l=30u, gate at VCP) that sets the VSD of
 * every PMOS unit under its cascode (the CSA input devices kept ~0.3 V in the block deck at tt).
-XMNV1 nv VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNV2 VCP VCN nv VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPV1 VCP VCP pv VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPV2 pv VCP VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNV1 nv IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNV2 vcpi vcni nv VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPV1 vcpi vcpi pv VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPV2 pv vcpi VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * --- VSF: a replica of the CSA input PMOS (l=0.5u) at a higher current density: twelve w=0.3u
 * l=0.5u devices in series, diode-connected, at ~50 nA. In the block decks VSF - IN came out -0.13 V (tt),
 * -0.11 V (ss_cold), -0.14 V (ff_hot): same device length, so VT and mobility track the CSA input.
-XMNF1 nsf VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNF2 VSF VCN nsf VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNF1 nsf IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNF2 VSF vcni nsf VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPF1 sf1 VSF VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPF2 sf2 VSF sf1 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPF3 sf3 VSF sf2 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -75,22 +78,25 @@ XMPF12 VSF VSF sf11 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1
 
 * --- IPA chain. Stage A: a long NMOS (w=0.3u l=30u) at VBN sinks ~9 nA (8.5 to 9.5 nA over corners:
 * long devices track each other far better than narrow short ones). PMOS master 2 x w=8u l=1u.
-XMNA pa VBN VSS VSS sg13_lv_nmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNA pa IBIAS VSS VSS sg13_lv_nmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPA1 pa pa VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPA2 pa pa VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* IPA output: w=1u l=60u, ~1/620 of the master: ~15 pA into the CSA input.
-XMPO IPA pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Replica current: ten copies of the IPA device (separate instances) into the replica node R.
-XMPR1 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR2 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR3 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR4 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR5 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR6 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR7 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR8 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR9 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR10 r pa VDD VDD sg13_lv_pmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* IPA output: w=0.3u l=25u, ~1/700 of the master: 13 pA (tt), 12 pA (ss_cold), 18 pA (ff_hot) in the
+* channel. Small gate (7.5 um2): the first cut's w=1u l=60u gate put its induced gate-current noise
+* (the model's igig, growing with (f*Cg)^2) into IN, 5x the shot noise of its own 16 pA at 400 kHz;
+* at 7.5 um2 it is about equal to the shot noise. Narrower or shorter (w=0.15u l=8u) left 9 pA at ss_cold.
+XMPO IPA pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Replica current: ten copies of the IPA device (separate instances, same w=0.3u l=25u) into the replica node R.
+XMPR1 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR2 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR3 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR4 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR5 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR6 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR7 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR8 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR9 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR10 r pa VDD VDD sg13_lv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * --- VGF: the replica of Mf, ten Mf pairs (20 units w=0.5u l=10u) carrying 10 x IPA with source at VSF,
 * same current density as Mf at zero leakage, so OUT's baseline equals VSF. The replica drain R drives
@@ -119,15 +125,15 @@ XMRF19 r VGF VSF VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMRF20 r VGF VSF VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFO VDD r VGF VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * Follower bias: cascoded NMOS half unit, 50 nA (keeps the VGF pole well above the replica loop's crossover).
-XMFB1 nfb VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMFB2 VGF VCN nfb VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFB1 nfb IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFB2 VGF vcni nfb VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * --- Stage B: the boost and timer master: a w=0.3u l=30u sink at VBN (~9 nA, as stage A) into eight
 * PMOS units w=2u l=1u, so that one unit copies ~1.1 nA (identical units: a w=2u copy of a w=8u
-* master gave 1/27 instead of 1/4 at ff_hot, where these PMOS run at VSG ~0.1 V). Stage A's gate node
-* carries the 11 l=60u IPA/replica devices (~5 pF), which its 9 nA pulls to its level only after
-* ~100 us; stage B's node carries ~0.4 pF and settles in a few us.
-XMNB pbb VBN VSS VSS sg13_lv_nmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* master gave 1/27 instead of 1/4 at ff_hot, where these PMOS run at VSG ~0.1 V). Stage B's node
+* carries ~0.4 pF and settles in a few us; stage A's (master plus the 11 IPA/replica gates, ~1 pF) in
+* some tens of us.
+XMNB pbb IBIAS VSS VSS sg13_lv_nmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPB3 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPB4 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPB5 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -204,4 +210,20 @@ XMF2N fastb n2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.
 * restorer's switches and the supply)
 XMF3P FAST fastb VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMF3N FAST fastb VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* --- Bias-line filters: a rhigh w=0.5u l=3675u (~10 Mohm) in series and a cap_cmim 26u x 26u (~1 pF)
+* to the rail that the line's gates are referred to (VSS for VBN and VCN, VDD for VBP and VCP):
+* corner ~16 kHz, time constant ~10 us, short against FAST's ~75 us. (2 Mohm left the channel's
+* integrated output noise 5 % higher: the resistors' own noise below the corner.) At 400 kHz the unfiltered VCN and
+* VCP generators put ~0.4 uV/rtHz on their lines (the weak devices' noise through a high-impedance
+* diode node) and VBN carried the master's noise; filtered, every line carries < 25 nV/rtHz, and the
+* resistors' own noise is part of that. DC: each resistor carries only the gate leakage of the lines'
+* loads (< 0.15 mV across it in the channel at tt, ss_cold and ff_hot), so each line is defined at DC.
+XRFN IBIAS VBN VSS rhigh w=0.5u l=3675u
+XCFN VBN VSS cap_cmim w=26u l=26u
+XRFC vcni VCN VSS rhigh w=0.5u l=3675u
+XCFC VCN VSS cap_cmim w=26u l=26u
+XRFP vbpi VBP VSS rhigh w=0.5u l=3675u
+XCFP VBP VDD cap_cmim w=26u l=26u
+XRFQ vcpi VCP VSS rhigh w=0.5u l=3675u
+XCFQ VCP VDD cap_cmim w=26u l=26u
 .ends bias

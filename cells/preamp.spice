@@ -9,27 +9,32 @@
 *   VGF  common gate of Mf and Mpz (buffered, from the bias bank)
 * Junctions: one finger each, as=ad=W*0.34u, ps=pd=2*(W+0.34u). Bulks at their rail.
 .subckt preamp VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF
-* --- Input PMOS: 5 w=2u l=0.5u units at 0.5 uA each (0.25 uA/um; the shaper's input units run at
+* --- Input PMOS: 7 w=2u l=0.5u units at 0.5 uA each (0.25 uA/um; the shaper's input units run at
 * the same density and length, so SHI tracks IN: in this kit a single wide device does not scale
-* with W). 2.5 uA: gm ~56 uS in moderate inversion (11.2 uS a unit at tt), the most that the
-* 8 uW budget leaves; more units than this would add gate capacitance (~4.5 fF each) to the 55 fF
-* at IN for less and less speed.
+* with W). 3.5 uA: gm ~78 uS in moderate inversion (11.2 uS a unit at tt). Seven, not five:
+* the CSA's rise time is Cin*C_OUT/(gm*Cf), and each unit adds ~4.5 fF of gate to the ~85 fF at IN,
+* so two more units buy ~3 % of channel gain at ff_hot for 1 uA; the rest of the 8 uW goes to the
+* shaper's integrator, which buys more.
 XMIN1 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN2 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN3 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN4 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN5 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* PMOS cascode at VCP: 5 unit devices (w=2u l=0.5u), one per input unit at 0.5 uA: sized for the
+XMIN6 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN7 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS cascode at VCP: 7 unit devices (w=2u l=0.5u), one per input unit at 0.5 uA: sized for the
 * current, not as 100 nA units, because every cascode drain loads OUT (~2.4 fF a unit; 25 units
-* were ~60 fF of OUT's ~0.38 pF). pc sits ~0.06 V higher than under 100 nA units; the input
+* were ~60 fF of OUT's ~0.38 pF). pc sits ~0.05 V higher than under 100 nA units; the input
 * devices keep VSD ~0.24 V against VDsat ~0.12 V at tt.
 XMCP1 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP2 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP3 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP4 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP5 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* NMOS cascoded sink: 25 sink units (w=1u l=2u at VBN, 100 nA each, separate instances: the kit's
-* NMOS current grows much faster than W, so currents scale by unit count) under 25 cascode units:
+XMCP6 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCP7 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NMOS cascoded sink: 35 sink units (w=1u l=2u at VBN, 100 nA each, separate instances: the kit's
+* NMOS current grows much faster than W, so currents scale by unit count) under 35 cascode units:
 * the cascodes stay at the unit's density, because at 5x the density the sink's drain (~0.11 V
 * at tt already) falls below its VDsat and the CSA current drops.
 XMSN1 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -57,6 +62,16 @@ XMSN22 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMSN23 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN24 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN25 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN26 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN27 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN28 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN29 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN30 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN31 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN32 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN33 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN34 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN35 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN1 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN2 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN3 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -82,6 +97,16 @@ XMCN22 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMCN23 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN24 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN25 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN26 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN27 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN28 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN29 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN30 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN31 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN32 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN33 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN34 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN35 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- Feedback: Cf = 5 fF cap_cmim (1.77u x 1.77u: 1.5 fF/um2 x 3.13 um2 + 40 aF/um x 7.1 um).
 XCF OUT FB cap_cmim w=1.77u l=1.77u
@@ -90,10 +115,13 @@ XCF OUT FB cap_cmim w=1.77u l=1.77u
 XMF1 FB VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMF2 FB VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* --- Pole-zero block, N = 35: Mpz = 2N units of Mf's unit device (separate instances, drawn in
+* --- Pole-zero block, N = 50: Mpz = 2N units of Mf's unit device (separate instances, drawn in
 * common centroid around Mf), same gate and source, drains on SHI; Cpz = N units of Cf, OUT to SHI.
 * KCL at IN and at SHI: the current leaving SHI is N x (ILEAK + IPA + i_signal) at every instant.
-* Cpz (N x 5 fF) is most of OUT's load: the CSA's rise time scales with N + C_other/Cf.
+* N stays 50: Cpz (250 fF) is two thirds of OUT's ~0.37 pF, so the CSA's rise time scales with
+* N + C_other/Cf, but the shaper's gain is N/Cfs_eff and Rf's own distributed capacitance
+* (~34 fF) sets a floor under Cfs_eff; at N = 35 to 45 the channel's gain fell below 0.27 V/fC
+* at ff_hot, so N buys more gain through the shaper than it costs in CSA speed.
 XMPZ1 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ2 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ3 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -164,6 +192,36 @@ XMPZ67 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMPZ68 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ69 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ70 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ71 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ72 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ73 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ74 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ75 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ76 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ77 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ78 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ79 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ80 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ81 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ82 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ83 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ84 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ85 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ86 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ87 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ88 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ89 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ90 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ91 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ92 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ93 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ94 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ95 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ96 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ97 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ98 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ99 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ100 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCPZ1 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ2 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ3 OUT SHI cap_cmim w=1.77u l=1.77u
@@ -199,4 +257,19 @@ XCPZ32 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ33 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ34 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ35 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ36 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ37 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ38 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ39 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ40 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ41 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ42 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ43 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ44 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ45 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ46 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ47 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ48 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ49 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ50 OUT SHI cap_cmim w=1.77u l=1.77u
 .ends preamp

@@ -22,29 +22,43 @@
 *---------------------------------------------------------------------------------------------
 * Integrator amplifier: PMOS-input cascoded common-source stage.
 .subckt shaper_amp VDD VSS IN X VBN VCN VCP
-* input device: l=0.5u at 0.25 uA/um, as the preamp's input PMOS, so that SHI sits at IN's level
-XM1 d1 IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* PMOS cascode at VCP: keeps M1's drain fixed (gain, DIBL); 5x the unit's current density so
-* that its source sits higher and X can rise to ~VDD-0.25 V
-XM2 X VCP d1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* NMOS cascode at VCN: 5x the unit's density (narrower than the sink) so that the sink's drain
-* sits ~0.15 V and the cascode stays saturated down to X ~0.22 V (baseline 0.27 V)
-XM3 X VCN n3 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* sink 0.5 uA = 5 separate units of 1u/2u (one w=5u device gives ~0.72 uA in this kit: the
+* input device: two units w=2u l=0.5u at 0.5 uA each (0.25 uA/um, as the preamp's input PMOS, so
+* that SHI sits at IN's level). Two units, not one: gm ~21 uS roughly halves the integrator's
+* closed-loop pole (~60 ns with one unit), the largest single step in the channel's gain (+10 % at
+* tt for 0.5 uA, against +3 % for two more CSA input units)
+XM1a d1 IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1b d1 IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS cascode at VCP, one unit per M1 unit: keeps M1's drain fixed (gain, DIBL); 5x the unit's
+* current density so that its source sits higher and X can rise to ~VDD-0.25 V
+XM2a X VCP d1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2b X VCP d1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NMOS cascode at VCN, two units: 5x the unit's density (narrower than the sink) so that the
+* sink's drain sits ~0.15 V and the cascode stays saturated down to X ~0.22 V (baseline 0.27 V)
+XM3a X VCN n3 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3b X VCN n3 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sink 1 uA = 10 separate units of 1u/2u (one w=5u device gives ~0.72 uA in this kit: the
 * width does not scale linearly): M1's current; the restorer's copy sinks Rf's current beside it
 XM4a n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4b n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4c n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4d n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4e n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4f n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4g n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4h n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4i n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4j n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends shaper_amp
 
 *---------------------------------------------------------------------------------------------
 * Feedback network and passive pole.
 .subckt shaper_rc SHI X SHO VSS
-* Cfs = 30 fF (4.4 um square of cap_cmim); with Rf's shielded body (below) the feedback
-* capacitance is ~50 fF: N*Q/Cfs at X, G ~ k*N/Cfs ~0.3 V/fC (40 fF gave 0.24 at ff_hot)
-XCfs SHI X cap_cmim w=3.1u l=3.1u
+* Cfs = 5 fF (1.77 um square of cap_cmim, Cf's unit). Rf's own distributed capacitance to its
+* body at X adds ~34 fF (an AC run of this cell: Rf||Cfs is 49 fF with Cfs = 15 fF), so the
+* feedback capacitance is Cfs_eff ~39 fF and tau1 = Rf*Cfs_eff ~130 ns. Cfs is kept small because
+* Rf's part is a floor: the gain N/Cfs_eff ~1.3 V/fC x the pulse's ballistic factor ~0.27 is
+* ~0.36 V/fC at tt; with 15 fF and 30 fF the gain at ff_hot fell to 0.26 and 0.22
+XCfs SHI X cap_cmim w=1.77u l=1.77u
 * Rf = 3.4 Mohm in five series pieces (210 um of 0.5 um rhigh each, ~0.68 Mohm), so that its
 * distributed capacitance (~110 fF) is modelled: tau1 = Rf*Cfs ~170 ns. Body terminal at X,
 * not VSS (rhigh drawn over an n-well tied to X): with its ~110 fF to ground the line delays
@@ -55,20 +69,21 @@ XRf2 f1 f2 X rhigh w=0.5u l=210u
 XRf3 f2 f3 X rhigh w=0.5u l=210u
 XRf4 f3 f4 X rhigh w=0.5u l=210u
 XRf5 f4 X X rhigh w=0.5u l=210u
-* R2 ~0.97 Mohm (two 150 um pieces) with C2 = 100 fF plus the load (disc ~10 fF, restorer
-* gate, R2's own capacitance): tau2 ~120 ns, shorter than tau1 because the integrator's own
-* closed-loop pole (~140 ns) adds to the peaking time. C2 >> the disc input so the disc's kickback and spread matter
-* little; R2 >> 1/gm(M1) so the integrator's loop gain holds above 1/tau2
+* R2 ~0.97 Mohm (two 150 um pieces) with C2 = 55 fF (6 um square) plus the load (disc ~10 fF,
+* restorer gate, R2's own capacitance, 4 fF of wire): tau2 ~75 ns, shorter than tau1 because the
+* CSA's rise (~90 ns) and the integrator's closed-loop pole (~35 ns) add to the peaking time.
+* C2 still >> the disc input so the disc's kickback and spread matter little; R2 >> 1/gm(M1)
+* so the integrator's loop gain holds above 1/tau2
 XR2a X r2 VSS rhigh w=0.5u l=150u
 XR2b r2 SHO VSS rhigh w=0.5u l=150u
-XC2 SHO VSS cap_cmim w=7u l=7u
+XC2 SHO VSS cap_cmim w=6u l=6u
 .ends shaper_rc
 
 *---------------------------------------------------------------------------------------------
 * Baseline restorer: a symmetrical OTA (PMOS pair, 1:1 outputs, ~1 nA tail) integrates
 * SHO - VREF on Cint at node G; G drives the output PMOS Mr, which sources Rf's DC current
 * plus the pole-zero block's DC current into SHI. A copy Mrc of Mr is mirrored into a sink at
-* X, so that M1 keeps its 0.5 uA (and SHI its level) whatever Rf's current is at the corner.
+* X, so that M1 keeps its 1 uA (and SHI its level) whatever Rf's current is at the corner.
 .subckt shaper_blr VDD VSS SHI X SHO VREF VBP FAST
 * output device, moderate inversion (gm/I ~8) to keep the restorer's gain gm*Rf ~6 low;
 * saturated at VSD = VDD - SHI ~0.3 V; small gate (1.2 um2): its gate leakage (~2 pA) loads

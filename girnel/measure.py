@@ -70,6 +70,27 @@ def trip_from_above(x, hit, level):
     raise MeasureError("trip_from_above: the output never fires inside the sweep")
 
 
+RAMP_KICK = 10e-6   # V: largest step up of VTH on a falling ramp that still counts as falling
+
+
+def trip_on_ramp(t, vth, hit, level):
+    """The threshold at which the discriminator first fires while VTH falls slowly towards the
+    baseline (approached from above, as a rising pulse meets it): VTH at the first rise of
+    hit through level, interpolated. VTH must not rise while it is read, but for the few
+    microvolts that the discriminator's kickback puts on its source impedance."""
+    t, vth = _checked(t, vth, "trip_on_ramp")
+    _, hit = _checked(t, hit, "trip_on_ramp")
+    edges = rising_edges(t, hit, level)
+    if hit[0] >= level:
+        raise MeasureError("trip_on_ramp: the output is already high at the start of the ramp")
+    if not edges:
+        raise MeasureError("trip_on_ramp: the output never fires on the ramp")
+    upto = [v for ti, v in zip(t, vth) if ti <= edges[0]]
+    if any(b > a + RAMP_KICK for a, b in zip(upto, upto[1:])):
+        raise MeasureError("trip_on_ramp: VTH rises before the trip; the ramp must fall")
+    return value_at(t, vth, edges[0])
+
+
 def pulse_peak(t, v, t_base, t0, t1):
     """(baseline, peak above baseline, time of the peak) of a pulse in [t0, t1].
 

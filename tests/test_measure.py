@@ -121,3 +121,28 @@ def test_noise_sigma_known_answer():
     assert m.noise_sigma(2e-3, 5e19, 10e-9) == pytest.approx(2e-9, rel=1e-9)
     with pytest.raises(m.MeasureError):
         m.noise_sigma(0, 5e19, 10e-9)
+
+
+def test_trip_on_ramp_known_answer_and_direction():
+    t = [i * 1e-7 for i in range(201)]                  # 20 us
+    vth = [0.28 - 0.5e-3 * ti * 1e6 for ti in t]         # falls 0.5 mV/us from 0.28 V
+    hit = [1.2 if v < 0.2731 else 0.0 for v in vth]      # fires below 0.2731 V
+    assert m.trip_on_ramp(t, vth, hit, 0.6) == pytest.approx(0.2731, abs=0.06e-3)
+    kicked = list(vth)
+    kicked[50] += 5e-6                                   # a kickback of 5 uV is still a falling ramp
+    assert m.trip_on_ramp(t, kicked, hit, 0.6) == pytest.approx(0.2731, abs=0.06e-3)
+    bumped = list(vth)
+    bumped[50] += 1e-3                                   # a 1 mV step up is not
+    with pytest.raises(m.MeasureError):
+        m.trip_on_ramp(t, bumped, hit, 0.6)
+    rising = [0.26 + 0.5e-3 * ti * 1e6 for ti in t]
+    with pytest.raises(m.MeasureError):
+        m.trip_on_ramp(t, rising, [1.2 if v > 0.2731 else 0.0 for v in rising], 0.6)
+
+
+def test_trip_on_ramp_needs_a_low_start_and_a_trip():
+    t = [0, 1, 2]
+    with pytest.raises(m.MeasureError):
+        m.trip_on_ramp(t, [0.3, 0.29, 0.28], [1.2, 1.2, 1.2], 0.6)
+    with pytest.raises(m.MeasureError):
+        m.trip_on_ramp(t, [0.3, 0.29, 0.28], [0, 0, 0], 0.6)

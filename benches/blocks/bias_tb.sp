@@ -1,6 +1,7 @@
 * Girnel bias bank block deck: operating point, branch currents, probe units, boost and FAST timers.
 * IPA is printed with this deck's sign (negative = into the CSA input); ipa_at_10us is IPA plus the
-* phase-1 boost, boost_ends the rise of BSTB, fast_falls the fall of FAST.
+* phase-1 boost, boost_ends the rise of BSTB, fast_falls the fall of FAST; BIAS_FILTER_DC is the DC
+* drop across each bias-line filter resistor.
 * Corner: edit the five lines below the title (tt: mos_tt res_typ cap_typ 1.2 V 27 C;
 * ss_cold: mos_ss res_wcs cap_wcs 1.14 V -20 C; ff_hot: mos_ff res_bcs cap_bcs 1.26 V 70 C).
 * Run from benches/blocks (with the kit's .spiceinit there): ngspice -b bias_tb.sp
@@ -17,10 +18,11 @@ vdd vddb 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vmdd vddb vdd 0
 vss vss 0 0
 
-* bench current: 500 nA with a real source impedance (100 Mohm, 1 pF)
+* bench current: 500 nA with a real source impedance (100 Mohm, 10 pF as the channel fixture's pad:
+* with 1 pF ngspice stopped with 'timestep too small' at node ib at the end of the boost)
 ibias 0 ib 500n
 rib ib 0 100meg
-cib ib 0 1p
+cib ib 0 10p
 vmib ib ibx 0
 Xb vdd vss ibx vbn vcn vbp vcp ipa vgf vsf fast bias
 
@@ -79,6 +81,12 @@ let b_stagea = @n.xb.xmna.nsg13_lv_nmos[ids]
 let b_replica = 20*@n.xb.xmrf1.nsg13_lv_nmos[ids]
 let b_timer = @n.xb.xmt1.nsg13_lv_pmos[ids] + @n.xb.xmt2.nsg13_lv_pmos[ids]
 let b_stageb = @n.xb.xmnb.nsg13_lv_nmos[ids]
+* DC across the four bias-line filters (gate leakage of the loads through ~10 Mohm; should stay < 1 mV)
+let f_vbn = v(ibx) - v(vbn)
+let f_vcn = v(xb.vcni) - v(vcn)
+let f_vbp = v(xb.vbpi) - v(vbp)
+let f_vcp = v(xb.vcpi) - v(vcp)
+echo "BIAS_FILTER_DC vbn=$&f_vbn vcn=$&f_vcn vbp=$&f_vbp vcp=$&f_vcp"
 echo "BIAS_BRANCH master=$&b_master vcn_feed=$&b_vcnfeed vcn_gen=$&b_vcngen vbp_master=$&b_vbp vcp_gen=$&b_vcp vsf=$&b_vsf follower=$&b_fol stageA=$&b_stagea replica=$&b_replica timer=$&b_timer stageB=$&b_stageb"
 set vv = "$&v(vdd)"
 set vgf0 = "$&v(vgf)"

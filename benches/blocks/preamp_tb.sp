@@ -62,8 +62,8 @@ echo "OP0 vbn=$&v(vbn) vcn=$&v(vcn) vbp=$&v(vbp) vcp=$&v(vcp) ibias_pin=$&v(ibx)
 let ipa0 = i(vmipa)
 let ishi0 = i(vshi)
 let idd0 = -i(vmdd)
-let isink = 25*@n.xp.xmsn1.nsg13_lv_nmos[ids]
-let gmin1 = 5*@n.xp.xmin1.nsg13_lv_pmos[gm]
+let isink = 35*@n.xp.xmsn1.nsg13_lv_nmos[ids]
+let gmin1 = 7*@n.xp.xmin1.nsg13_lv_pmos[gm]
 let imf = @n.xp.xmf1.nsg13_lv_nmos[ids] + @n.xp.xmf2.nsg13_lv_nmos[ids]
 echo "OP0 ipa=$&ipa0 ishi_out=$&ishi0 idd_total=$&idd0 csa_current=$&isink gm_in=$&gmin1 i_mf=$&imf"
 set in0 = "$&v(in)"

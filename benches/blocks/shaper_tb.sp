@@ -101,20 +101,21 @@ print v(shi) v(xsh.x) v(sho) v(xsh.xb.g) v(xsh.xb.tail) v(xsh.xa.d1) v(xsh.xa.n3
 print v(xsh.xb.na) v(xsh.xb.nb) v(xsh.xb.pa) v(xsh.xb.dc)
 let sho_minus_vref_mv = 1000*(v(sho)-v(vref))
 print sho_minus_vref_mv
-echo "=== branch currents (A): M1, sink M4 (5 units), Mr, Mrc, Mxc, OTA tail, OTA outputs"
-print @n.xsh.xa.xm1.nsg13_lv_pmos[ids]
-let isink = @n.xsh.xa.xm4a.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4b.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4c.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4d.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4e.nsg13_lv_nmos[ids]
+echo "=== branch currents (A): M1 (2 units), sink M4 (10 units), Mr, Mrc, Mxc, OTA tail, OTA outputs"
+let im1 = @n.xsh.xa.xm1a.nsg13_lv_pmos[ids]+@n.xsh.xa.xm1b.nsg13_lv_pmos[ids]
+print im1
+let isink = @n.xsh.xa.xm4a.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4b.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4c.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4d.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4e.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4f.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4g.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4h.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4i.nsg13_lv_nmos[ids]+@n.xsh.xa.xm4j.nsg13_lv_nmos[ids]
 print isink
 print @n.xsh.xb.xmr.nsg13_lv_pmos[ids] @n.xsh.xb.xmrc.nsg13_lv_pmos[ids] @n.xsh.xb.xmxc.nsg13_lv_nmos[ids]
 print @n.xsh.xb.xmts.nsg13_lv_pmos[ids] @n.xsh.xb.xmoa1.nsg13_lv_nmos[ids] @n.xsh.xb.xmob1.nsg13_lv_nmos[ids] @n.xsh.xb.xmpo.nsg13_lv_pmos[ids] @n.xsh.xb.xmsf.nsg13_lv_pmos[ids]
 echo "=== saturation margins vds - vdsat (V): M1 M2 M3 M4a Mr Mxc"
-print @n.xsh.xa.xm1.nsg13_lv_pmos[vds]-@n.xsh.xa.xm1.nsg13_lv_pmos[vdss]
-print @n.xsh.xa.xm2.nsg13_lv_pmos[vds]-@n.xsh.xa.xm2.nsg13_lv_pmos[vdss]
-print @n.xsh.xa.xm3.nsg13_lv_nmos[vds]-@n.xsh.xa.xm3.nsg13_lv_nmos[vdss]
+print @n.xsh.xa.xm1a.nsg13_lv_pmos[vds]-@n.xsh.xa.xm1a.nsg13_lv_pmos[vdss]
+print @n.xsh.xa.xm2a.nsg13_lv_pmos[vds]-@n.xsh.xa.xm2a.nsg13_lv_pmos[vdss]
+print @n.xsh.xa.xm3a.nsg13_lv_nmos[vds]-@n.xsh.xa.xm3a.nsg13_lv_nmos[vdss]
 print @n.xsh.xa.xm4a.nsg13_lv_nmos[vds]-@n.xsh.xa.xm4a.nsg13_lv_nmos[vdss]
 print @n.xsh.xb.xmr.nsg13_lv_pmos[vds]-@n.xsh.xb.xmr.nsg13_lv_pmos[vdss]
 print @n.xsh.xb.xmxc.nsg13_lv_nmos[vds]-@n.xsh.xb.xmxc.nsg13_lv_nmos[vdss]
-print @n.xsh.xb.xmr.nsg13_lv_pmos[gm] @n.xsh.xa.xm1.nsg13_lv_pmos[gm]
+print @n.xsh.xb.xmr.nsg13_lv_pmos[gm] @n.xsh.xa.xm1a.nsg13_lv_pmos[gm]
 echo "=== block supply current (A), the four 100 nA bias stand-ins excluded:"
 let iblk = -i(vdd) - 4*100n
 print iblk

@@ -66,3 +66,35 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   zero current. Fix: VCN has its own uncascoded PMOS feed.
 - **ngspice's default gmin.** 1e-12 S puts ~1 pA on every picoamp node. Fix: gmin = 1e-15 in the
   sign-off options and the block decks.
+
+## Second cut
+
+- **The CSA's output load was overestimated.** A first reading gave 0.67 pF on OUT from the
+  magnitude of an AC injection, which includes the loop's resistive part (~3 uS); the imaginary
+  part gives 0.38 pF, mostly Cpz. Fix: the rise time was attacked through the shaper and the
+  cascode count (25 PMOS cascode units to 7), not through N.
+- **NMOS cascodes at five times the unit's density slowed the CSA.** The sink's drain fell below
+  its saturation voltage. Fix: the NMOS cascodes stay at the unit's density.
+- **A smaller N lost gain.** Rf's distributed capacitance (~34 fF) floors the effective feedback
+  capacitance, so N/Cfs_eff fell (N = 35 gave 0.213 V/fC at tt). Fix: N = 50 kept; the
+  integrator's input doubled (two units, 1 uA) and Cfs cut to 5 fF (effective ~39 fF).
+- **The trim LSB rose with temperature** (0.80, 1.04, 1.30 mV at ss_cold, tt, ff_hot), because
+  the DAC unit was a fixed share of the bias current while the pair's gm goes as 1/UT. Fix: the
+  DAC reference is two long (l=6u) NMOS in series on VBN, whose lower threshold makes their
+  current fall with temperature: 1.08, 1.04, 1.05 mV.
+- **The timer's DC state was held by 0.36 nA.** During gmin stepping FAST flipped, and the
+  channel's operating point failed at ss_cold (and needed source stepping at tt). Fix: a latch
+  PMOS pulls each timer capacitor to VDD once the timer has run out, so ~0.1 uA holds the DC state.
+- **The IPA boost was 0.33 nA at ff_hot, then 0.14 nA.** A w=2u copy of a w=8u master copied 1/27,
+  not 1/4; then an off NMOS pull-down leaked ~1 nA. Fix: identical w=2u l=1u units, and a PMOS
+  pull-down.
+- **Timers fired early at ff_hot** (boost ending at 4.9 us): the supply ramp coupled ~0.27 V onto
+  the timer capacitor through the detector's gate. Fix: a small detector PMOS, larger capacitors
+  and a separate small master for the timers.
+- **ngspice stopped at the timers' edges of the ss_cold start-up** ("timestep too small",
+  node ibias, at 75 us): the bench current's pin had only 1 pF. Fix: 10 pF of pad, trace and
+  source capacitance on IBIAS in the fixture.
+- **A .dc sweep through the discriminator's flip failed to converge** on some mismatch seeds
+  (the continuation point after the flip found no solution, and gmin and source stepping failed
+  there). Fix: the trip point is read on a slow VTH ramp (0.25 mV/us) after a coarse .dc sweep;
+  the transient integrates through the flip.
