@@ -9,12 +9,14 @@
 *   IPA    picoamp current (10 to 20 pA) sourced into the CSA input; ~1 nA while FAST is high
 *   VGF    gate of the CSA feedback transistor Mf and of the pole-zero mirror Mpz (buffered)
 *   VSF    source level of the Mf replica; tracks the CSA input level minus ~0.12 V (OUT baseline)
+*   VBND   VBN's level on a line of its own for the discriminator and the trim DAC
+*   VBPD   VBP's level on a line of its own for the discriminator
 *   FAST   start-up flag: VDD from power-up for some tens of us, then 0 V; 0 V in the DC operating point
 * Junctions: one finger each, as=ad=W*0.34u, ps=pd=2*(W+0.34u). Bulks at their rail.
 * Noise: the four convention lines leave the block through RC low-pass filters (section at the end);
 * every device inside the block uses the unfiltered nodes IBIAS, vcni, vbpi, vcpi, so that the
 * block's own loops and the start-up timers do not see the filters' delay.
-.subckt bias VDD VSS IBIAS VBN VCN VBP VCP IPA VGF VSF FAST
+.subckt bias VDD VSS IBIAS VBN VCN VBP VCP IPA VGF VSF FAST VBND VBPD
 
 * --- NMOS master: five sink units, cascoded, diode-connected from the cascode drain (IBIAS node).
 * The cascodes hold the master sinks at the same VDS as every copy: l=2u units have strong DIBL
@@ -226,4 +228,23 @@ XRFP vbpi VBP VSS rhigh w=0.5u l=3675u
 XCFP VBP VDD cap_cmim w=26u l=26u
 XRFQ vcpi VCP VSS rhigh w=0.5u l=3675u
 XCFQ VCP VDD cap_cmim w=26u l=26u
+
+* --- Discriminator and trim DAC lines, VBND and VBPD: the unit gate levels from cascoded diodes of
+* their own, each fed by one unit copied from the masters, so that the comparator's and the DAC's
+* switching edges kick only these lines. On the front end's lines (high impedance behind their
+* 10 Mohm filters) the same edges had put ~8 mV rms on the integrator output during calibration.
+XMDP1 pdd vbpi VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDP2 VBND vcpi pdd VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NMOS unit and its cascode, diode-connected from the cascode drain as the master is: VBND carries
+* the master's level at the same VDS, so the disc's and DAC's units copy 100 nA as every other unit
+XMDN1 ndx VBND VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDN2 VBND vcni ndx VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDN3 ndd IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDN4 VBPD vcni ndd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS unit and its cascode, diode-connected from the cascode drain, as the VBP master
+XMDP3 pdx VBPD VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDP4 VBPD vcpi pdx VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ~0.34 pF on each line (cap_cmim 15u x 15u): the edges' charge lands here, not on the diodes' 1/gm alone
+XCDN VBND VSS cap_cmim w=15u l=15u
+XCDP VBPD VDD cap_cmim w=15u l=15u
 .ends bias

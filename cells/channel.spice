@@ -7,13 +7,15 @@
 *   SHF - the integrator feedback node (Rf, Cfs) against SHI, the integrator input gate;
 *   BLR - the baseline restorer's output current against SHI.
 * Signal flow: IN -> preamp -> OUT -> pole-zero (Mpz, Cpz) -> SHI -> shaper -> SHO -> disc -> HIT.
+* The discriminator and the trim DAC take their unit gate levels from lines of their own (VBND,
+* VBPD): their switching must not reach the front end's filtered bias lines.
 
 .subckt channel_core VDD VSS IBIAS IN FB SHI SHF BLR VREF VTH T0 T1 T2 T3 T4 HIT
-xbias VDD VSS IBIAS VBN VCN VBP VCP IN VGF VSF FAST bias
+xbias VDD VSS IBIAS VBN VCN VBP VCP IN VGF VSF FAST VBND VBPD bias
 xpre  VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF preamp
 xsh   VDD VSS SHI SHF BLR SHO VREF VBN VCN VBP VCP FAST shaper
-xdisc VDD VSS SHO VTH TRIMP TRIMN HIT VBN VCN VBP VCP disc
-xdac  VDD VSS VBN T0 T1 T2 T3 T4 TRIMP TRIMN trimdac
+xdisc VDD VSS SHO VTH TRIMP TRIMN HIT VBND VCN VBPD VCP disc
+xdac  VDD VSS VBND T0 T1 T2 T3 T4 TRIMP TRIMN trimdac
 * Estimated wire loads (metal over substrate, about 0.1 fF/um for the routes a ~60 x 50 um
 * core needs); plain capacitors because they model routing, not a drawn device.
 cw_in   IN   VSS 5f     $ detector bump to the CSA gate, ~50 um

@@ -24,7 +24,7 @@ ibias 0 ib 500n
 rib ib 0 100meg
 cib ib 0 10p
 vmib ib ibx 0
-Xb vdd vss ibx vbn vcn vbp vcp ipa vgf vsf fast bias
+Xb vdd vss ibx vbn vcn vbp vcp ipa vgf vsf fast vbnd vbpd bias
 
 * IPA into a stand-in for the CSA input: an ideal source at the level of a CSA input unit
 * (sg13_lv_pmos w=2u l=0.5u at 0.5 uA), set from that replica in .control

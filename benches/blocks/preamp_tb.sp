@@ -22,7 +22,7 @@ ibias 0 ib 500n
 rib ib 0 100meg
 cib ib 0 1p
 vmib ib ibx 0
-Xb vdd vss ibx vbn vcn vbp vcp ipa vgf vsf fast bias
+Xb vdd vss ibx vbn vcn vbp vcp ipa vgf vsf fast vbnd vbpd bias
 
 * IPA wired to IN through an ammeter
 vmipa ipa in 0

@@ -1,0 +1,40 @@
+Second review of the plan: cases and how they stand
+====================================================
+
+Three cases found by reading the plan and the specification, each run here with the shortest
+simulation that shows it. The project's review table for the first review's findings (R1 to R8)
+is docs/review.md; the figures below name the bench and corner that made them, all on the
+schematic.
+
+1. Start-up leaves the preamplifier input to charge from picoamps
+-----------------------------------------------------------------
+
+After a supply ramp IN starts low and OUT rails at VDD; Mf lifts IN only to about VGF, some
+0.12 V short of its operating point, and the picoamp feedback bias alone would need hundreds of
+microseconds to finish. The shaper's baseline is held by the restorer all that time, so a test
+of SHO alone passes with a dead preamplifier.
+
+Fix and test: the bias bank boosts the current into IN to ~1.2 nA for its first ~30 us (phase 1
+of FAST), then keeps the restorer fast until FAST falls; the startup bench runs 2 ms from a 1 us
+supply ramp and holds OUT to its operating point (2 mV) as well as SHO (0.5 mV); its figure is the
+later of the two. STARTUP_RESULT
+
+2. A restorer released by the calibrator would trim a moving baseline
+---------------------------------------------------------------------
+
+If the calibrator ended the restorer's fast mode by a count, the release would come after RST_N,
+and the search would trim a baseline still settling from one mode's offset to the other's.
+
+Fix and test: no release by the calibrator. FAST is ended by a timer inside the bias bank; the
+startup bench includes the release and the settling after it (its fast_release_us figure), and
+the calibration bench starts from the operating point, where FAST is low. RELEASE_RESULT
+
+3. The restorer's phase margin had no leakage condition
+-------------------------------------------------------
+
+With a fixed current for Rf's share, the restorer's output device would carry 1 to 51 nA, and
+its gm (and the loop's crossover) would move fifty-fold with leakage.
+
+Fix and test: the restorer carries all of Rf's DC current (no fixed source), so its current
+moves by ~30 % with leakage; the loops bench opens every loop at zero leakage and at 1 nA at every
+corner, and each locked figure is the worse of the two. LOOPS_RESULT
