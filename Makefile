@@ -44,7 +44,8 @@ noise: args
 	@echo "ENC above is an estimate from .noise (ngspice has no periodic noise analysis)."
 
 mc: args cosim
-	signoff sim $(CONFIG) channel --corner $(corner_$(CORNER)) --samples $(SEEDS)
+	signoff sim $(CONFIG) channel --corner $(corner_$(CORNER)) --samples $(SEEDS) --out build/mc
+	$(PYTHON) -m girnel.mc_table build/mc/spec/channel
 
 test:
 	$(PYTHON) -m pytest -q tests

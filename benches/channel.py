@@ -11,8 +11,8 @@ the corner's models, temperature, vdd and seed, and the cells' netlist). Steps:
      calibration with seeded noise at IN (trrandom), VTH stepped to VREF + 820 e x G(corner),
      5 us of baseline, a 1640 e pulse and a 6100 e pulse, noise on until the end;
   5. the trip point with the final code frozen and no noise, and again at code 16, VTH falling
-     towards the baseline (as a rising pulse meets it; design review R6): a coarse .dc sweep,
-     then a slow ramp through the trip.
+     towards the baseline (as a rising pulse meets it; design review R6): a coarse ramp at
+     10 mV/us, then a slow one at 0.25 mV/us through the coarse trip.
 Prints: cycles, thr_e, pretrim_e, hits_5p9, false_hits, hits_22 (the locked figures) and the
 gains, peaking time, baseline, code, votes and their spacing, noise and CPU time.
 """
@@ -102,34 +102,24 @@ echo "res_z2 = $&z2int"
 """
 
 
-def trip_body(code, top, bottom, step, out):
-    """Coarse DC sweep of VTH from top down to bottom with the code frozen and no noise."""
-    return params(code, top) + f"""
-vthsrc vth_src 0 {{vth0}}
-rthsrc vth_src VTH 10k
-cthpad VTH 0 1p
-xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
-.control
-set num_threads=1
-dc vthsrc {top} {bottom} {-step}
-wrdata {out} v(HIT)
-.endc
-"""
+RAMP_SETTLE = 1e-6           # s: VTH held 50 mV above the reference while the disc settles
+FAST_RATE = 10e-3 / 1e-6     # V/s: the coarse ramp, 10 mV/us over +-50 mV
+SLOW_RATE = 0.25e-3 / 1e-6   # V/s: the fine ramp, 0.25 mV/us, slow beside the disc's ~0.3 us decision
+SLOW_ABOVE, SLOW_BELOW = 6e-3, 2e-3   # the fine ramp's span about the coarse trip (the coarse one lags)
 
 
-RAMP_RATE = 0.25e-3 / 1e-6   # V/s: 0.25 mV/us, slow beside the disc's ~0.3 us decision
-RAMP_ABOVE, RAMP_BELOW = 3e-3, 2e-3
-
-
-def ramp_body(code, rough, out):
-    """VTH held 50 mV above the reference (an easy operating point), brought in 2 us to 3 mV above
-    the coarse trip, then falling 0.25 mV/us to 2 mV below it, with the code frozen and no noise:
-    the disc's trip approached from above. A DC sweep through the comparator's regenerative
-    flip failed to converge on some seeds, where the transient integrates through it."""
-    start, slow_from = VREF + 0.05, rough + RAMP_ABOVE
-    end = 2.5e-6 + (RAMP_ABOVE + RAMP_BELOW) / RAMP_RATE
-    return params(code, start) + f"""
-vthsrc vth_src 0 DC {start} PWL(0 {start} 0.5u {start} 2.5u {slow_from} {end} {rough - RAMP_BELOW})
+def ramp_body(code, top, bottom, rate, out):
+    """VTH held at VREF + 50 mV (well above any trip, where the disc settles to its one state),
+    brought to top by the end of RAMP_SETTLE + 1 us, then falling at rate to bottom, with the
+    code frozen and no noise: the disc's trip approached from above. (A .dc sweep through the
+    comparator's regenerative flip failed to converge on some seeds, and its first point found a
+    wrong state on another; the transient integrates through both.) Returns the deck body and
+    the time from which the ramp is read."""
+    hold = VREF + 0.05
+    t_read = RAMP_SETTLE + 1e-6
+    end = t_read + (top - bottom) / rate
+    return params(code, hold) + f"""
+vthsrc vth_src 0 DC {hold} PWL(0 {hold} {RAMP_SETTLE} {hold} {t_read} {top} {end} {bottom})
 rthsrc vth_src VTH 10k
 cthpad VTH 0 1p
 xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
@@ -139,7 +129,7 @@ set num_threads=1
 tran 5n {end} 0 20n
 wrdata {out} v(HIT) v(VTH)
 .endc
-"""
+""", t_read
 
 
 def calibration_body(vth_set, sigma, vdd, vddd):
@@ -239,20 +229,18 @@ def main():
     hits_22 = measure.count_hits(t, hit, vdd / 2, *WIN_Q2)
     noise_tran = _rms([v for ti, v in zip(t, sho) if WIN_BASE[0] <= ti <= WIN_BASE[1]])
 
-    # 5: trip points approached from above, final code and mid-scale: a coarse .dc sweep, then a
-    # slow VTH ramp through the trip
+    # 5: trip points approached from above, final code and mid-scale: a coarse ramp, then a slow
+    # one through the coarse trip
     trips = {}
     for label, c in (("final", code), ("mid", 16)):
-        coarse = f"trip_{label}_coarse.txt"
-        run(folder, f"trip_{label}_coarse", deck("trip point, coarse", header, netlist,
-                                                 trip_body(c, VREF + 0.05, VREF - 0.05, 2e-3, coarse)))
-        x, (h,) = read_wrdata(folder / coarse, 1)
-        rough = measure.trip_from_above(x, h, vdd / 2)
-        fine = f"trip_{label}_ramp.txt"
-        run(folder, f"trip_{label}_ramp", deck("trip point on a slow ramp", header, netlist,
-                                               ramp_body(c, rough, fine)))
-        tr, (h, vth) = read_wrdata(folder / fine, 2)
-        trips[label] = measure.trip_on_ramp(tr, vth, h, vdd / 2)
+        body, t_read = ramp_body(c, VREF + 0.05, VREF - 0.05, FAST_RATE, f"trip_{label}_coarse.txt")
+        run(folder, f"trip_{label}_coarse", deck("trip point on a coarse ramp", header, netlist, body))
+        tr, (h, vth) = read_wrdata(folder / f"trip_{label}_coarse.txt", 2)
+        rough = measure.trip_on_ramp(tr, vth, h, vdd / 2, t_read)
+        body, t_read = ramp_body(c, rough + SLOW_ABOVE, rough - SLOW_BELOW, SLOW_RATE, f"trip_{label}_fine.txt")
+        run(folder, f"trip_{label}_fine", deck("trip point on a slow ramp", header, netlist, body))
+        tr, (h, vth) = read_wrdata(folder / f"trip_{label}_fine.txt", 2)
+        trips[label] = measure.trip_on_ramp(tr, vth, h, vdd / 2, t_read)
     thr_e = measure.electrons(vth_set - trips["final"], gain_sample)
     pretrim_e = measure.electrons(vth_set - trips["mid"], gain_sample)
 

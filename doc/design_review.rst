@@ -3,7 +3,7 @@ Second review of the plan: cases and how they stand
 
 Three cases found by reading the plan and the specification, each run here with the shortest
 simulation that shows it. The project's review table for the first review's findings (R1 to R8)
-is docs/review.md; the figures below name the bench and corner that made them, all on the
+is the Review table; the figures below name the bench and corner that made them, all on the
 schematic.
 
 1. Start-up leaves the preamplifier input to charge from picoamps

@@ -49,43 +49,26 @@ def count_hits(t, v, level, t0, t1):
     return len(rising_edges(t, v, level, t0, t1))
 
 
-def trip_from_above(x, hit, level):
-    """The swept threshold at which the discriminator first fires, approached from above.
-
-    x is a threshold sweep in falling order (as a rising pulse meets it) and hit the
-    output at each point; returns x where hit first crosses level upward, interpolated.
-    """
-    x, hit = list(x), list(hit)
-    if len(x) != len(hit) or len(x) < 2:
-        raise MeasureError("trip_from_above: need two equal-length series of at least two points")
-    if any(not (math.isfinite(a) and math.isfinite(b)) for a, b in zip(x, hit)):
-        raise MeasureError("trip_from_above: a value is not finite")
-    if any(b >= a for a, b in zip(x, x[1:])):
-        raise MeasureError("trip_from_above: the sweep must fall strictly (approach from above)")
-    if hit[0] >= level:
-        raise MeasureError("trip_from_above: the output is already high at the top of the sweep")
-    for i in range(1, len(x)):
-        if hit[i - 1] < level <= hit[i]:
-            return x[i - 1] + (level - hit[i - 1]) * (x[i] - x[i - 1]) / (hit[i] - hit[i - 1])
-    raise MeasureError("trip_from_above: the output never fires inside the sweep")
-
-
 RAMP_KICK = 10e-6   # V: largest step up of VTH on a falling ramp that still counts as falling
 
 
-def trip_on_ramp(t, vth, hit, level):
-    """The threshold at which the discriminator first fires while VTH falls slowly towards the
+def trip_on_ramp(t, vth, hit, level, t_start=None):
+    """The threshold at which the discriminator first fires while VTH falls towards the
     baseline (approached from above, as a rising pulse meets it): VTH at the first rise of
-    hit through level, interpolated. VTH must not rise while it is read, but for the few
+    hit through level after t_start (default: the first sample), interpolated. The output
+    must be low at t_start, and VTH must not rise from then to the trip, but for the few
     microvolts that the discriminator's kickback puts on its source impedance."""
     t, vth = _checked(t, vth, "trip_on_ramp")
     _, hit = _checked(t, hit, "trip_on_ramp")
-    edges = rising_edges(t, hit, level)
-    if hit[0] >= level:
+    start = t[0] if t_start is None else t_start
+    if not (t[0] <= start < t[-1]):
+        raise MeasureError("trip_on_ramp: the start lies outside the waveform")
+    edges = rising_edges(t, hit, level, start, t[-1])
+    if value_at(t, hit, start) >= level:
         raise MeasureError("trip_on_ramp: the output is already high at the start of the ramp")
     if not edges:
         raise MeasureError("trip_on_ramp: the output never fires on the ramp")
-    upto = [v for ti, v in zip(t, vth) if ti <= edges[0]]
+    upto = [v for ti, v in zip(t, vth) if start <= ti <= edges[0]]
     if any(b > a + RAMP_KICK for a, b in zip(upto, upto[1:])):
         raise MeasureError("trip_on_ramp: VTH rises before the trip; the ramp must fall")
     return value_at(t, vth, edges[0])

@@ -47,24 +47,6 @@ def test_window_outside_waveform_fails():
         m.count_hits([0, 1], [0, 1], 0.5, 0, 2)
 
 
-def test_trip_from_above_known_answer():
-    x = [0.30, 0.29, 0.28, 0.27, 0.26]
-    hit = [0.0, 0.0, 0.0, 1.2, 1.2]      # fires between 0.28 and 0.27
-    assert m.trip_from_above(x, hit, 0.6) == pytest.approx(0.275, abs=1e-9)
-
-
-def test_trip_from_above_refuses_a_rising_sweep():
-    with pytest.raises(m.MeasureError):
-        m.trip_from_above([0.26, 0.27, 0.28], [1.2, 0, 0], 0.6)
-
-
-def test_trip_from_above_needs_a_low_start_and_a_trip():
-    with pytest.raises(m.MeasureError):
-        m.trip_from_above([0.3, 0.2], [1.2, 1.2], 0.6)
-    with pytest.raises(m.MeasureError):
-        m.trip_from_above([0.3, 0.2], [0.0, 0.0], 0.6)
-
-
 def test_pulse_peak_known_answer_and_sign():
     t = ramp(1001, 4e-6)
     v = [0.27 + (0.05 * math.exp(-((x - 2.25e-6) / 0.2e-6) ** 2) if x > 2e-6 else 0) for x in t]
@@ -146,3 +128,15 @@ def test_trip_on_ramp_needs_a_low_start_and_a_trip():
         m.trip_on_ramp(t, [0.3, 0.29, 0.28], [1.2, 1.2, 1.2], 0.6)
     with pytest.raises(m.MeasureError):
         m.trip_on_ramp(t, [0.3, 0.29, 0.28], [0, 0, 0], 0.6)
+
+
+def test_trip_on_ramp_reads_only_after_its_start():
+    # held high above the trip for 1 us while the output settles from a wrong start, then falling
+    t = [i * 1e-7 for i in range(201)]
+    vth = [0.32 if ti < 1e-6 else 0.32 - 10e-3 * (ti - 1e-6) * 1e6 for ti in t]
+    hit = [1.2 if ti < 0.3e-6 else (1.2 if v < 0.2731 else 0.0) for ti, v in zip(t, vth)]
+    assert m.trip_on_ramp(t, vth, hit, 0.6, 1e-6) == pytest.approx(0.2731, abs=1.1e-3)
+    with pytest.raises(m.MeasureError):
+        m.trip_on_ramp(t, vth, hit, 0.6)          # from the first sample the output starts high
+    with pytest.raises(m.MeasureError):
+        m.trip_on_ramp(t, vth, hit, 0.6, 30e-6)   # a start outside the waveform

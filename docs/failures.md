@@ -98,3 +98,29 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   (the continuation point after the flip found no solution, and gmin and source stepping failed
   there). Fix: the trip point is read on a slow VTH ramp (0.25 mV/us) after a coarse .dc sweep;
   the transient integrates through the flip.
+- **The discriminator's edges reached the front end through the bias lines.** With the bias
+  lines behind 10 Mohm filters, every switching edge of the discriminator and the trim DAC
+  (their current limiters and switches share VBN and VBP) moved the lines, and the integrator
+  output carried ~8 mV rms during calibration with no noise injected (SHO 5.2 mV rms, against
+  0.33 mV with 100 pF bench capacitors on the four lines). The trim spread over 8 seeds at tt was
+  67 e. Fix: the discriminator and the DAC take their unit levels from lines of their own (VBND,
+  VBPD), from cascoded diodes fed by one unit each: SHO 0.48 mV rms with no noise, spread 23.6 e.
+
+## Rows still missed
+
+### trimmed_spread (sigma <= 20 e over 20 seeds at each corner)
+
+Each attempt is a whole-channel calibration run of the channel bench on the schematic, 20
+mismatch seeds a corner, noise injected at IN from the corner's 0 nA .noise.
+
+| attempt | change | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| 1 | first whole channel: bias lines shared with the discriminator, votes 1/1/1/3/9 | 67.4 e (8 seeds) | not run | not run | `signoff sim ... channel --corner tt --samples 8` |
+| 2 | the discriminator and DAC on bias lines of their own | 28.6 e | 23.3 e (19 seeds; one seed's trip sweep did not converge) | 30.3 e | `signoff run signoff/girnel.toml`, second cut |
+| 3 | votes 1/1/3/3/7 (bit 2 decided by three looks) | ATTEMPT3_TT | ATTEMPT3_SS | ATTEMPT3_FF | ATTEMPT3_RUN |
+
+What limits it: the baseline noise at SHO is ~36 e rms at zero leakage (noise bench, a .noise
+estimate), about 2 trim LSB, where the plan's vote budget assumed 20 to 25 e. At the shaper's band
+the largest contributors are the restorer's output device, the CSA's input devices, Mf and the
+picoamp source (a per-device .noise breakdown at 300 kHz). A longer restorer output device cut
+the ENC by only 4 % and made the ss_cold start-up miss (538 us), so it was not kept.
