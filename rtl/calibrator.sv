@@ -9,7 +9,7 @@
 // dec is the disc's HIT, asynchronous: two flops synchronise it. rst_n is asynchronous,
 // active low; its release is synchronised by two more flops. From the release of rst_n
 // to done: 2 (reset synchroniser) + sum over bits of (SETTLE + (V - 1) * GAP) clocks
-// = 2 + 3 * 6 + 2 * 9 + (0 + 0 + 2 + 2 + 6) * 4 = 78 clocks, within the 80 allowed.
+// = 2 + 3 * 6 + 2 * 9 + (0 + 0 + 0 + 2 + 8) * 4 = 78 clocks, within the 80 allowed.
 // After done the code holds until the next reset. vote is a one-clock strobe for every
 // vote taken (the bench counts the votes and their spacing from it).
 
@@ -23,17 +23,18 @@ module calibrator (
 );
 
   // Vote plan (design review, R1): baseline noise is correlated over ~5.3 tau, so votes close
-  // together are not independent looks; GAP = 4 clocks apart. Few votes on the upper bits, most
-  // on the last ones: 1 vote each on bits 4 and 3, whose trial codes lie 8 and more LSB from
-  // mid-scale; 3 on bit 2, because the baseline noise at SHO (~36 e rms at zero leakage, a .noise
-  // estimate, against ~20 e in the plan) is ~2 LSB, so one look misjudges a trial code that lies
-  // 4 LSB from the trip point in ~2 % of cases and one 2 LSB away in ~16 %; 3 on bit 1 and 7 on
-  // bit 0, whose votes span ~3.5 us. All counts are odd, so a majority always exists.
+  // together are not independent looks. Few votes on the upper bits, most on the last ones:
+  // 1 vote each on bits 4..2, 3 on bit 1 and 9 on bit 0, GAP = 4 clocks apart, so the final
+  // decisions span ~4 us. With the baseline noise of the channel as built (~36 e rms at zero
+  // leakage, a .noise estimate, about 2 LSB) one look still misjudges a trial code within ~2 LSB
+  // of the trip point; three looks on bit 2 (1/1/3/3/7 in the same 78 clocks) were tried on the
+  // whole channel and spread no less (Design failures met, section Rows still missed). All
+  // counts are odd, so a majority always exists.
   localparam int unsigned VOTES_B4 = 1;
   localparam int unsigned VOTES_B3 = 1;
-  localparam int unsigned VOTES_B2 = 3;
+  localparam int unsigned VOTES_B2 = 1;
   localparam int unsigned VOTES_B1 = 3;
-  localparam int unsigned VOTES_B0 = 7;
+  localparam int unsigned VOTES_B0 = 9;
   // SETTLE: clocks from a new trial code to its first vote, the synchroniser's 2 included.
   // Bits 4..2 are decided >= 4 LSB from the trip point, where the disc answers within
   // ~0.3 us: 6 clocks. Bits 1 and 0 are decided within ~1 LSB (1 mV) of it, where the

@@ -32,7 +32,20 @@ the leakage's N-fold DC copy is absorbed by the baseline restorer.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/girnel.toml` (what `make check`
+and CI run) on commit RUN_COMMIT, on the schematic with junction areas and estimated wire loads
+(no layout is drawn yet), at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V,
+-20 C, wcs passives), ff_hot (ff, 1.26 V, 70 C, bcs passives). Where a row holds at every
+corner, the worst corner's figure is given, and the range. Noise is a .noise estimate.
+
+RESULTS_ROWS
+
+Rows not met yet and parts not built yet are listed in signoff/pending, which the sign-off run
+prints; among them the trimmed threshold spread (above), the drawn core, the real-number model,
+the calibrator's own bench, reset test and flow, and the planted faults that wait for those.
+
+CPU time: one channel-bench seed (gain runs, .noise, the 22 us calibration transient with
+d_cosim, two trip points) takes SEED_CPU s of CPU; the whole CI run took CI_TIME on 8 cores.
 
 ## Commands
 
