@@ -152,7 +152,7 @@ XMPB10 pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * absorbed before the restorer goes slow. The boost copies are PMOS units of the stage-B master whose
 * common gate BG is switched (stage B's gate while boosting, VDD after), so they draw nothing at DC.
 XMBG bg bstb pbb VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* BG pull-up after phase 1: long and narrow, so the brief overlap with XMBG barely lifts pbb
+* BG pull-up after phase 1: long and narrow, so the short overlap with XMBG barely lifts pbb
 XMBU bg n1b VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * IN boost: one stage-B unit (~1.1 nA) into BI
 XMBI bi bg VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

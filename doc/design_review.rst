@@ -17,7 +17,8 @@ of SHO alone passes with a dead preamplifier.
 Fix and test: the bias bank boosts the current into IN to ~1.2 nA for its first ~30 us (phase 1
 of FAST), then keeps the restorer fast until FAST falls; the startup bench runs 2 ms from a 1 us
 supply ramp and holds OUT to its operating point (2 mV) as well as SHO (0.5 mV); its figure is the
-later of the two. STARTUP_RESULT
+later of the two. Startup bench, sign-off run named in README: 131 us at tt, 258 us at ss_cold,
+101 us at ff_hot (OUT settled at 131, 197 and 77 us), against 500 us. Fixed.
 
 2. A restorer released by the calibrator would trim a moving baseline
 ---------------------------------------------------------------------
@@ -27,7 +28,8 @@ and the search would trim a baseline still settling from one mode's offset to th
 
 Fix and test: no release by the calibrator. FAST is ended by a timer inside the bias bank; the
 startup bench includes the release and the settling after it (its fast_release_us figure), and
-the calibration bench starts from the operating point, where FAST is low. RELEASE_RESULT
+the calibration bench starts from the operating point, where FAST is low. FAST falls at 79 us
+(tt), 79 us (ss_cold) and 50 us (ff_hot), and each settling time above is taken after it. Fixed.
 
 3. The restorer's phase margin had no leakage condition
 -------------------------------------------------------
@@ -37,4 +39,6 @@ its gm (and the loop's crossover) would move fifty-fold with leakage.
 
 Fix and test: the restorer carries all of Rf's DC current (no fixed source), so its current
 moves by ~30 % with leakage; the loops bench opens every loop at zero leakage and at 1 nA at every
-corner, and each locked figure is the worse of the two. LOOPS_RESULT
+corner, and each locked figure is the worse of the two. Restorer margin at 0 / 1 nA: 67.4 / 64.6 deg
+(tt), 68.1 / 63.0 deg (ss_cold), 68.9 / 67.9 deg (ff_hot); CSA and integrator margins 85 deg and
+more at both. Fixed.
