@@ -72,6 +72,8 @@ XMSN32 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMSN33 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN34 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN35 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 35 NMOS cascode units (w=1u l=0.5u at VCN), one on each sink unit at the unit's density: at a
+* higher density the sink's drain fell below its saturation voltage and the CSA slowed
 XMCN1 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN2 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN3 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -222,6 +224,7 @@ XMPZ97 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMPZ98 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ99 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ100 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Cpz: N = 50 separate units of Cf's 1.77u x 1.77u cap_cmim, so that Cpz/Cf = N matches Mpz/Mf
 XCPZ1 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ2 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ3 OUT SHI cap_cmim w=1.77u l=1.77u

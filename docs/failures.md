@@ -106,6 +106,24 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   67 e. Fix: the discriminator and the DAC take their unit levels from lines of their own (VBND,
   VBPD), from cascoded diodes fed by one unit each: SHO 0.48 mV rms with no noise, spread 23.6 e.
 
+- **The picoamp source's noise was read as tunnelling shot noise.** The largest contributor
+  to the first ENC (~70 to 80 e at 0 nA) was the IPA device's 'igig' term, which is the model's
+  induced gate noise of its 60 um2 gate, not its tiny gate current. Fix: the IPA device and its
+  replicas at w=0.3u l=25u (7.5 um2), and RC filters (10 Mohm, 1 pF) on the four bias lines:
+  ENC at 0 nA 35.7 e at tt (noise bench).
+- **2 Mohm bias-line filters stopped the start-up run** at tt ("timestep too small", node
+  ibias, 34 us, at the end of the IPA boost). Fix: the tested 10 Mohm filters kept; the cause
+  is still open.
+
+## Block budgets still exceeded (no locked row)
+
+- The discriminator draws up to 0.74 uA in the few hundred ns around a decision (0.6 uA
+  budget; 0.35 to 0.55 uA settled), and a 1 mV rising decision takes 645 ns at ff_hot (400 ns
+  asked); the calibrator waits 9 clocks before the last two bits' votes to cover it
+  (benches/blocks/disc_tb.sp, the disc's second cut).
+- X's headroom for 6100 e at 1 nA is 0.06 V at ss_cold (undershoot bench): Mf's faster reset
+  at 1 nA raises that peak.
+
 ## Rows still missed
 
 ### trimmed_spread (sigma <= 20 e over 20 seeds at each corner)
