@@ -2,8 +2,12 @@
 #   make sim CORNER=ss TEMP=-20   whole channel on transistors, calibrator in d_cosim
 #   make noise                    ENC from .noise at the three corners (an estimate)
 #   make mc SEEDS=20 CORNER=tt    calibration over mismatch seeds: spread before and after trim
+#   make layout drc lvs pex       the drawn core (preamp, shaper) from the kit's PCells, checked
+#   make calstudy                 the calibrator RTL against a noisy disc model, 10,000 seeds a case
+#   make crossings                the short benches at the crossings of the ranges (outside CI)
 #   make test                     the project's own tests (measurements, make arguments)
-#   make check                    what CI runs: the tests, then the whole sign-off run
+#   make check                    what CI runs: the tests, then the whole sign-off of the drawn
+#                                 core and of the channel
 # Simulation goes through `signoff sim`, which loads the corner's models and the cells.
 
 SHELL   := /bin/bash
@@ -27,6 +31,8 @@ TEMP ?= $(corner_$(CORNER)_temp)
 all: cosim
 
 include rtl/cosim.mk
+include rtl/calstudy.mk
+include crossings/crossings.mk
 
 # Argument checks shared by the simulation targets.
 args:
@@ -50,11 +56,16 @@ mc: args cosim
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: cosim test
+check: cosim layout test
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-layout drc lvs pex:
-	@echo "make $@: the drawn core is not built yet (it is listed in signoff/pending)" >&2; exit 1
+# The drawn core (preamp, shaper): GDS from the kit's PCells, then the sign-off's drawn checks.
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+drc lvs pex: layout
+	signoff run signoff/core.toml --only $@
 
 scan:
 	@echo "make scan: the real-number model is not built yet (it is listed in signoff/pending)" >&2; exit 1

@@ -5,25 +5,28 @@ One run is one corner and one mismatch sample (the sign-off run hands over the h
 the corner's models, temperature, vdd and seed, and the cells' netlist). Steps:
   1. gain of the corner without mismatch (1640 e pulse, zero leakage): sets VTH;
   2. gain of this sample (the same pulse with its mismatch): refers its threshold to the input;
-  3. .noise of this sample at zero leakage: the rms at SHO, and the integral of |Z(f)|^2 from
-     IN's current to SHO, which size the injected noise (design review R1, R7);
+  3. .noise of this sample at zero leakage, split into a parallel part (white current at IN) and
+     a series part (white voltage across the input capacitance) by a fit of the density at SHO;
   4. one transient from the operating point with the calibrator in d_cosim (Verilator): the
-     calibration with seeded noise at IN (trrandom), VTH stepped to VREF + 820 e x G(corner),
-     5 us of baseline, a 1640 e pulse and a 6100 e pulse, noise on until the end;
-  5. the trip point with the final code frozen and no noise, and again at code 16, VTH falling
-     towards the baseline (as a rising pulse meets it; design review R6): a coarse ramp at
-     10 mV/us, then a slow one at 0.25 mV/us through the coarse trip.
+     calibration with both parts injected (seeded: a trrandom current into IN, and a PWL voltage
+     through a small bench capacitor into IN), VTH stepped to VREF + 820 e x G(corner), 5 us of
+     baseline, a 1640 e pulse and a 6100 e pulse, noise on until the end;
+  5. the trip point with the final code frozen and no noise, VTH falling towards the baseline
+     (as a rising pulse meets it): a coarse ramp, then a bisection by short transients; at code
+     16 the coarse ramp alone (pretrim_e is printed only).
 Prints: cycles, thr_e, pretrim_e, hits_5p9, false_hits, hits_22 (the locked figures) and the
-gains, peaking time, baseline, code, votes and their spacing, noise and CPU time.
+gains, peaking time, baseline, code, votes and their spacing, the noise parts and their
+autocorrelation at 1, 2 and 4 clocks (from .noise and from the transient), and CPU time.
 """
 import os
+import random
 import resource
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from girnel import measure  # noqa: E402
+from girnel import measure, noise  # noqa: E402
 from girnel.spice import ROOT, SimulationError, deck, environment_value, figures, nominal_header, read_wrdata, run  # noqa: E402
 
 QE = 1.602177e-19
@@ -37,7 +40,12 @@ WIN_BASE = (10e-6, 15e-6)     # 5 us of baseline for false hits
 T_Q1, WIN_Q1 = 15.5e-6, (15.3e-6, 17.8e-6)   # 1640 e pulse and its window
 T_Q2, WIN_Q2 = 18.0e-6, (17.9e-6, 21.8e-6)   # 6100 e pulse and its window (tail included)
 T_END = 22e-6
-NOISE_STEP = 10e-9     # the injected noise holds each value for 10 ns (100 MHz >> the shaper's band)
+T_NOISE = 0.3e-6        # the injected noise starts here and runs to the end
+NOISE_STEP = 20e-9     # the injected noise holds each value for 20 ns (50 MHz >> the shaper's band)
+FIT_FROM = 30e3        # Hz: the noise parts are fitted above the restorer's own band
+C_SERIES = 2e-15       # bench capacitor that carries the series part into IN
+NOISE_EDGE = 5e-9      # the series voltage ramps to each new value in 5 ns
+LAGS = (1, 2, 4)       # clocks at which the autocorrelation is printed
 
 FIXTURE = f'.include "{ROOT / "benches" / "fixture.inc"}"'
 TRIMBITS = f'.include "{ROOT / "benches" / "trimbits.inc"}"'
@@ -79,7 +87,7 @@ echo "res_tpk = $&tpkns"
 
 
 def noise_body(code):
-    """.noise at SHO at zero leakage, and the integral of |Z|^2 from IN's current to SHO."""
+    """.noise at SHO at zero leakage (density and total), and |Z|^2 from IN's current to SHO."""
     return params(code, 0.6) + """
 vthsrc vth_src 0 {vth0}
 rthsrc vth_src VTH 10k
@@ -89,23 +97,23 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .control
 set num_threads=1
 noise v(xch.xcore.sho) iq dec 20 1 1g
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
+setplot noise2
 let vn = onoise_total
-set vnv = "$&vn"
-ac dec 50 1 1g
-let z2 = mag(v(xch.xcore.sho))^2
-let iz = integ(z2)
-let nz = length(iz)
-let z2int = iz[nz-1]
-echo "res_vn = $vnv"
-echo "res_z2 = $&z2int"
+echo "res_vn = $&vn"
+ac dec 20 1 1g
+wrdata noise_z.txt mag(v(xch.xcore.sho))
 .endc
 """
 
 
 RAMP_SETTLE = 1e-6           # s: VTH held 50 mV above the reference while the disc settles
 FAST_RATE = 10e-3 / 1e-6     # V/s: the coarse ramp, 10 mV/us over +-50 mV
-SLOW_RATE = 0.25e-3 / 1e-6   # V/s: the fine ramp, 0.25 mV/us, slow beside the disc's ~0.3 us decision
-SLOW_ABOVE, SLOW_BELOW = 6e-3, 2e-3   # the fine ramp's span about the coarse trip (the coarse one lags)
+SEARCH_ABOVE, SEARCH_BELOW = 6e-3, 2e-3   # the bisection's bracket about the coarse trip (which lags)
+SEARCH_STEPS = 8             # 8 mV / 2^8 = 31 uV, about half an electron
+SEARCH_START = 5e-3          # each step starts this far above its level, then steps down to it
+SEARCH_HOLD = 1.5e-6         # and reads HIT after this long (the disc decides 1 mV within ~0.65 us)
 
 
 def ramp_body(code, top, bottom, rate, out):
@@ -132,8 +140,67 @@ wrdata {out} v(HIT) v(VTH)
 """, t_read
 
 
-def calibration_body(vth_set, sigma, vdd, vddd):
+def search_body(code, low, high, vdd):
+    """Bisection of the trip with the code frozen and no noise: each step is a short transient from
+    the operating point with VTH SEARCH_START above the level under test, then stepped down to it;
+    HIT high after SEARCH_HOLD means the level lies below the trip. The bracket [low, high] must
+    hold the trip: an end that never moves fails the run."""
+    t_step = RAMP_SETTLE
+    t_end = t_step + 0.1e-6 + SEARCH_HOLD
+    return params(code, high) + f"""
+.param vtest={(low + high) / 2}
+vthsrc vth_src 0 DC {{vtest+{SEARCH_START}}} PWL(0 {{vtest+{SEARCH_START}}} {t_step} {{vtest+{SEARCH_START}}} {t_step + 0.1e-6} {{vtest}})
+rthsrc vth_src VTH 10k
+cthpad VTH 0 1p
+xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
+.save v(HIT)
+.control
+set num_threads=1
+set low = {low}
+set high = {high}
+set moved_low = 0
+set moved_high = 0
+repeat {SEARCH_STEPS}
+  let mid = ($low + $high) / 2
+  set midv = "$&mid"
+  alterparam vtest = $midv
+  reset
+  tran 5n {t_end} 0 20n
+  meas tran hend FIND v(HIT) AT={t_end - 20e-9}
+  if hend > {vdd / 2}
+    set low = "$midv"
+    set moved_low = 1
+  else
+    set high = "$midv"
+    set moved_high = 1
+  end
+end
+echo "res_low = $low"
+echo "res_high = $high"
+echo "res_moved_low = $moved_low"
+echo "res_moved_high = $moved_high"
+.endc
+"""
+
+
+def series_points(sigma, seed):
+    """The series part's voltage as PWL points: a seeded gaussian value every NOISE_STEP from
+    T_NOISE to T_END, reached by a NOISE_EDGE ramp and held. A held voltage source (trrandom)
+    stepped through the bench capacitor stopped ngspice ("timestep too small"); the ramps give the
+    capacitor a finite current."""
+    rng = random.Random(seed)
+    points = [(0.0, 0.0), (T_NOISE, 0.0)]
+    t = T_NOISE
+    while t < T_END:
+        value = rng.gauss(0.0, sigma)
+        points += [(t + NOISE_EDGE, value), (t + NOISE_STEP, value)]
+        t += NOISE_STEP
+    return " ".join(f"{ti:.6e} {vi:.6e}" for ti, vi in points)
+
+
+def calibration_body(vth_set, sigma_i, sigma_v, seed, vdd, vddd):
     """The calibration and hit test in one transient from the operating point."""
+    series_pwl = series_points(sigma_v, seed)
     so = ROOT / "build" / "cosim" / "calibrator_cosim.so"
     if not so.exists():
         raise SimulationError(f"{so} is missing: build it first (make cosim)")
@@ -146,8 +213,11 @@ cthpad VTH 0 1p
 * Charge: a 1640 e and a 6100 e photon, 10 ns pulses with 1 ns edges.
 iq1 0 IN PULSE(0 {q1 / 10e-9} {T_Q1} 1n 1n 9n 1)
 iq2 0 IN PULSE(0 {q2 / 10e-9} {T_Q2} 1n 1n 9n 1)
-* Noise: seeded gaussian current at IN, a new value every {NOISE_STEP * 1e9:g} ns, sized from .noise.
-inoise 0 IN DC 0 TRRANDOM(2 {NOISE_STEP} 0.3u {sigma} 0)
+* Noise from the .noise fit, a new value every {NOISE_STEP * 1e9:g} ns: the parallel part as a seeded
+* current into IN, the series part as a seeded voltage through {C_SERIES * 1e15:g} fF into IN.
+inoise 0 IN DC 0 TRRANDOM(2 {NOISE_STEP} {T_NOISE} {sigma_i} 0)
+vnoise vn 0 DC 0 PWL({series_pwl})
+cnoise vn IN {C_SERIES}
 xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 
 * Calibrator interface, supplied at vddd. Clock: 10 MHz from a 50 ohm driver with 2 ns edges,
@@ -189,6 +259,7 @@ def main():
     vdd = float(environment_value("SIGNOFF_VDD"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     seeded = bool(os.environ.get("SIGNOFF_SEED", ""))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     nominal = folder / "header_nominal.spice"
     nominal.write_text(nominal_header(header.read_text()))
 
@@ -205,15 +276,29 @@ def main():
     if gain_corner <= 0 or gain_sample <= 0:
         raise SimulationError("the channel gives no positive pulse at SHO")
 
-    # 3: noise of this sample at zero leakage, and the current that reproduces it in a transient
+    # 3: noise of this sample at zero leakage, and its parallel and series parts
     log = run(folder, "noise", deck("noise at zero leakage", header, netlist, noise_body(16)))
-    n = figures(log, ["vn", "z2"], "noise")
-    sigma = measure.noise_sigma(n["vn"], n["z2"], NOISE_STEP)
+    vn = figures(log, ["vn"], "noise")["vn"]
+    f, (density,) = read_wrdata(folder / "noise_density.txt", 1)
+    fz, (zmag,) = read_wrdata(folder / "noise_z.txt", 1)
+    if len(f) != len(fz) or any(abs(x - y) > 1e-6 * x for x, y in zip(f, fz)):
+        raise SimulationError("noise: the .noise and .ac frequency grids differ")
+    s_out = [d * d for d in density]
+    z2 = [z * z for z in zmag]
+    par, ser = noise.fit_parts(f, s_out, z2, FIT_FROM)
+    s_par, s_ser = noise.part_spectra(f, z2, par, ser)
+    sigma_i = noise.held_sigma(par, NOISE_STEP)
+    sigma_v = noise.held_sigma(ser / C_SERIES ** 2, NOISE_STEP)
+    lag_s = [k * CLOCK_NS * 1e-9 for k in LAGS]
+    acf_noise = noise.autocorrelation(f, s_out, lag_s)
+    vn_par = noise.integral(f, s_par) ** 0.5
+    vn_ser = noise.integral(f, s_ser) ** 0.5
+    vn_rest = max(vn * vn - vn_par ** 2 - vn_ser ** 2, 0.0) ** 0.5
 
     # 4: calibration and hit test
     vth_set = VREF + THRESHOLD_E * QE * gain_corner
     run(folder, "calibration", deck("calibration and hit test", header, netlist,
-                                   calibration_body(vth_set, sigma, vdd, vddd)), minutes=35)
+                                   calibration_body(vth_set, sigma_i, sigma_v, seed, vdd, vddd)), minutes=35)
     t, (hit, clk, done, vote, *rest) = read_wrdata(folder / "cal_wave.txt", 10)
     trim, sho = rest[:5], rest[5]
     edges = measure.rising_edges(t, clk, vddd / 2)
@@ -222,27 +307,30 @@ def main():
         raise SimulationError("the calibrator never raised done")
     cycles = measure.clock_cycles(edges, T_RST, done_at[0])
     code = measure.code_of([bit[-1] for bit in trim], vddd / 2)
-    votes = measure.rising_edges(t, vote, vddd / 2, T_RST, done_at[0] + 1e-9)
+    votes = measure.strobed_edges(t, vote, vddd / 2, [e for e in edges if T_RST < e <= done_at[0] + CLOCK_NS * 1e-9])
     gap = measure.min_gap(votes)
     false_hits = measure.count_hits(t, hit, vdd / 2, *WIN_BASE)
     hits_5p9 = measure.count_hits(t, hit, vdd / 2, *WIN_Q1)
     hits_22 = measure.count_hits(t, hit, vdd / 2, *WIN_Q2)
     noise_tran = _rms([v for ti, v in zip(t, sho) if WIN_BASE[0] <= ti <= WIN_BASE[1]])
+    acf_tran = noise.waveform_autocorrelation(t, sho, *WIN_BASE, lag_s, NOISE_STEP)
 
-    # 5: trip points approached from above, final code and mid-scale: a coarse ramp, then a slow
-    # one through the coarse trip
-    trips = {}
+    # 5: trip points approached from above: final code by a coarse ramp and a bisection,
+    # mid-scale by the coarse ramp alone
+    rough = {}
     for label, c in (("final", code), ("mid", 16)):
         body, t_read = ramp_body(c, VREF + 0.05, VREF - 0.05, FAST_RATE, f"trip_{label}_coarse.txt")
         run(folder, f"trip_{label}_coarse", deck("trip point on a coarse ramp", header, netlist, body))
         tr, (h, vth) = read_wrdata(folder / f"trip_{label}_coarse.txt", 2)
-        rough = measure.trip_on_ramp(tr, vth, h, vdd / 2, t_read)
-        body, t_read = ramp_body(c, rough + SLOW_ABOVE, rough - SLOW_BELOW, SLOW_RATE, f"trip_{label}_fine.txt")
-        run(folder, f"trip_{label}_fine", deck("trip point on a slow ramp", header, netlist, body))
-        tr, (h, vth) = read_wrdata(folder / f"trip_{label}_fine.txt", 2)
-        trips[label] = measure.trip_on_ramp(tr, vth, h, vdd / 2, t_read)
-    thr_e = measure.electrons(vth_set - trips["final"], gain_sample)
-    pretrim_e = measure.electrons(vth_set - trips["mid"], gain_sample)
+        rough[label] = measure.trip_on_ramp(tr, vth, h, vdd / 2, t_read)
+    body = search_body(code, rough["final"] - SEARCH_BELOW, rough["final"] + SEARCH_ABOVE, vdd)
+    log = run(folder, "trip_final_search", deck("trip point by bisection", header, netlist, body))
+    found = figures(log, ["low", "high", "moved_low", "moved_high"], "trip_final_search")
+    if not (found["moved_low"] and found["moved_high"]):
+        raise SimulationError("trip_final_search: the trip lies outside the bracket about the coarse trip")
+    trip_final = (found["low"] + found["high"]) / 2
+    thr_e = measure.electrons(vth_set - trip_final, gain_sample)
+    pretrim_e = measure.electrons(vth_set - rough["mid"], gain_sample)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures_out = {
@@ -251,10 +339,15 @@ def main():
         "trim_code": code, "votes": len(votes),
         "gain_corner_vfc": gain_corner * 1e-15, "gain_sample_vfc": gain_sample * 1e-15,
         "tpeak_ns": s["tpk"], "baseline_v": s["base"], "vth_set_v": vth_set,
-        "trip_final_v": trips["final"], "trip_mid_v": trips["mid"],
-        "noise_rms_mv": n["vn"] * 1e3, "noise_tran_rms_mv": noise_tran * 1e3, "noise_sigma_na": sigma * 1e9,
+        "trip_final_v": trip_final, "trip_final_coarse_v": rough["final"], "trip_mid_coarse_v": rough["mid"],
+        "noise_rms_mv": vn * 1e3, "noise_parallel_mv": vn_par * 1e3, "noise_series_mv": vn_ser * 1e3,
+        "noise_unfitted_mv": vn_rest * 1e3, "noise_tran_rms_mv": noise_tran * 1e3,
+        "inject_current_pa": sigma_i * 1e12, "inject_voltage_mv": sigma_v * 1e3,
         "cpu_s": cpu.ru_utime + cpu.ru_stime, "wall_s": time.time() - start,
     }
+    for k, from_noise, from_tran in zip(LAGS, acf_noise, acf_tran):
+        figures_out[f"acf_noise_{k}clk"] = from_noise
+        figures_out[f"acf_tran_{k}clk"] = from_tran
     if gap is not None:
         figures_out["vote_gap_clk"] = gap / (CLOCK_NS * 1e-9)
     for name, value in figures_out.items():

@@ -16,13 +16,13 @@ xpre  VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF preamp
 xsh   VDD VSS SHI SHF BLR SHO VREF VBN VCN VBP VCP FAST shaper
 xdisc VDD VSS SHO VTH TRIMP TRIMN HIT VBND VCN VBPD VCP disc
 xdac  VDD VSS VBND T0 T1 T2 T3 T4 TRIMP TRIMN trimdac
-* Estimated wire loads (metal over substrate, about 0.1 fF/um for the routes a ~60 x 50 um
-* core needs); plain capacitors because they model routing, not a drawn device.
+* Estimated wire loads of the routes between the cells (metal over substrate, about 0.1 fF/um);
+* plain capacitors because they model routing, not a drawn device. The wiring inside the drawn
+* preamp and shaper is in their extraction; OUT stays inside the preamp.
 cw_in   IN   VSS 5f     $ detector bump to the CSA gate, ~50 um
-cw_out  OUT  VSS 8f     $ CSA output to Cf, Mf, 100 Mpz units and Cpz, ~80 um
-cw_shi  SHI  VSS 8f     $ 100 Mpz drains and Cpz to the integrator gate, ~80 um
-cw_sho  SHO  VSS 4f     $ shaper output to the discriminator and the restorer, ~40 um
-cw_vgf  VGF  VSS 10f    $ VGF from the bias bank across Mf and the Mpz array, ~100 um
+cw_shi  SHI  VSS 2f     $ preamp's SHI port to the shaper's, ~20 um
+cw_sho  SHO  VSS 4f     $ shaper output to the discriminator, ~40 um
+cw_vgf  VGF  VSS 5f     $ bias bank to the preamp's VGF port, ~50 um
 cw_trp  TRIMP VSS 3f    $ trim DAC to the discriminator load, ~30 um
 cw_trn  TRIMN VSS 3f    $ trim DAC to the discriminator load, ~30 um
 .ends channel_core

@@ -1,20 +1,9 @@
-* Girnel charge-sensitive preamplifier with translinear pole-zero cancellation.
-* Ports:
-*   IN   CSA input gate (detector, leakage and IPA arrive here); holes raise IN
-*   FB   the feedback node (Cf and Mf's drain): the channel ties it to IN; it is a separate port
-*        only so that the loops bench can open the CSA's loop between FB and IN
-*   OUT  CSA output; falls by Q/Cf for a charge Q
-*   SHI  the shaper's virtual ground: the pole-zero block delivers N*Q there (charge leaves SHI)
-*   VBN VCN VBP VCP  bias convention gates from the bias bank (VBP unused here)
-*   VGF  common gate of Mf and Mpz (buffered, from the bias bank)
-* Junctions: one finger each, as=ad=W*0.34u, ps=pd=2*(W+0.34u). Bulks at their rail.
+* FB (Cf and Mf's drain) is a port of its own so that the loops bench can open the CSA loop;
+* the channel ties it to IN.
 .subckt preamp VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF
-* --- Input PMOS: 7 w=2u l=0.5u units at 0.5 uA each (0.25 uA/um; the shaper's input units run at
-* the same density and length, so SHI tracks IN: in this kit a single wide device does not scale
-* with W). 3.5 uA: gm ~78 uS in moderate inversion (11.2 uS a unit at tt). Seven, not five:
-* the CSA's rise time is Cin*C_OUT/(gm*Cf), and each unit adds ~4.5 fF of gate to the ~85 fF at IN,
-* so two more units buy ~3 % of channel gain at ff_hot for 1 uA; the rest of the 8 uW goes to the
-* shaper's integrator, which buys more.
+* INPUT DEVICE: 7 units of 2u/0.5u at 0.5 uA, gm ~78 uS in moderate inversion
+* Units, not one wide device, because this kit's current does not scale with W; the shaper's
+* input runs at the same density so that SHI tracks IN.
 XMIN1 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN2 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN3 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -22,10 +11,7 @@ XMIN4 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMIN5 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN6 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN7 pc IN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* PMOS cascode at VCP: 7 unit devices (w=2u l=0.5u), one per input unit at 0.5 uA: sized for the
-* current, not as 100 nA units, because every cascode drain loads OUT (~2.4 fF a unit; 25 units
-* were ~60 fF of OUT's ~0.38 pF). pc sits ~0.05 V higher than under 100 nA units; the input
-* devices keep VSD ~0.24 V against VDsat ~0.12 V at tt.
+* PMOS CASCODE: one 2u/0.5u unit per input unit, few drains on OUT
 XMCP1 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP2 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP3 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,10 +19,7 @@ XMCP4 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMCP5 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP6 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP7 OUT VCP pc VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* NMOS cascoded sink: 35 sink units (w=1u l=2u at VBN, 100 nA each, separate instances: the kit's
-* NMOS current grows much faster than W, so currents scale by unit count) under 35 cascode units:
-* the cascodes stay at the unit's density, because at 5x the density the sink's drain (~0.11 V
-* at tt already) falls below its VDsat and the CSA current drops.
+* NMOS SINK: 35 units of 1u/2u at 100 nA, a unit's density keeps the sink saturated
 XMSN1 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN2 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN3 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -72,8 +55,7 @@ XMSN32 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMSN33 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN34 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN35 nc VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 35 NMOS cascode units (w=1u l=0.5u at VCN), one on each sink unit at the unit's density: at a
-* higher density the sink's drain fell below its saturation voltage and the CSA slowed
+* NMOS CASCODE: one 1u/0.5u unit on each sink unit
 XMCN1 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN2 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN3 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -110,20 +92,17 @@ XMCN33 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMCN34 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN35 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* --- Feedback: Cf = 5 fF cap_cmim (1.77u x 1.77u: 1.5 fF/um2 x 3.13 um2 + 40 aF/um x 7.1 um).
+* FEEDBACK
+* Cf 5 fF: 1.77u square of cap_cmim (1.5 fF/um2 plus edge)
 XCF OUT FB cap_cmim w=1.77u l=1.77u
-* Mf: two unit devices w=0.5u l=10u (10 um2 in all: sigma(Mpz/N*Mf) = 3.9 mV*um/sqrt(10 um2)/(n*UT)
-* ~ 3.7 %), weak inversion and saturated (OUT <= IN - 0.1 V), drain IN, source OUT, gate VGF.
+* Mf: two 0.5u/10u units, 10 um2 for ~3.7 % ratio mismatch; weak inversion, saturated
 XMF1 FB VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMF2 FB VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* --- Pole-zero block, N = 50: Mpz = 2N units of Mf's unit device (separate instances, drawn in
-* common centroid around Mf), same gate and source, drains on SHI; Cpz = N units of Cf, OUT to SHI.
-* KCL at IN and at SHI: the current leaving SHI is N x (ILEAK + IPA + i_signal) at every instant.
-* N stays 50: Cpz (250 fF) is two thirds of OUT's ~0.37 pF, so the CSA's rise time scales with
-* N + C_other/Cf, but the shaper's gain is N/Cfs_eff and Rf's own distributed capacitance
-* (~34 fF) sets a floor under Cfs_eff; at N = 35 to 45 the channel's gain fell below 0.27 V/fC
-* at ff_hot, so N buys more gain through the shaper than it costs in CSA speed.
+* POLE-ZERO BLOCK, N = 50
+* Mpz is 2N units of Mf's device on Mf's gate and source, drains on SHI, so the current leaving
+* SHI is N x (ILEAK + IPA + i_signal) at every instant. N = 50 keeps Rf's distributed
+* capacitance small beside N/Cfs in the shaper's gain.
 XMPZ1 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ2 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ3 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -224,7 +203,14 @@ XMPZ97 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMPZ98 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ99 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ100 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Cpz: N = 50 separate units of Cf's 1.77u x 1.77u cap_cmim, so that Cpz/Cf = N matches Mpz/Mf
+* Dummies at the column ends, drain and source on OUT, gate on the VGF sheet
+XMD1 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD2 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD3 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD4 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD5 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD6 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Cpz: N units of Cf's cap_cmim, so Cpz/Cf = Mpz/Mf
 XCPZ1 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ2 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ3 OUT SHI cap_cmim w=1.77u l=1.77u

@@ -1,44 +1,122 @@
-Second review of the plan: cases and how they stand
-====================================================
+Design review
+=============
 
-Three cases found by reading the plan and the specification, each run here with the shortest
-simulation that shows it. The project's review table for the first review's findings (R1 to R8)
-is the Review table; the figures below name the bench and corner that made them, all on the
-schematic.
+The plan was reviewed twice by reading, before the first circuit and again after the first cut,
+each time by reviewers who had no part in it and worked concrete cases through it. Their findings
+are R1 to R13; a second reading of the plan found cases 1 to 3. Each row gives the failing case,
+its severity, the fix (or the reason for none) and the test or run that covers it, with what that
+run shows now. Figures are on the schematic unless marked extracted, and come from the sign-off
+run named in README's table of results unless another run is named. An item still open also
+stands in signoff/pending.
 
-1. Start-up leaves the preamplifier input to charge from picoamps
------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
 
-After a supply ramp IN starts low and OUT rails at VDD; Mf lifts IN only to about VGF, some
-0.12 V short of its operating point, and the picoamp feedback bias alone would need hundreds of
-microseconds to finish. The shaper's baseline is held by the restorer all that time, so a test
-of SHO alone passes with a dead preamplifier.
-
-Fix and test: the bias bank boosts the current into IN to ~1.2 nA for its first ~30 us (phase 1
-of FAST), then keeps the restorer fast until FAST falls; the startup bench runs 2 ms from a 1 us
-supply ramp and holds OUT to its operating point (2 mV) as well as SHO (0.5 mV); its figure is the
-later of the two. Startup bench, sign-off run named in README: 131 us at tt, 258 us at ss_cold,
-101 us at ff_hot (OUT settled at 131, 197 and 77 us), against 500 us. Fixed.
-
-2. A restorer released by the calibrator would trim a moving baseline
----------------------------------------------------------------------
-
-If the calibrator ended the restorer's fast mode by a count, the release would come after RST_N,
-and the search would trim a baseline still settling from one mode's offset to the other's.
-
-Fix and test: no release by the calibrator. FAST is ended by a timer inside the bias bank; the
-startup bench includes the release and the settling after it (its fast_release_us figure), and
-the calibration bench starts from the operating point, where FAST is low. FAST falls at 79 us
-(tt), 79 us (ss_cold) and 50 us (ff_hot), and each settling time above is taken after it. Fixed.
-
-3. The restorer's phase margin had no leakage condition
--------------------------------------------------------
-
-With a fixed current for Rf's share, the restorer's output device would carry 1 to 51 nA, and
-its gm (and the loop's crossover) would move fifty-fold with leakage.
-
-Fix and test: the restorer carries all of Rf's DC current (no fixed source), so its current
-moves by ~30 % with leakage; the loops bench opens every loop at zero leakage and at 1 nA at every
-corner, and each locked figure is the worse of the two. Restorer margin at 0 / 1 nA: 67.4 / 64.6 deg
-(tt), 68.1 / 63.0 deg (ss_cold), 68.9 / 67.9 deg (ff_hot); CSA and integrator margins 85 deg and
-more at both. Fixed.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it shows
+   * - R1
+     - Majority votes can't average noise correlated over ~5.3 tau: 12 votes a bit, 100 ns apart,
+       are ~2 looks and leave 30 to 60 e after trim
+     - high
+     - calibration at zero leakage; a coarse SAR with one look a bit, then a counted phase of
+       56 votes over 5.6 us (Calibration of the discriminator threshold)
+     - ``trimmed_spread`` at 3 corners x 20 seeds; the channel bench prints ``votes`` and
+       ``vote_gap_clk``; RESULT_R1
+   * - R2
+     - X, not SHO, limits the swing: 6100 e at ss_cold clips X near VDD - 0.2 V
+     - medium
+     - X in the swing plan, VREF 0.27 V
+     - undershoot bench prints ``x_headroom_v`` and ``x_headroom_1n_v`` at every corner and at
+       the crossings; the ``function`` row; RESULT_R2
+   * - R3
+     - Gain and peaking time computed for three equal poles put ff_hot near the 150 ns floor
+     - medium
+     - tau1 ~ tau2 with the CSA's pole counted
+     - ``gain`` and ``peaking_time`` rows (pulse bench) and ``core_gain``,
+       ``core_peaking_time`` (core bench), on the extracted core; RESULT_R3
+   * - R4
+     - Start-up can't settle in 500 us without help (restorer slew, kHz loop, VGF behind pA)
+     - high
+     - buffered VGF, IPA boost and a fast restorer while FAST is high, ended by a timer
+     - ``startup`` row at every corner (131 / 258 / 101 us) and at the four crossings
+       (Corner crossings)
+   * - R5
+     - Mf:Mpz mismatch of ~10 % for small devices moves the gain at 1 nA and the undershoot
+     - medium
+     - Mf 10 um2 in two units, Mpz 100 such units in common centroid, dummies at the ends
+     - row ``undershoot_1n_mismatch`` (bench ``ratio``, 20 seeds at tt, every seed under 5 %) with
+       ``ratio_err_pct`` printed per seed; RESULT_R5
+   * - R6
+     - The disc's hysteresis and its mismatch are never trimmed
+     - medium
+     - no hysteresis (cross/diode ratio 0.8); trip points approached from above
+     - disc block deck, 0 mV DC hysteresis at 3 corners; ``thr_e`` from VTH falling (coarse ramp,
+       then bisection)
+   * - R7
+     - The bench leakage is noiseless in .noise, so ENC at 1 nA reads ~25 % low
+     - medium
+     - the leakage carries 2qI (a resistor's thermal noise copied into IN)
+     - noise bench: ``shot_ratio`` 1.04 at every corner (within 10 %)
+   * - R8
+     - The channel Monte Carlo could eat CI
+     - medium
+     - each seed from its operating point; clock and noise only in the run's window; trip by a
+       coarse ramp and a bisection
+     - ``cpu_s`` a seed and the whole CI time in README
+   * - R9
+     - Counted votes are correlated, so the window, not the count, sets the accuracy; the
+       bench's white current made the noise look more correlated than it is
+     - high
+     - the injected noise is split from the .noise density at SHO into a parallel part (seeded
+       current into IN) and a series part (seeded voltage through 2 fF into IN); votes one a
+       clock over the longest window
+     - channel bench prints the autocorrelation at 1, 2, 4 clocks from .noise and from the
+       transient (tt: 0.58 / 0.20 / -0.05 and 0.57 / 0.10 / -0.05); ``make calstudy``, 10,000
+       seeds, with the measured series share: 11.9 / 11.8 / 14.1 e at 0 nA
+   * - R10
+     - Rf's n-well (~126 fF drawn) loads X and no extraction sees it
+     - high
+     - the core bench adds the drawn well as the kit's n-well junction on X; pending row
+       ``core-well-capacitance`` (reason starts with ``tool:``)
+     - core bench ``gain_well_vfc`` and ``tpeak_well_ns`` at 3 corners, extracted; RESULT_R10
+   * - R11
+     - 0.1 fF from IN to OUT is 2 % of gain, and Cpz/Cf no longer equals Mpz/Mf
+     - medium
+     - Cf at the edge of the Cpz array, FB leaving it directly, shielded from OUT
+     - extracted FB-OUT capacitance; ``gain`` and ``undershoot_1n`` on the extracted core;
+       RESULT_R11
+   * - R12
+     - The counted step and the counters run out of range (a seed needing 31.8 wraps to 0;
+       4-bit counters hold 23 votes as 7)
+     - medium
+     - code + step clamped to 0..31; counters sized from the vote count; a simulation-only
+       assertion against wide shadow counts
+     - ``make calstudy``: 200 seeds a case at both ends of the range, 31.8 ends at 31, no wrap,
+       no counter disagreement; the assertion fires on a copy with a counter one bit short
+   * - R13
+     - CI passes 30 minutes once every channel run is extracted
+     - medium
+     - trip points by a short bisection, ``pretrim_e`` from the coarse ramp alone; noise as a
+       PWL voltage and a held current (an RC-filtered source tripled the transient's CPU)
+     - ``cpu_s`` a seed and the whole CI time in README; RESULT_R13
+   * - case 1
+     - After a supply ramp IN charges from picoamps; a test of SHO alone passes with a dead
+       preamplifier
+     - high
+     - IPA boost to ~1.2 nA for the first ~30 us; the startup bench holds OUT (2 mV) as well as
+       SHO (0.5 mV)
+     - ``startup`` row: 131 / 258 / 101 us, OUT settled at 131 / 197 / 77 us
+   * - case 2
+     - A restorer released by the calibrator would trim a moving baseline
+     - medium
+     - FAST ends by the bias bank's timer; the channel bench starts from the operating point
+     - startup bench ``fast_release_us``: 79 / 79 / 50 us, inside the settling it reports
+   * - case 3
+     - The restorer's phase margin had no leakage condition
+     - medium
+     - the restorer carries all of Rf's DC current
+     - loops bench at 0 and 1 nA, the worse printed: 64.6 / 63.0 / 67.9 deg

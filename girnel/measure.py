@@ -4,6 +4,7 @@ Each function takes plain sequences (times, voltages) as ngspice writes them and
 MeasureError when the input can't give an answer: a measurement that can't be made is
 never a zero.
 """
+import bisect
 import math
 
 
@@ -122,6 +123,24 @@ def clock_cycles(t_clock_edges, t_start, t_end):
     return sum(1 for e in t_clock_edges if t_start < e <= t_end)
 
 
+def strobed_edges(t, v, level, clock_edges, before=5e-9):
+    """The clock edges at which a one-clock strobe v was high: v is read `before` seconds ahead of
+    each edge, because a strobe raised at one edge lasts until the next. Back-to-back strobes are
+    each counted, which rising edges of v would merge."""
+    t, v = _checked(t, v, "strobed_edges")
+    found = []
+    for edge in clock_edges:
+        at = edge - before
+        if at < t[0] or at > t[-1]:
+            raise MeasureError("strobed_edges: a clock edge lies outside the waveform")
+        i = max(bisect.bisect_left(t, at), 1)
+        span = t[i] - t[i - 1]
+        value = v[i] if span <= 0 else v[i - 1] + (at - t[i - 1]) * (v[i] - v[i - 1]) / span
+        if value >= level:
+            found.append(edge)
+    return found
+
+
 def min_gap(times):
     """Smallest interval between successive events; None for fewer than two events."""
     times = sorted(times)
@@ -135,13 +154,3 @@ def electrons(volts, gain_v_per_c):
     if not (math.isfinite(volts) and math.isfinite(gain_v_per_c)) or gain_v_per_c <= 0:
         raise MeasureError("electrons: the gain must be a positive finite number")
     return volts / (gain_v_per_c * 1.602177e-19)
-
-
-def noise_sigma(vn_rms, z2_integral, step):
-    """Standard deviation of a piecewise-constant random current (new value every step s)
-    that gives vn_rms at the output through a transimpedance whose |Z(f)|^2 integrates to
-    z2_integral (V^2/A^2 * Hz) over frequency. Such a current has a one-sided density
-    2*sigma^2*step well below 1/step, so vn^2 = 2*sigma^2*step*z2_integral."""
-    if not all(math.isfinite(x) and x > 0 for x in (vn_rms, z2_integral, step)):
-        raise MeasureError("noise_sigma: every input must be a positive finite number")
-    return vn_rms / math.sqrt(2 * step * z2_integral)

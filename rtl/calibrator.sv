@@ -1,19 +1,24 @@
-// calibrator: power-up trim of the Girnel discriminator.
-//
-// Successive approximation over the 5 trim bits, MSB first, from code 16 (mid-scale,
-// no trim). For each bit the trial bit is set, the disc and the trim DAC settle, and
-// the bit is decided by the majority of V votes of the synchronised disc decision:
-// dec = 1 means the baseline is above the effective threshold, so the threshold is
-// too low and the trial bit (which raises it) is kept.
-//
-// dec is the disc's HIT, asynchronous: two flops synchronise it. rst_n is asynchronous,
-// active low; its release is synchronised by two more flops. From the release of rst_n
-// to done: 2 (reset synchroniser) + sum over bits of (SETTLE + (V - 1) * GAP) clocks
-// = 2 + 3 * 6 + 2 * 9 + (0 + 0 + 0 + 2 + 8) * 4 = 78 clocks, within the 80 allowed.
-// After done the code holds until the next reset. vote is a one-clock strobe for every
-// vote taken (the bench counts the votes and their spacing from it).
+// Power-up trim of the Girnel discriminator: a voted coarse search, then two counted corrections.
 
-module calibrator (
+module calibrator #(
+    parameter int unsigned COARSE_BITS   = 3,   // bits found by majority, from bit 4 down
+    parameter int unsigned COARSE_VOTES  = 1,   // looks a coarse bit, odd
+    parameter int unsigned COARSE_GAP    = 2,   // clocks between looks at one bit, past the noise's correlation
+    parameter int unsigned PASS1_VOTES   = 16,  // counted votes of the wide pass; 0: one pass only
+    parameter int unsigned VOTE_GAP      = 1,   // clocks between counted votes
+    parameter int unsigned SETTLE_FIRST  = 2,   // release to the first look at bit 4, after the synchroniser
+    parameter int unsigned SETTLE_COARSE = 6,   // code change to the first look at the next bit
+    parameter int unsigned SETTLE_COUNT  = 9,   // code change to the first counted vote of a pass
+    parameter int unsigned CYCLES        = 80,  // release of rst_n to done
+    // TABLES OF COUNTS
+    // Bounds as shares of a pass's votes, per mille, lowest bound in the low bits; the step
+    // rises by one at each bound and runs from -STEPS/2 to +STEPS/2. The wide pass reaches
+    // 4 LSB, the fine one 2 LSB (Calibration of the discriminator threshold, Tables of counts).
+    parameter int unsigned STEPS1 = 8,
+    parameter logic [79:0] TABLE1 = {10'd999, 10'd988, 10'd913, 10'd675, 10'd325, 10'd87, 10'd12, 10'd1},
+    parameter int unsigned STEPS2 = 4,
+    parameter logic [79:0] TABLE2 = {10'd0, 10'd0, 10'd0, 10'd0, 10'd913, 10'd675, 10'd325, 10'd87}
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dec,
@@ -22,39 +27,37 @@ module calibrator (
     output logic       vote
 );
 
-  // Vote plan (design review, R1): baseline noise is correlated over ~5.3 tau, so votes close
-  // together are not independent looks. Few votes on the upper bits, most on the last ones:
-  // 1 vote each on bits 4..2, 3 on bit 1 and 9 on bit 0, GAP = 4 clocks apart, so the final
-  // decisions span ~4 us. With the baseline noise of the channel as built (~36 e rms at zero
-  // leakage, a .noise estimate, about 2 LSB) one look still misjudges a trial code within ~2 LSB
-  // of the trip point; three looks on bit 2 (1/1/3/3/7 in the same 78 clocks) were tried on the
-  // whole channel and spread no less (Design failures met, section Rows still missed). All
-  // counts are odd, so a majority always exists.
-  localparam int unsigned VOTES_B4 = 1;
-  localparam int unsigned VOTES_B3 = 1;
-  localparam int unsigned VOTES_B2 = 1;
-  localparam int unsigned VOTES_B1 = 3;
-  localparam int unsigned VOTES_B0 = 9;
-  // SETTLE: clocks from a new trial code to its first vote, the synchroniser's 2 included.
-  // Bits 4..2 are decided >= 4 LSB from the trip point, where the disc answers within
-  // ~0.3 us: 6 clocks. Bits 1 and 0 are decided within ~1 LSB (1 mV) of it, where the
-  // disc takes up to ~0.65 us (ff_hot, block deck): 9 clocks (0.7 us after the synchroniser).
-  localparam int unsigned SETTLE_HI = 6;
-  localparam int unsigned SETTLE_LO = 9;
-  // GAP: clocks between votes on one bit (>= 4, design review R1).
-  localparam int unsigned GAP = 4;
+  // CYCLE PLAN
+  // Clocks are counted from the release of rst_n: two pass in the reset synchroniser, and every
+  // vote reads the disc two clocks back through the decision synchroniser. The last counted
+  // vote and done fall on the same clock.
+  localparam int unsigned START       = 2;
+  localparam logic [2:0]  LAST_COARSE = 3'(5 - COARSE_BITS);
+  localparam int unsigned FIRST_COUNT = START + SETTLE_FIRST + COARSE_BITS * (COARSE_VOTES - 1) * COARSE_GAP
+                                        + (COARSE_BITS - 1) * SETTLE_COARSE + SETTLE_COUNT;
+  localparam int unsigned PASSES      = (PASS1_VOTES == 0) ? 1 : 2;
+  localparam int unsigned LAST_START  = (PASSES == 1) ? FIRST_COUNT
+                                        : FIRST_COUNT + (PASS1_VOTES - 1) * VOTE_GAP + SETTLE_COUNT;
+  localparam int unsigned VOTES_LAST  = (CYCLES - LAST_START) / VOTE_GAP + 1;
+  localparam int unsigned VOTES_FIRST = (PASSES == 1) ? VOTES_LAST : PASS1_VOTES;
+  localparam int unsigned VOTES_MAX   = (VOTES_FIRST > VOTES_LAST) ? VOTES_FIRST : VOTES_LAST;
+  localparam int unsigned VOTE_W      = $clog2(VOTES_MAX);       // votes taken, 0 to VOTES_MAX - 1
+  localparam int unsigned HIT_W       = $clog2(VOTES_MAX + 1);   // votes above, 0 to VOTES_MAX
+  localparam int unsigned CV_W        = (COARSE_VOTES > 2) ? $clog2(COARSE_VOTES + 1) : 1;
 
-  function automatic logic [3:0] votes_of(input logic [2:0] b);
-    case (b)
-      3'd4: votes_of = 4'(VOTES_B4);
-      3'd3: votes_of = 4'(VOTES_B3);
-      3'd2: votes_of = 4'(VOTES_B2);
-      3'd1: votes_of = 4'(VOTES_B1);
-      default: votes_of = 4'(VOTES_B0);
-    endcase
-  endfunction
+  localparam int unsigned T1      = (SETTLE_COUNT > SETTLE_COARSE) ? SETTLE_COUNT : SETTLE_COARSE;
+  localparam int unsigned T2      = (T1 > VOTE_GAP) ? T1 : VOTE_GAP;
+  localparam int unsigned T3      = (T2 > COARSE_GAP) ? T2 : COARSE_GAP;
+  localparam int unsigned LONGEST = (T3 > SETTLE_FIRST) ? T3 : SETTLE_FIRST;
+  localparam int unsigned TIMER_W = (LONGEST > 2) ? $clog2(LONGEST) : 1;
 
-  // reset synchroniser: asynchronous assertion, synchronous release
+  if (COARSE_BITS < 1 || COARSE_BITS > 5 || COARSE_VOTES % 2 == 0 || STEPS1 > 8 || STEPS2 > 8
+      || STEPS1 % 2 != 0 || STEPS2 % 2 != 0 || LAST_START + VOTE_GAP > CYCLES + 1) begin : gen_check
+    $error("calibrator: parameters out of range");
+  end
+
+  // RESET SYNCHRONISER
+  // Asynchronous assertion, synchronous release.
   logic [1:0] rst_sync;
   logic       rst_i_n;
   always_ff @(posedge clk or negedge rst_n) begin
@@ -63,62 +66,134 @@ module calibrator (
   end
   assign rst_i_n = rst_sync[1];
 
-  // decision synchroniser
+  // DECISION SYNCHRONISER
+  // No reset, so the look at bit 4 can follow the release without refilling it. dec = 1 means
+  // the baseline lies above the effective threshold, so a higher code is wanted.
   logic [1:0] dec_sync;
   logic       dec_s;
-  always_ff @(posedge clk or negedge rst_i_n) begin
-    if (!rst_i_n) dec_sync <= 2'b00;
-    else dec_sync <= {dec_sync[0], dec};
-  end
+  always_ff @(posedge clk) dec_sync <= {dec_sync[0], dec};
   assign dec_s = dec_sync[1];
 
-  logic [2:0] bit_idx;  // bit under trial
-  logic [3:0] timer;    // clocks until the next vote
-  logic [3:0] nvotes;   // votes taken on this bit
-  logic [3:0] nones;    // votes that said "keep"
-  logic [3:0] nvotes_next, nones_next;
-  logic [3:0] vbit;
+  // STATE
+  logic [2:0]         bit_idx;      // coarse bit under trial
+  logic [CV_W-1:0]    looks;        // looks taken at this bit
+  logic [CV_W-1:0]    looks_above;  // of them, above
+  logic [CV_W-1:0]    above_next;
+  logic               counting;
+  logic               pass;         // 0: wide pass, 1: fine pass (or the only one)
+  logic [TIMER_W-1:0] timer;        // clocks to the next vote
+  logic [VOTE_W-1:0]  votes_taken;
+  logic [HIT_W-1:0]   hits;         // counted votes above
+  logic [HIT_W-1:0]   hits_next;
+  logic [VOTE_W-1:0]  pass_last;    // last vote of this pass
+  logic               last_vote;
+  logic               last_look;
 
-  assign vbit        = votes_of(bit_idx);
-  assign nvotes_next = nvotes + 4'd1;
-  assign nones_next  = nones + {3'b000, dec_s};
+  assign above_next = looks_above + CV_W'(dec_s);
+  assign last_look  = looks == CV_W'(COARSE_VOTES - 1);
+  assign hits_next  = hits + HIT_W'(dec_s);
+  assign pass_last  = (pass == 1'b1 || PASSES == 1) ? VOTE_W'(VOTES_LAST - 1) : VOTE_W'(VOTES_FIRST - 1);
+  assign last_vote  = counting && timer == '0 && votes_taken == pass_last;
 
+  // STEP AND CLAMP
+  logic [3:0]        reached;
+  logic signed [6:0] target;
+  logic [4:0]        code;
+  int unsigned       votes_now, steps_now;
+  logic [79:0]       table_now;
+
+  assign votes_now = (pass == 1'b1 || PASSES == 1) ? VOTES_LAST : VOTES_FIRST;
+  assign steps_now = (pass == 1'b1 || PASSES == 1) ? STEPS2 : STEPS1;
+  assign table_now = (pass == 1'b1 || PASSES == 1) ? TABLE2 : TABLE1;
+
+  always_comb begin
+    reached = '0;
+    for (int unsigned j = 0; j < 8; j++) begin
+      if (j < steps_now && 32'(hits_next) * 1000 >= votes_now * 32'(table_now[10*j +: 10]))
+        reached = reached + 4'd1;
+    end
+  end
+
+  assign target = $signed({2'b00, trim}) + $signed({3'b000, reached}) - $signed(7'(steps_now / 2));
+  assign code   = (target < 7'sd0) ? 5'd0 : (target > 7'sd31) ? 5'd31 : target[4:0];
+
+  // SEARCH
   always_ff @(posedge clk or negedge rst_i_n) begin
     if (!rst_i_n) begin
-      trim    <= 5'b10000;
-      bit_idx <= 3'd4;
-      timer   <= 4'(SETTLE_HI - 1);
-      nvotes  <= 4'd0;
-      nones   <= 4'd0;
-      done    <= 1'b0;
-      vote    <= 1'b0;
+      trim        <= 5'b10000;
+      bit_idx     <= 3'd4;
+      looks       <= '0;
+      looks_above <= '0;
+      counting    <= 1'b0;
+      pass        <= (PASSES == 1) ? 1'b1 : 1'b0;
+      timer       <= TIMER_W'(SETTLE_FIRST - 1);
+      votes_taken <= '0;
+      hits        <= '0;
+      done        <= 1'b0;
+      vote        <= 1'b0;
     end else begin
       vote <= 1'b0;
       if (!done) begin
-        if (timer != 4'd0) begin
-          timer <= timer - 4'd1;
+        if (timer != '0) begin
+          timer <= timer - 1'b1;
         end else begin
           vote <= 1'b1;
-          if (nvotes_next == vbit) begin
-            // majority: keep the trial bit when more than half said dec = 1
-            trim[bit_idx] <= ({nones_next, 1'b0} > {1'b0, vbit});
-            nvotes <= 4'd0;
-            nones  <= 4'd0;
-            if (bit_idx == 3'd0) begin
+          if (!counting) begin
+            if (!last_look) begin
+              looks       <= looks + 1'b1;
+              looks_above <= above_next;
+              timer       <= TIMER_W'(COARSE_GAP - 1);
+            end else begin
+              // majority of the looks keeps the trial bit
+              looks              <= '0;
+              looks_above        <= '0;
+              trim[bit_idx]      <= 32'(above_next) * 2 > COARSE_VOTES;
+              if (bit_idx != 3'd0) trim[bit_idx-3'd1] <= 1'b1;
+              bit_idx            <= bit_idx - 3'd1;
+              if (bit_idx == LAST_COARSE) begin
+                counting <= 1'b1;
+                timer    <= TIMER_W'(SETTLE_COUNT - 1);
+              end else begin
+                timer <= TIMER_W'(SETTLE_COARSE - 1);
+              end
+            end
+          end else if (last_vote) begin
+            trim        <= code;
+            votes_taken <= '0;
+            hits        <= '0;
+            if (pass == 1'b1) begin
               done <= 1'b1;
             end else begin
-              trim[bit_idx-3'd1] <= 1'b1;
-              bit_idx <= bit_idx - 3'd1;
-              timer   <= (bit_idx <= 3'd2) ? 4'(SETTLE_LO - 1) : 4'(SETTLE_HI - 1);
+              pass  <= 1'b1;
+              timer <= TIMER_W'(SETTLE_COUNT - 1);
             end
           end else begin
-            nvotes <= nvotes_next;
-            nones  <= nones_next;
-            timer  <= 4'(GAP - 1);
+            votes_taken <= votes_taken + 1'b1;
+            hits        <= hits_next;
+            timer       <= TIMER_W'(VOTE_GAP - 1);
           end
         end
       end
     end
   end
+
+  // COUNTER CHECK
+  // Wide shadow counts catch a vote counter too narrow for its votes.
+`ifndef SYNTHESIS
+  int unsigned shadow_votes, shadow_hits;
+  always @(posedge clk or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      shadow_votes <= 0;
+      shadow_hits  <= 0;
+    end else if (counting && !done && timer == '0) begin
+      assert (32'(votes_taken) == shadow_votes && 32'(hits) == shadow_hits && shadow_votes < votes_now
+              && (!last_vote || shadow_votes == votes_now - 1))
+      else $error("calibrator: vote counters out of range (votes %0d of %0d, hits %0d of %0d)",
+                  votes_taken, shadow_votes, hits, shadow_hits);
+      shadow_votes <= last_vote ? 0 : shadow_votes + 1;
+      shadow_hits  <= last_vote ? 0 : shadow_hits + 32'(dec_s);
+    end
+  end
+`endif
 
 endmodule

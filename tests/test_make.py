@@ -28,7 +28,7 @@ def test_bad_arguments_fail_with_a_message(words, says):
     assert says in done.stderr
 
 
-@pytest.mark.parametrize("target", ["layout", "drc", "lvs", "pex", "scan"])
+@pytest.mark.parametrize("target", ["scan"])
 def test_parts_not_built_fail_with_a_message(target):
     done = make(target)
     assert done.returncode != 0

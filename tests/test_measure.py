@@ -97,14 +97,6 @@ def test_electrons_known_answer():
         m.electrons(v, 0)
 
 
-def test_noise_sigma_known_answer():
-    # vn^2 = 2 sigma^2 step Z2: sigma = 1 nA, step 10 ns, Z2 = 5e19 -> vn = 1e-3 V
-    assert m.noise_sigma(1e-3, 5e19, 10e-9) == pytest.approx(1e-9, rel=1e-9)
-    assert m.noise_sigma(2e-3, 5e19, 10e-9) == pytest.approx(2e-9, rel=1e-9)
-    with pytest.raises(m.MeasureError):
-        m.noise_sigma(0, 5e19, 10e-9)
-
-
 def test_trip_on_ramp_known_answer_and_direction():
     t = [i * 1e-7 for i in range(201)]                  # 20 us
     vth = [0.28 - 0.5e-3 * ti * 1e6 for ti in t]         # falls 0.5 mV/us from 0.28 V
@@ -140,3 +132,21 @@ def test_trip_on_ramp_reads_only_after_its_start():
         m.trip_on_ramp(t, vth, hit, 0.6)          # from the first sample the output starts high
     with pytest.raises(m.MeasureError):
         m.trip_on_ramp(t, vth, hit, 0.6, 30e-6)   # a start outside the waveform
+
+
+def test_strobed_edges_counts_back_to_back_strobes():
+    # clock edges every 100 ns; the strobe is high after edges 2, 3, 4 (three in a row) and 7
+    edges = [k * 100e-9 for k in range(1, 11)]
+    t, v = [0.0], [0.0]
+    for k, e in enumerate(edges, 1):
+        high = 1.2 if k in (2, 3, 4, 7) else 0.0
+        t += [e + 1e-9, e + 99e-9]
+        v += [high, high]
+    found = m.strobed_edges(t, v, 0.6, edges[:-1])
+    assert [round(e / 100e-9) for e in found] == [3, 4, 5, 8]
+    assert m.min_gap(found) == pytest.approx(100e-9)
+    assert len(m.rising_edges(t, v, 0.6)) == 2          # what rising edges alone would see
+    with pytest.raises(m.MeasureError):
+        m.strobed_edges(t, v, 0.6, [2e-6])
+    with pytest.raises(m.MeasureError):
+        m.strobed_edges(t, v[:-1], 0.6, edges[:-1])

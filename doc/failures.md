@@ -115,6 +115,61 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   ibias, 34 us, at the end of the IPA boost). Fix: the tested 10 Mohm filters kept; the cause
   is still open.
 
+## Third cut: counted calibration, injected noise, drawn core
+
+- **A held voltage source stepped through the bench capacitor stopped ngspice** ("timestep too
+  small" 50 ns after the noise began). Fix: the series part is a PWL voltage with 5 ns ramps.
+- **An RC-filtered source for the series noise tripled the calibration transient's CPU** (a
+  1 kohm, 1 pF node with 1 ns edges, 10 ns holds). Fix: the PWL voltage straight on the 2 fF
+  bench capacitor and 20 ns holds, about as cheap as no noise at all.
+- **The vote count read 4 on a calibration of 59 votes.** The counted votes come one a clock, so
+  their strobes merge into one high level and rising edges count one vote. Fix: the vote strobe
+  is read just before each clock edge (`strobed_edges`).
+- **The bisection's last read failed** ("find(AT) : out of interval"): the read time equalled the
+  transient's end. Fix: HIT is read 20 ns before the end.
+- **Icarus rejected the table of counts as an unpacked array parameter.** Fix: a packed vector.
+- **The first counter assertion missed a counter one bit short.** A truncated counter ends the
+  count early instead of wrapping, so a range check always held. Fix: wide shadow counters, and
+  a check on when the count ends.
+- **The inverse-distribution table overshot its outer steps** (ff_hot 20.7 e in the study).
+  Fix: bounds fitted to the study's mean offset per count (19.7 e with parallel-only noise).
+- **Shorter settling before a look raised the spread by ~3 e** in the study: the slow disc was
+  still answering for the previous code. Fix: 6 clocks before a coarse look, 9 before the count.
+- **Verilator and Icarus disagree on `$sscanf("%f%s")`** (-1 against 1 on a plain number). Fix:
+  the study's argument check accepts both.
+- **Cascode units at 100 nA loaded OUT.** 25 PMOS cascode units put ~60 fF of drain on OUT's
+  ~0.38 pF. Fix: one 0.5 uA unit per input unit.
+- **A larger Cfs lost gain at ff_hot.** With Cfs of 15 and 30 fF the gain fell to 0.26 and
+  0.22 V/fC, because Rf's distributed capacitance already floors Cfs_eff. Fix: Cfs 5 fF.
+- **The shaper's ports were shorted to the substrate in the first layout.** Gate bars sat next to
+  the source and drain, so their via pads landed on a track. Fix: gate bars on the far side.
+- **NBL.a and NBL.b errors.** An ntap1's buried layer overlapped the n-well's generated one. Fix:
+  ntaps at least 1.3 um inside a wide well, or away from other buried layer.
+- **LU.a on the 40 um PMOS**: its middle lay over 20 um from a tie. Fix: an ntap above it.
+- **21 fF from SHI to X in the first shaper layout**, from 240 um M3 tracks at 0.7 um pitch. Fix:
+  1 um pitch and tracks only as long as their terminals (SHF to X 1.2 fF, BLR to X 0.08 fF).
+- **The core bench gave zero gain** with the well's diode: its capacitance was per m2 with the
+  area in um2. Fix: F/um2 and F/um, as the kit's model has them.
+- **The extracted core lost a quarter of its gain** (ff_hot 0.223 V/fC against 0.293 on the
+  schematic). FB ran between two SHI lines in the Mf/Mpz array (5.3 fF, which fed SHI's step
+  back into the CSA input: 15 % of gain), and SHO ran to a far riser beside FASTB (35 fF on
+  55 fF of C2: tau2 up ~60 %). Fix: SHI's drains leave inward and FB rises alone between VSS
+  shields (FB-SHI 0.33 fF); R2 and C2 beside the restorer's input and C2 shrunk by SHO's drawn
+  wiring (SHO 9.4 fF): 0.272 V/fC extracted at ff_hot.
+- **The extracted shaper found a wrong operating point at ss_cold** (SHO at 0.77 V): nets that
+  only capacitors touch sit beside Rf's bars, and gmin and source stepping failed. Fix:
+  `rshunt=1e15` in the sign-off's options, 1 fA per volt.
+- **Reordering the shaper's source-drain channel shorted X to d1**: the P row's and N row's drops
+  share x positions. Fix: only the gate channel is reordered.
+- **The study predicted ~12 e where the transistors gave ~30 e.** Its disc passed all of SHO's
+  noise, while the real disc averages the fast series part: its S-curve under the injected noise
+  is 0.6 as wide (sigma ~1.2 mV), so a count saturates ~2 LSB off, and a single coarse look still
+  catches a brief 2-sigma excursion 4 LSB from the trip. 7 of 15 counts saturated on transistors
+  and the table stepped blindly. Fix: a disc model fitted to the S-curve and that error, and two
+  counted passes (16 votes with a +-4 table, then 32 with +-2).
+- **A figure assigned in a task before its declaration printed -1 under Verilator** in the study.
+  Fix: the figure comes from the calibrator's own parameters.
+
 ## Block budgets still exceeded (no locked row)
 
 - The discriminator draws up to 0.74 uA in the few hundred ns around a decision (0.6 uA
