@@ -12,7 +12,7 @@ vthsrc vth_src 0 {vth0}
 rthsrc vth_src VTH 10k
 cthpad VTH 0 1p
 iq 0 IN PULSE(0 {qin/10n} {tq} 1n 1n 9n 1)
-xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
+xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel inner=0
 .include ../cells/channel.spice
 .include ../cells/bias.spice
 .include ../cells/disc.spice

@@ -10,23 +10,25 @@
 * The discriminator and the trim DAC take their unit gate levels from lines of their own (VBND,
 * VBPD): their switching must not reach the front end's filtered bias lines.
 
-.subckt channel_core VDD VSS IBIAS IN FB SHI SHF BLR VREF VTH T0 T1 T2 T3 T4 HIT
+.subckt channel_core VDD VSS IBIAS IN FB SHI SHF BLR VREF VTH T0 T1 T2 T3 T4 HIT inner=1
 xbias VDD VSS IBIAS VBN VCN VBP VCP IN VGF VSF FAST VBND VBPD bias
 xpre  VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF preamp
 xsh   VDD VSS SHI SHF BLR SHO VREF VBN VCN VBP VCP FAST shaper
 xdisc VDD VSS SHO VTH TRIMP TRIMN HIT VBND VCN VBPD VCP disc
 xdac  VDD VSS VBND T0 T1 T2 T3 T4 TRIMP TRIMN trimdac
-* Estimated wire loads of the routes between the cells (metal over substrate, about 0.1 fF/um);
-* plain capacitors because they model routing, not a drawn device. The wiring inside the drawn
-* preamp and shaper is in their extraction; OUT stays inside the preamp.
-cw_in   IN   VSS 5f     $ detector bump to the CSA gate, ~50 um
-cw_shi  SHI  VSS 2f     $ preamp's SHI port to the shaper's, ~20 um
-cw_sho  SHO  VSS 4f     $ shaper output to the discriminator, ~40 um
-cw_vgf  VGF  VSS 5f     $ bias bank to the preamp's VGF port, ~50 um
-cw_trp  TRIMP VSS 3f    $ trim DAC to the discriminator load, ~30 um
-cw_trn  TRIMN VSS 3f    $ trim DAC to the discriminator load, ~30 um
+* WIRE LOADS
+* Estimated routes, metal over substrate at about 0.1 fF/um; plain capacitors because they model
+* routing, not a drawn device. inner = 1 adds the wiring inside the preamp and shaper for their
+* schematics; a deck of their extraction sets inner = 0, since the extraction carries it.
+cw_in   IN   VSS 5f            $ detector bump to the CSA gate, ~50 um
+cw_out  OUT  VSS {8f*inner}    $ inside the preamp: Cf, Mf, the Mpz array and Cpz
+cw_shi  SHI  VSS {2f+8f*inner} $ preamp to shaper ~20 um; inside: Mpz drains, Cpz, integrator gate
+cw_sho  SHO  VSS {4f+9f*inner} $ shaper to the discriminator ~40 um; inside: C2, R2, restorer gate
+cw_vgf  VGF  VSS {5f+5f*inner} $ bias bank to the preamp ~50 um; inside: across the Mpz array
+cw_trp  TRIMP VSS 3f           $ trim DAC to the discriminator load, ~30 um
+cw_trn  TRIMN VSS 3f           $ trim DAC to the discriminator load, ~30 um
 .ends channel_core
 
-.subckt channel VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT
-xcore VDD VSS IBIAS IN IN SHI SHI SHI VREF VTH T0 T1 T2 T3 T4 HIT channel_core
+.subckt channel VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT inner=1
+xcore VDD VSS IBIAS IN IN SHI SHI SHI VREF VTH T0 T1 T2 T3 T4 HIT channel_core inner={inner}
 .ends channel
