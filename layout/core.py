@@ -32,7 +32,6 @@ RING_GAP = 1.8      # dummy MIM ring to the live MIMs: keeps TopMetal1 1.64 um a
 MID_PITCH = 1.0     # shaper's S/D channel track pitch: 0.7 um gaps keep X off SHI's tracks
 INNER = 2.0         # middle Mpz column: SHI drains leave inward, over the gate, to a line there
 SHIELD = 0.6        # FB's line to each VSS shield line beside it
-BLK_PITCH = 0.8     # restorer's channel track pitch: 0.5 um gaps on short local tracks
 PORTS = {'preamp': 'VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF'.split(),
          'shaper': 'VDD VSS SHI SHF BLR SHO VREF VBN VCN VBP VCP FAST'.split()}
 
@@ -419,22 +418,16 @@ def preamp():
 
 
 
-def group(cell, kind, w, l, x0, ytop, units, side, near=False, gvia='c'):
+def group(cell, kind, w, l, x0, ytop, units, side):
     """One gate's units in a column; side 'below' (of the S/D channel): top edge at ytop, gate bar
-    under it; 'above': bottom edge at ytop, gate bar over it. near: the gate bar on the channel's
-    side instead, the column 1 um off ytop. gvia: the gate's via at the bar's left end, centre or
-    right end ('l', 'c', 'r'). Every S and D leaves by M1 to its own exit point left (S) or
-    right (D) of the column, a terminal each.
+    under it; 'above': bottom edge at ytop, gate bar over it. Every S and D leaves by M1 to its
+    own exit point left (S) or right (D) of the column, a terminal each.
     Returns (terminals [(net, x, y)], gate point, x extent)."""
     a = l + 0.68
     pitch = w + 0.26
     n = len(units)
     dev = pcell('nmos' if kind == 'n' else 'pmos', w='%gu' % w, l='%gu' % l, ng='1')
-    h = (n - 1) * pitch + w
-    if side == 'below':
-        y0 = ytop - h - (1.0 if near else 0.0)
-    else:
-        y0 = ytop + (1.0 if near else 0.0)
+    y0 = ytop - ((n - 1) * pitch + w) if side == 'below' else ytop
     xs0 = x0 + 0.15 + 0.7 * n                       # room for the source exits on the left
     terms = []
     for i, u in enumerate(units):
@@ -447,25 +440,12 @@ def group(cell, kind, w, l, x0, ytop, units, side, near=False, gvia='c'):
             via(cell, xe, yc, 1, 2)
             terms.append((net, xe, yc))
     gx1, gx2 = xs0 + 0.34, xs0 + a - 0.34
-    ytop_ = y0 + h
-    up = (side == 'above') != near
-    yg = ytop_ + 0.74 if up else y0 - 0.74
-    if near and l >= 4:
-        # a long restorer gate: one 1 um poly tab at the via, not a bar along the gate, so that
-        # the node carries little poly and M1 over the field
-        xm = snap({'l': gx1 + 0.5, 'r': gx2 - 0.5}.get(gvia, (gx1 + gx2) / 2))
-        if up:
-            box(cell, 'GatPoly', xm - 0.5, ytop_, xm + 0.5, yg + 0.15)
-        else:
-            box(cell, 'GatPoly', xm - 0.5, yg - 0.15, xm + 0.5, y0)
-        for xk in (xm - 0.26, xm + 0.10):
-            box(cell, 'Cont', xk, yg - 0.08, xk + 0.16, yg + 0.08)
-        box(cell, 'M1', xm - 0.35, yg - 0.15, xm + 0.35, yg + 0.15)
-        via(cell, xm, yg, 1, 2)
-        return terms, (xm, yg), (x0, xs0 + a + 0.35 + 0.7 * n), (xs0, y0, xs0 + a, ytop_)
-    if up:
+    ytop_ = y0 + (n - 1) * pitch + w
+    if side == 'above':
+        yg = ytop_ + 0.74
         box(cell, 'GatPoly', gx1, ytop_, gx2, yg + 0.15)
     else:
+        yg = y0 - 0.74
         box(cell, 'GatPoly', gx1, yg - 0.15, gx2, y0)
     ncont = max(1, int((gx2 - gx1 - 0.14 + 0.18) / 0.36))
     span = ncont * 0.36 - 0.18
@@ -562,73 +542,93 @@ def rchain(cell, x0, y0, nbar, l, pit=0.8):
 def shaper():
     top = layout.create_cell('shaper')
     R = Router(top)
-    y_mid = 0.0                                   # amplifier's S/D channel, and the passives'
-    nmid = 5                                      # VDD d1 X n3 VSS
+    y_mid = 0.0                                   # middle channel: S/D nets of both rows
+    nmid = 22
     R.ybase['mid'] = (y_mid, -MID_PITCH)
-    yP = y_mid + 1.0                              # amplifier's PMOS row above, bottoms at yP
-    yN = y_mid - MID_PITCH * nmid - 0.3           # its NMOS row below, tops at yN
-    cur = {'x': 0.0}
-    pw = []                                       # PMOS extents for the n-wells (row, net, box)
-    rows = {}                                     # row -> y of its channel-side edge
+    yP = y_mid + 1.0                              # PMOS row above, bottoms at yP
+    yN = y_mid - MID_PITCH * nmid - 0.3            # NMOS row below, tops at yN
+    x = 0.0
+    gates_p, gates_n = [], []
+    pw = []                                       # PMOS extents for the n-wells (net, box)
 
-    def put(row, ch, gch, kind, w, l, units, gate, yrow, bulk='VDD', near=False, gvia='c', gap=1.9):
+    def put(kind, w, l, units, gate, bulk='VDD'):
+        nonlocal x
         side = 'above' if kind == 'p' else 'below'
-        terms, gp, (xa, xb), ext = group(top, kind, w, l, cur['x'], yrow, units, side, near, gvia)
-        rows[row] = yrow
+        terms, gp, (xa, xb), ext = group(top, kind, w, l, x, yP if kind == 'p' else yN, units, side)
         for (net, tx, ty) in terms:
-            R.add(ch, net, tx, ty)
-        if gate:
-            R.add(gch, gate, gp[0], gp[1])
+            R.add('mid', net, tx, ty)
+        (gates_p if kind == 'p' else gates_n).append((gate, gp))
         if kind == 'p':
-            pw.append((row, bulk, ext))
+            pw.append((bulk, ext))
             if l >= 20:                            # long device: one more well tie above its middle
                 t = ntap(top, (ext[0] + ext[2]) / 2 + 1.5, ext[3] + 1.3)
-                R.add(ch, bulk, t[0], t[1], 1)
-            t = ntap(top, xb + 0.3, yrow - 0.01)
-            R.add(ch, bulk, t[0], t[1], 1)
-            pw.append((row, bulk, (xb + 0.3, yrow, xb + 1.3, yrow + 1.0)))
+                R.add('mid', bulk, t[0], t[1], 1)
+            t = ntap(top, xb + 0.3, yP - 0.01)
+            R.add('mid', bulk, t[0], t[1], 1)
+            pw.append((bulk, (xb + 0.3, yP, xb + 1.3, yP + 1.0)))
+            x = xb + 1.9
         else:
-            t = ptap(top, xb + 0.3, yrow - 1.5)
-            R.add(ch, 'VSS', t[0], t[1], 1)
-        cur['x'] = xb + gap
-        return gp, xb + 1.3
-
-    # --- amplifier (shaper_amp): PMOS gates to a channel above, NMOS gates to one below
-    put('ap', 'mid', 'top', 'p', 2, 0.5, [{'s': 'VDD', 'd': 'd1'}] * 2, 'SHI', yP)
-    put('ap', 'mid', 'top', 'p', 2, 0.5, [{'s': 'd1', 'd': 'X'}] * 2, 'VCP', yP)
-    xp_end = cur['x']
-    cur['x'] = 0.0
-    put('an', 'mid', 'bot', 'n', 1, 0.5, [{'s': 'n3', 'd': 'X'}] * 2, 'VCN', yN)
-    put('an', 'mid', 'bot', 'n', 1, 2, [{'s': 'VSS', 'd': 'n3'}] * N_M4, 'VBN', yN)
-    xn_end = cur['x']
-    R.ybase['top'] = (max(e[3] for r, b, e in pw) + 0.74 + 0.9, 0.7)
-    R.ybase['bot'] = (yN - (N_M4 - 1) * 1.26 - 1.0 - 0.74 - 0.9, -0.7)
+            t = ptap(top, xb + 0.3, yN - 1.5)
+            R.add('mid', 'VSS', t[0], t[1], 1)
+            x = xb + 1.9
+    # amplifier (shaper_amp), restorer (shaper_blr); bulks at their rail but Mpa/Mpb (tail)
+    put('p', 2, 0.5, [{'s': 'VDD', 'd': 'd1'}] * 2, 'SHI')
+    put('p', 2, 0.5, [{'s': 'd1', 'd': 'X'}] * 2, 'VCP')
+    put('p', 0.3, 4, [{'s': 'VDD', 'd': 'BLR'}, {'s': 'VDD', 'd': 'dc'}], 'G')
+    put('p', 0.3, 10, [{'s': 'VDD', 'd': 'pa'}, {'s': 'VDD', 'd': 'G'}], 'pa')
+    put('p', 0.5, 0.5, [{'s': 'VDD', 'd': 'FASTB'}], 'FAST')
+    put('p', 1, 2, [{'s': 'VDD', 'd': 'tf'}], 'VBP')
+    put('p', 1, 0.5, [{'s': 'tf', 'd': 'tail'}], 'FASTB')
+    put('p', 0.3, 40, [{'s': 'VDD', 'd': 'tail'}], 'VBP')
+    x += 3.0
+    put('p', 0.3, 10, [{'s': 'tail', 'd': 'na'}], 'SHO', bulk='tail')
+    put('p', 0.3, 10, [{'s': 'tail', 'd': 'nb'}], 'VREF', bulk='tail')
+    xp_end = x
+    x = 0.0
+    put('n', 1, 0.5, [{'s': 'n3', 'd': 'X'}] * 2, 'VCN')
+    put('n', 1, 2, [{'s': 'VSS', 'd': 'n3'}] * N_M4, 'VBN')
+    put('n', 1, 2, [{'s': 'VSS', 'd': 'dc'}, {'s': 'VSS', 'd': 'X'}], 'dc')
+    put('n', 0.5, 0.5, [{'s': 'VSS', 'd': 'FASTB'}], 'FAST')
+    put('n', 0.3, 40, [{'s': 'sa', 'd': 'na'}, {'s': 'VSS', 'd': 'sa'}, {'s': 'soa', 'd': 'pa'}, {'s': 'VSS', 'd': 'soa'}], 'na')
+    put('n', 0.3, 40, [{'s': 'sb', 'd': 'nb'}, {'s': 'VSS', 'd': 'sb'}, {'s': 'sob', 'd': 'G'}, {'s': 'VSS', 'd': 'sob'}], 'nb')
+    xn_end = x
+    # gates: P gates to a channel above the PMOS row, N gates to one below the NMOS row
+    ytopP = max(e[3] for b, e in pw) + 0.74 + 0.9
+    R.ybase['top'] = (ytopP, 0.7)
+    for g_, (gx, gy) in gates_p:
+        R.add('top', g_, gx, gy)
+    ymin = min(gy for g_, (gx, gy) in gates_n)
+    R.ybase['bot'] = (ymin - 0.9, -0.7)
+    for g_, (gx, gy) in gates_n:
+        R.add('bot', g_, gx, gy)
+    # n-wells and their ties: one well on VDD for the first PMOS, one on tail for Mpa/Mpb
+    for bulk in ('VDD', 'tail'):
+        exts = [e for b, e in pw if b == bulk]
+        x1 = min(e[0] for e in exts) - 0.31
+        x2 = max(e[2] for e in exts) + 1.3
+        y1 = yP - 1.31
+        y2 = max(e[3] for e in exts) + 0.31
+        box(top, 'NWell', x1, y1, x2, y2)
     t = ptap(top, -2.4, yN - 1.5)
     R.add('mid', 'VSS', t[0], t[1], 1)
 
-    # --- passives right of the amplifier, above its S/D channel: R2 and C2 first, then Cfs and Rf
-    # over its well; the restorer below them, its input under C2; Cint right of them
+    # --- passives, right of the transistor rows, above the middle channel: R2 and C2 first, next
+    # to Mpa, so that SHO is one short track in the gate channel; then Cfs, Rf over its well, Cint
     y_r = y_mid + 3.0
     xr2 = max(xp_end, xn_end) + 4.0
     # R2: 2 x 150 um as 6 bars of 50 um over the substrate (body VSS), X to SHO
     r2_a, r2_b = rchain(top, xr2, y_r, 6, 50.0)
     R.add('mid', 'X', r2_a[0], r2_a[1], 1)
-    # C2: SHO top (its plate's tab below it), VSS bottom
+    R.add('top', 'SHO', r2_b[0], r2_b[1], 1)
+    # capacitors: C2 (SHO top, VSS bottom), Cfs (SHI top, X bottom), Cint (G top, VDD bottom)
     xc = xr2 + 6 * 0.8 + 2.0
-    b, tp = cap_terms(top, xc, y_r + 2.0, C2_SIDE, 'down')
+    b, tp = cap_terms(top, xc, y_r + 2.0, C2_SIDE, 'up')
     R.add('mid', 'VSS', b[0], b[1], 4)
-    x_sho, y_sho = tp
-    # SHO: R2's end on M3 to C2's tab, one M4 drop from there onto Mpa's gate
-    via(top, r2_b[0], r2_b[1], 1, 3)
-    wire(top, 'M3', r2_b[0], r2_b[1], x_sho, r2_b[1])
-    via(top, x_sho, r2_b[1], 3, 4)
-    wire(top, 'M4', x_sho, r2_b[1], x_sho, y_sho)
-    label(top, 'M3', 'SHO', r2_b[0] + 1.0, r2_b[1])
+    R.add('top', 'SHO', tp[0], tp[1], 4)
     xc += C2_SIDE + 4.0
     b, tp = cap_terms(top, xc, y_r + 2.0, 1.77, 'up')
     R.add('mid', 'X', b[0], b[1], 4)
     R.add('top', 'SHF', tp[0], tp[1], 4)
-    drops = [r2_a[0], b[0]]                       # passives' M4 drops, kept off the risers
     # Rf's bars, over an n-well tied to X (the rhigh body terminal) by one tap beside the last
     # bar; the well's area and edge go to well.inc
     xr = xc + 1.77 + 3.0
@@ -645,91 +645,21 @@ def shaper():
                 '.param rf_well_a = %.4gp rf_well_p = %.4gu\n' % ((wx2 - wx1) * (wy2 - wy1), 2 * (wx2 - wx1 + wy2 - wy1)))
     R.add('top', 'SHF', rf_a[0], rf_a[1], 1)
     R.add('mid', 'X', rf_b[0], rf_b[1], 1)
-    drops += [rf_a[0], rf_b[0], t[0]]
-
-    # --- restorer (shaper_blr): three pairs of rows, each PMOS row over its own channel and an
-    # NMOS row under it, gates facing the channel, so that every OTA node is a short local track.
-    # A: input pair, PMOS mirror, side a's loads; B: tail source, side b's loads; C: Mr and its
-    # copy, the start-up switch. Only tail, nb, G, the rails, X and VBP leave a pair, on M4
-    # risers at the block's ends; FAST and FASTB stay in C.
-    x0 = x_sho - (0.85 + (10 + 0.68) / 2)         # Mpa's gate right under C2's tab
-    ytop = y_mid - MID_PITCH * (nmid - 1) - 2.0
-    xright = []
-
-    def pair(ch, ytop, prow, nrow, xn, order):
-        hp = max((len(u) - 1) * (w + 0.26) + w for (w, l, u, *_) in prow)
-        yrow = ytop - (2.6 if any(l >= 20 for (w, l, *_) in prow) else 0.31) - hp - 1.0
-        cur['x'] = x0
-        gps = []
-        for (w, l, u, gate, bulk, gvia, gap) in prow:
-            gp, xe = put(ch, ch, ch, 'p', w, l, u, gate, yrow, bulk, True, gvia, gap)
-            gps.append(gp)
-            xright.append(xe)
-        ytr = yrow - 1.0
-        R.ybase[ch] = (ytr, -BLK_PITCH)
-        yn = ytr - BLK_PITCH * (len(order) - 1) - 1.0
-        cur['x'] = xn
-        for (w, l, u, gate, bulk, gvia, gap) in nrow:
-            gp, xe = put(ch + 'n', ch, ch, 'n', w, l, u, gate, yn, 'VSS', True, gvia, gap)
-            xright.append(xe)
-        hn = max((len(u) - 1) * (w + 0.26) + w for (w, l, u, *_) in nrow)
-        return yn - 1.0 - hn - 1.5, gps
-
-    nxt, gps = pair('A', ytop,
-                    [(0.3, 10, [{'s': 'na', 'd': 'tail'}], None, 'tail', 'c', 1.9),          # Mpa
-                     (0.3, 10, [{'s': 'nb', 'd': 'tail'}], 'VREF', 'tail', 'c', 4.9),        # Mpb
-                     (0.3, 10, [{'s': 'VDD', 'd': 'pa'}, {'s': 'VDD', 'd': 'G'}], 'pa', 'VDD', 'r', 1.9)],
-                    [(0.3, 40, [{'s': 'na', 'd': 'sa'}, {'s': 'VSS', 'd': 'sa'},             # Mna1, Mna2
-                                {'s': 'soa', 'd': 'VSS'}, {'s': 'soa', 'd': 'pa'}], 'na', 'VSS', 'l', 1.9)],
-                    x0, ['VDD', 'nb', 'VREF', 'tail', 'na', 'G', 'pa', 'sa', 'soa', 'VSS'])
-    gx, gy = gps[0]                                 # SHO onto Mpa's gate
-    assert abs(gx - x_sho) < 1e-3, (gx, x_sho)
-    via(top, gx, gy, 2, 4)
-    wire(top, 'M4', gx, gy, gx, r2_b[1])
-    nxt, _ = pair('B', nxt,
-                  [(0.3, 40, [{'s': 'tail', 'd': 'VDD'}], 'VBP', 'VDD', 'c', 1.9)],           # Mts
-                  [(0.3, 40, [{'s': 'nb', 'd': 'sb'}, {'s': 'VSS', 'd': 'sb'},               # Mnb1, Mnb2
-                              {'s': 'sob', 'd': 'VSS'}, {'s': 'sob', 'd': 'G'}], 'nb', 'VSS', 'l', 1.9)],
-                  x0, ['VDD', 'tail', 'VBP', 'G', 'nb', 'sob', 'sb', 'VSS'])
-    pair('C', nxt,
-         [(1, 0.5, [{'s': 'tail', 'd': 'tf'}], 'FASTB', 'VDD', 'c', 1.9),                     # Msf
-          (1, 2, [{'s': 'tf', 'd': 'VDD'}], 'VBP', 'VDD', 'c', 1.9),                          # Mtf
-          (0.5, 0.5, [{'s': 'VDD', 'd': 'FASTB'}], 'FAST', 'VDD', 'c', 1.9),                  # Mi1
-          (0.3, 4, [{'s': 'VDD', 'd': 'BLR'}, {'s': 'VDD', 'd': 'dc'}], 'G', 'VDD', 'r', 1.9)],  # Mr, Mrc
-         [(0.5, 0.5, [{'s': 'VSS', 'd': 'FASTB'}], 'FAST', 'VSS', 'c', 1.9),                  # Mi2
-          (1, 2, [{'s': 'VSS', 'd': 'dc'}, {'s': 'VSS', 'd': 'X'}], 'dc', 'VSS', 'c', 1.9)],  # Mdc, Mxc
-         x0 + 12.0, ['VDD', 'tail', 'tf', 'FASTB', 'FAST', 'VBP', 'BLR', 'G', 'dc', 'X', 'VSS'])
-    order = {'top': ['SHI', 'VCP', 'SHF'],
-             'A': ['VDD', 'nb', 'VREF', 'tail', 'na', 'G', 'pa', 'sa', 'soa', 'VSS'],
-             'B': ['VDD', 'tail', 'VBP', 'G', 'nb', 'sob', 'sb', 'VSS'],
-             'C': ['VDD', 'tail', 'tf', 'FASTB', 'FAST', 'VBP', 'BLR', 'G', 'dc', 'X', 'VSS']}
-    # risers: tail and nb left of the block, the rest right of it, off the passives' drops
-    xriser = {'tail': x0 - 1.2, 'nb': x0 - 2.4}
-    xs = max(xright) + 1.0
-    for net in ('VSS', 'X', 'VDD', 'VBP', 'G'):
-        while any(abs(xs - d) < 0.8 for d in drops):
-            xs += 0.2
-        xriser[net] = xs
-        xs += 1.0
-    # Cint right of the risers, its top plate's tab below it, dropping onto G's track in A
-    xci = max(wx2 + 3.0, xs + 2.0)
-    b, tp = cap_terms(top, xci, y_r + 2.0, 36.5, 'down')
+    xc = wx2 + 3.0
+    b, tp = cap_terms(top, xc, y_r + 2.0, 36.5, 'up')
     R.add('mid', 'VDD', b[0], b[1], 4)
-    R.add('A', 'G', tp[0], tp[1], 4)
-
-    # n-wells: one per row and body net
-    for row in sorted({r for r, b_, e in pw}):
-        for bulk in sorted({b_ for r, b_, e in pw if r == row}):
-            exts = [e for r, b_, e in pw if r == row and b_ == bulk]
-            box(top, 'NWell', min(e[0] for e in exts) - 0.31, rows[row] - 1.31,
-                max(e[2] for e in exts) + 1.3, max(e[3] for e in exts) + 0.31)
-    for ch, nets in order.items():
-        have = [n for (c, n) in R.pts if c == ch]
-        assert sorted(have) == sorted(nets), (ch, sorted(have), sorted(nets))
-    R.run(xriser, [p for p in PORTS['shaper'] if p != 'SHO' and any(n == p for (ch, n) in R.pts)],
-          order=order)
+    R.add('mid', 'G', tp[0], tp[1], 4)
+    xend = xc + 36.5 + 3.0
+    # ports that the channel ties to SHI: SHF (Rf's end) and BLR (Mr's drain) keep their own nets.
+    # SHO and SHF (Cfs's top, Rf's start) go up to the gate channel, X down to the S/D channel, so
+    # that no drop of SHF or SHO runs beside one of X. Track order: SHO first in the gate channel,
+    # beside VREF, the start-up lines at its far side (the S/D channel's order keeps the P row's
+    # nets above the N row's, whose drops share their x).
+    nets = sorted({n for (ch, n) in R.pts})
+    xriser = {n: xend + 0.8 * k for k, n in enumerate(nets)}
+    R.run(xriser, [p for p in PORTS['shaper'] if any(n == p for (ch, n) in R.pts)],
+          order={'top': ['SHO', 'VREF', 'SHF']}, last={'top': ['FAST', 'FASTB']})
     return top
-
 
 def main():
     os.makedirs(OUT_DIR, exist_ok=True)
