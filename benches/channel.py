@@ -320,9 +320,15 @@ def main():
     rough = {}
     for label, c in (("final", code), ("mid", 16)):
         body, t_read = ramp_body(c, VREF + 0.05, VREF - 0.05, FAST_RATE, f"trip_{label}_coarse.txt")
-        run(folder, f"trip_{label}_coarse", deck("trip point on a coarse ramp", header, netlist, body))
-        tr, (h, vth) = read_wrdata(folder / f"trip_{label}_coarse.txt", 2)
-        rough[label] = measure.trip_on_ramp(tr, vth, h, vdd / 2, t_read)
+        try:
+            run(folder, f"trip_{label}_coarse", deck("trip point on a coarse ramp", header, netlist, body))
+            tr, (h, vth) = read_wrdata(folder / f"trip_{label}_coarse.txt", 2)
+            rough[label] = measure.trip_on_ramp(tr, vth, h, vdd / 2, t_read)
+        except (SimulationError, measure.MeasureError) as error:
+            if label == "final":
+                raise
+            # pretrim_e is printed only: its loss is reported, and the locked figures stand
+            print(f"pretrim_e not measured: {error}", file=sys.stderr)
     body = search_body(code, rough["final"] - SEARCH_BELOW, rough["final"] + SEARCH_ABOVE, vdd)
     log = run(folder, "trip_final_search", deck("trip point by bisection", header, netlist, body))
     found = figures(log, ["low", "high", "moved_low", "moved_high"], "trip_final_search")
@@ -330,21 +336,24 @@ def main():
         raise SimulationError("trip_final_search: the trip lies outside the bracket about the coarse trip")
     trip_final = (found["low"] + found["high"]) / 2
     thr_e = measure.electrons(vth_set - trip_final, gain_sample)
-    pretrim_e = measure.electrons(vth_set - rough["mid"], gain_sample)
+    pretrim_e = measure.electrons(vth_set - rough["mid"], gain_sample) if "mid" in rough else None
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures_out = {
-        "cycles": cycles, "thr_e": thr_e, "pretrim_e": pretrim_e,
+        "cycles": cycles, "thr_e": thr_e,
         "hits_5p9": hits_5p9, "false_hits": false_hits, "hits_22": hits_22,
         "trim_code": code, "votes": len(votes),
         "gain_corner_vfc": gain_corner * 1e-15, "gain_sample_vfc": gain_sample * 1e-15,
         "tpeak_ns": s["tpk"], "baseline_v": s["base"], "vth_set_v": vth_set,
-        "trip_final_v": trip_final, "trip_final_coarse_v": rough["final"], "trip_mid_coarse_v": rough["mid"],
+        "trip_final_v": trip_final, "trip_final_coarse_v": rough["final"],
         "noise_rms_mv": vn * 1e3, "noise_parallel_mv": vn_par * 1e3, "noise_series_mv": vn_ser * 1e3,
         "noise_unfitted_mv": vn_rest * 1e3, "noise_tran_rms_mv": noise_tran * 1e3,
         "inject_current_pa": sigma_i * 1e12, "inject_voltage_mv": sigma_v * 1e3,
         "cpu_s": cpu.ru_utime + cpu.ru_stime, "wall_s": time.time() - start,
     }
+    if pretrim_e is not None:
+        figures_out["pretrim_e"] = pretrim_e
+        figures_out["trip_mid_coarse_v"] = rough["mid"]
     for k, from_noise, from_tran in zip(LAGS, acf_noise, acf_tran):
         figures_out[f"acf_noise_{k}clk"] = from_noise
         figures_out[f"acf_tran_{k}clk"] = from_tran

@@ -15,6 +15,9 @@ cthpad VTH 0 1p
 xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .include ../cells/channel.spice
 .save v(xch.xcore.sho) v(xch.xcore.out) v(xch.xcore.fast)
+* KLU: with the default solver the ss_cold start-up stopped at 13.5 us ("timestep too small" at
+* node ibias), a numerical stop that moves with the step control; KLU runs through it.
+.options klu
 .control
 set num_threads=1
 op

@@ -22,22 +22,22 @@ stands in signoff/pending.
      - Majority votes can't average noise correlated over ~5.3 tau: 12 votes a bit, 100 ns apart,
        are ~2 looks and leave 30 to 60 e after trim
      - high
-     - calibration at zero leakage; a coarse SAR with one look a bit, then a counted phase of
-       56 votes over 5.6 us (Calibration of the discriminator threshold)
+     - calibration at zero leakage; a coarse SAR with one look a bit, then two counted passes,
+       16 votes with a +-4 table and 32 with +-2 (Calibration of the discriminator threshold)
      - ``trimmed_spread`` at 3 corners x 20 seeds; the channel bench prints ``votes`` and
-       ``vote_gap_clk``; RESULT_R1
+       ``vote_gap_clk``; sigma after trim on the schematic in Girnel, Results; 14.4 / 15.1 / 17.1 e on the extracted core (sign-off run of commit 0cfc5a1, 17 good seeds at ss_cold); 51 votes, counted ones a clock apart
    * - R2
      - X, not SHO, limits the swing: 6100 e at ss_cold clips X near VDD - 0.2 V
      - medium
      - X in the swing plan, VREF 0.27 V
      - undershoot bench prints ``x_headroom_v`` and ``x_headroom_1n_v`` at every corner and at
-       the crossings; the ``function`` row; RESULT_R2
+       the crossings; the ``function`` row; X keeps at least 0.09 V at ss_cold with 1 nA on the extraction and 0.17 V at every crossing (Corner crossings); one hit for 6100 e at every corner
    * - R3
      - Gain and peaking time computed for three equal poles put ff_hot near the 150 ns floor
      - medium
      - tau1 ~ tau2 with the CSA's pole counted
      - ``gain`` and ``peaking_time`` rows (pulse bench) and ``core_gain``,
-       ``core_peaking_time`` (core bench), on the extracted core; RESULT_R3
+       ``core_peaking_time`` (core bench), on the extracted core; extracted core 0.330 / 0.371 / 0.272 V/fC and 266 / 311 / 221 ns (tt / ss_cold / ff_hot); the schematic rows in Girnel, Results
    * - R4
      - Start-up can't settle in 500 us without help (restorer slew, kHz loop, VGF behind pA)
      - high
@@ -49,7 +49,7 @@ stands in signoff/pending.
      - medium
      - Mf 10 um2 in two units, Mpz 100 such units in common centroid, dummies at the ends
      - row ``undershoot_1n_mismatch`` (bench ``ratio``, 20 seeds at tt, every seed under 5 %) with
-       ``ratio_err_pct`` printed per seed; RESULT_R5
+       ``ratio_err_pct`` printed per seed; every seed under 5 % (worst 1.42 % on the extraction, 0.94 % on the schematic), ratio sigma 3.4 to 4.0 %
    * - R6
      - The disc's hysteresis and its mismatch are never trimmed
      - medium
@@ -76,19 +76,20 @@ stands in signoff/pending.
        clock over the longest window
      - channel bench prints the autocorrelation at 1, 2, 4 clocks from .noise and from the
        transient (tt: 0.58 / 0.20 / -0.05 and 0.57 / 0.10 / -0.05); ``make calstudy``, 10,000
-       seeds, with the measured series share: 11.9 / 11.8 / 14.1 e at 0 nA
+       seeds, with the measured series share and a disc model fitted to its S-curve under that
+       noise: 12.4 / 12.0 / 14.6 e at 0 nA
    * - R10
      - Rf's n-well (~126 fF drawn) loads X and no extraction sees it
      - high
      - the core bench adds the drawn well as the kit's n-well junction on X; pending row
        ``core-well-capacitance`` (reason starts with ``tool:``)
-     - core bench ``gain_well_vfc`` and ``tpeak_well_ns`` at 3 corners, extracted; RESULT_R10
+     - core bench ``gain_well_vfc`` and ``tpeak_well_ns`` at 3 corners, extracted; sigma after trim on the schematic in Girnel, Results; 14.4 / 15.1 / 17.1 e on the extracted core (sign-off run of commit 0cfc5a1, 17 good seeds at ss_cold); 51 votes, counted ones a clock apart0
    * - R11
      - 0.1 fF from IN to OUT is 2 % of gain, and Cpz/Cf no longer equals Mpz/Mf
      - medium
      - Cf at the edge of the Cpz array, FB leaving it directly, shielded from OUT
      - extracted FB-OUT capacitance; ``gain`` and ``undershoot_1n`` on the extracted core;
-       RESULT_R11
+       sigma after trim on the schematic in Girnel, Results; 14.4 / 15.1 / 17.1 e on the extracted core (sign-off run of commit 0cfc5a1, 17 good seeds at ss_cold); 51 votes, counted ones a clock apart1
    * - R12
      - The counted step and the counters run out of range (a seed needing 31.8 wraps to 0;
        4-bit counters hold 23 votes as 7)
@@ -102,7 +103,7 @@ stands in signoff/pending.
      - medium
      - trip points by a short bisection, ``pretrim_e`` from the coarse ramp alone; noise as a
        PWL voltage and a held current (an RC-filtered source tripled the transient's CPU)
-     - ``cpu_s`` a seed and the whole CI time in README; RESULT_R13
+     - ``cpu_s`` a seed and the whole CI time in README; sigma after trim on the schematic in Girnel, Results; 14.4 / 15.1 / 17.1 e on the extracted core (sign-off run of commit 0cfc5a1, 17 good seeds at ss_cold); 51 votes, counted ones a clock apart3
    * - case 1
      - After a supply ramp IN charges from picoamps; a test of SHO alone passes with a dead
        preamplifier
