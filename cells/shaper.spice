@@ -39,11 +39,8 @@ XRf2 f1 f2 X rhigh w=0.5u l=210u
 XRf3 f2 f3 X rhigh w=0.5u l=210u
 XRf4 f3 f4 X rhigh w=0.5u l=210u
 XRf5 f4 X X rhigh w=0.5u l=210u
-* R2 ~0.97 Mohm (two 150 um pieces) with C2 plus SHO's drawn wiring (~10 fF) = 55 fF, plus the
-* load (disc ~10 fF, restorer gate, R2's own capacitance, 4 fF of wire to the disc): tau2 ~75 ns,
-* shorter than tau1 because the CSA's rise (~90 ns) and the integrator's closed-loop pole
-* (~35 ns) add to the peaking time. C2 still >> the disc input so the disc's kickback and spread
-* matter little; R2 >> 1/gm(M1) so the integrator's loop gain holds above 1/tau2
+* R2 ~0.97 Mohm, two 150 um pieces: tau2 ~75 ns with C2, SHO's wiring and the disc's input;
+* shorter than tau1 because the CSA's rise and the integrator's pole add to the peaking time
 XR2a X r2 VSS rhigh w=0.5u l=150u
 XR2b r2 SHO VSS rhigh w=0.5u l=150u
 * C2 45 fF (5.44 um square): 55 fF less SHO's drawn wiring
