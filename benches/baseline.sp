@@ -11,6 +11,7 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .include ../cells/channel.spice
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 dc ileak 0 1n 50p
 let shift = v(xch.xcore.sho) - v(xch.xcore.sho)[0]
 let absshift = abs(shift)

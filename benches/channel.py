@@ -73,6 +73,7 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .save v(xch.xcore.sho)
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 tran 1n 3u 0 5n
 meas tran base FIND v(xch.xcore.sho) AT=0.49u
 meas tran peak MAX v(xch.xcore.sho) from=0.5u to=3u
@@ -96,6 +97,7 @@ iq 0 IN DC 0 AC 1
 xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 noise v(xch.xcore.sho) iq dec 20 1 1g
 setplot noise1
 wrdata noise_density.txt onoise_spectrum
@@ -134,6 +136,7 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .save v(HIT) v(VTH)
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 tran 5n {end} 0 20n
 wrdata {out} v(HIT) v(VTH)
 .endc
@@ -156,6 +159,7 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .save v(HIT)
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 set low = {low}
 set high = {high}
 set moved_low = 0
@@ -245,6 +249,7 @@ cvote vote 0 20f
 .save v(HIT) v(clk) v(done) v(vote) v(T0) v(T1) v(T2) v(T3) v(T4) v(xch.xcore.sho)
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 tran 2n {T_END} 0 5n
 wrdata cal_wave.txt v(HIT) v(clk) v(done) v(vote) v(T0) v(T1) v(T2) v(T3) v(T4) v(xch.xcore.sho)
 .endc

@@ -27,6 +27,7 @@ dwell VSS xch.xcore.xsh.x dnwsub area={max(wellon,1e-6)*rf_well_a*1e12} pj={max(
 .save v(xch.xcore.sho)
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 tran 1n 3u 0 5n
 meas tran base FIND v(xch.xcore.sho) AT=0.49u
 meas tran peak MAX v(xch.xcore.sho) from=0.5u to=3u

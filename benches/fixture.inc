@@ -6,6 +6,10 @@
 *   vth0   threshold level (V)
 *   ibias0 bench current (A)         ramp0 1 = steady supply, 0 = supply ramp from zero
 * vdd comes from the corner.
+* Operating point: every deck's control section sets `optran 1 1 1 100n 500u 10u`. Where Newton,
+* gmin and source stepping all fail, ngspice's fallback is a transient from the supplies ramped in
+* 10 us; 500 us lets the channel's own start-up (FAST falls by ~115 us, settled by ~265 us, startup
+* bench) finish there, where the default 10 us stopped inside it with FAST high.
 
 * Supply: an ideal regulator at the corner's vdd. (A 2 ohm source with a 100 pF board capacitor
 * made ngspice stop with 'timestep too small' at node vdd on fast internal edges; the supply is

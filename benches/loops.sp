@@ -22,6 +22,7 @@ vz3 SHI BLR 0 AC {va3}
 iz3 0 BLR 0 AC {ia3}
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 set loopids = ( 1 2 3 )
 set anodes = ( fb shf blr )
 set bnodes = ( in shi shi )

@@ -17,6 +17,7 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .include ../cells/channel.spice
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 * --- zero leakage
 tran 1n 3u 0 5n
 meas tran base FIND v(xch.xcore.sho) AT=0.49u

@@ -12,6 +12,7 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .save i(vsup) v(VDD)
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 tran 10n 20u
 meas tran isup AVG i(vsup) from=10u to=20u
 let puw = -isup*v(VDD)[0]*1e6

@@ -15,6 +15,7 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .save v(xch.xcore.sho)
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 tran 1n 3u 0 5n
 meas tran base FIND v(xch.xcore.sho) AT=0.49u
 meas tran peak MAX v(xch.xcore.sho) from=0.5u to=3u

@@ -21,6 +21,7 @@ vblr BLR SHI 0
 
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 
 * Ratio at the 1 nA operating point; Mpz is 100 units and Mf 2, so N = 50
 op

@@ -15,11 +15,13 @@ cthpad VTH 0 1p
 xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .include ../cells/channel.spice
 .save v(xch.xcore.sho) v(xch.xcore.out) v(xch.xcore.fast)
-* KLU: with the default solver the ss_cold start-up stopped at 13.5 us ("timestep too small" at
-* node ibias), a numerical stop that moves with the step control; KLU runs through it.
-.options klu
+* Solver: with the default solver and truncation tolerance the start-up stopped with "timestep too
+* small" at node ibias (at 8 to 860 us, moving with the netlist and the corner); KLU with trtol=1,
+* which keeps the steps shorter, runs through at the three corners.
+.options klu trtol=1
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 op
 let sv = v(xch.xcore.sho)
 let ov = v(xch.xcore.out)

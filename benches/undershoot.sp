@@ -14,6 +14,7 @@ xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 .save v(xch.xcore.sho) v(xch.xcore.xsh.x) v(VDD)
 .control
 set num_threads=1
+optran 1 1 1 100n 500u 10u
 * The restorer's loop is a few kHz: its undershoot is over within ~100 us.
 tran 2n 120u 0 20n
 meas tran base FIND v(xch.xcore.sho) AT=1.99u

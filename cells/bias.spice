@@ -199,10 +199,10 @@ XMA1P n1b ct1 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98
 XMA1N n1b ct1 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA2P bstb n1b VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA2N bstb n1b VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* FAST timer: ~200 fF, FAST falls after ~75 us at tt (phase 2 leaves the restorer ~60 us in fast mode
-* after the boost ends; ~50 us at ff_hot).
+* FAST timer: ~290 fF, FAST falls after ~115 us at tt and ss_cold (~75 us at ff_hot): phase 2 leaves
+* the restorer ~80 us in fast mode after the boost ends, for G to slew onto Cint's 3 pF at ss_cold.
 XMT2 ct2 pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCT2 ct2 VSS cap_cmim w=11.5u l=11.5u
+XCT2 ct2 VSS cap_cmim w=14u l=14u
 XML2 ct2 n2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMF1P n2 ct2 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMF1N n2 ct2 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

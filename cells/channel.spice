@@ -10,7 +10,7 @@
 * The discriminator and the trim DAC take their unit gate levels from lines of their own (VBND,
 * VBPD): their switching must not reach the front end's filtered bias lines.
 
-.subckt channel_core VDD VSS IBIAS IN FB SHI SHF BLR VREF VTH T0 T1 T2 T3 T4 HIT inner=1
+.subckt channel_core VDD VSS IBIAS IN FB SHI SHF BLR VREF VTH T0 T1 T2 T3 T4 HIT inner=0
 xbias VDD VSS IBIAS VBN VCN VBP VCP IN VGF VSF FAST VBND VBPD bias
 xpre  VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF preamp
 xsh   VDD VSS SHI SHF BLR SHO VREF VBN VCN VBP VCP FAST shaper
@@ -29,6 +29,6 @@ cw_trp  TRIMP VSS 3f           $ trim DAC to the discriminator load, ~30 um
 cw_trn  TRIMN VSS 3f           $ trim DAC to the discriminator load, ~30 um
 .ends channel_core
 
-.subckt channel VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT inner=1
+.subckt channel VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT inner=0
 xcore VDD VSS IBIAS IN IN SHI SHI SHI VREF VTH T0 T1 T2 T3 T4 HIT channel_core inner={inner}
 .ends channel

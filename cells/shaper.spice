@@ -57,9 +57,10 @@ XMr SHI G VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=
 XMrc dc G VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMdc dc dc VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMxc X dc VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Cint 2 pF cap_cmim to VDD: G follows VDD; a MOS capacitor would leak pA into G
-XCint G VDD cap_cmim w=36.5u l=36.5u
-* slow OTA: ~1 nA tail from VBP, gm ~14 nS, crossover ~5 kHz on 2 pF
+* Cint 3 pF cap_cmim to VDD: G follows VDD; a MOS capacitor would leak pA into G. 3 pF keeps the
+* OTA's mirror poles, with their drawn wiring, far enough above the crossover (2 pF: 56 deg at tt)
+XCint G VDD cap_cmim w=44.5u l=44.5u
+* slow OTA: ~1 nA tail from VBP, gm ~14 nS, crossover ~4 kHz on 3 pF
 * Every NMOS runs 0.3u/80u stacks at >= 0.5 nA, because a shorter or wider lv NMOS passes
 * ~0.5 nA at VGS = 0 at ff, 70 C.
 XMts tail VBP VDD VDD sg13_lv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -79,10 +80,11 @@ XMob2 sob nb VSS VSS sg13_lv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u
 * PMOS mirror of side a into G, long for VSG ~0.25 V at 0.5 nA
 XMpd pa pa VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMpo G pa VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* fast mode while FAST is high: ~50 nA more tail through a switch, crossover ~0.2 MHz
+* fast mode while FAST is high: one PMOS unit (~100 nA) more tail through a switch, so that G
+* slews onto 3 pF within the fast phase at ss_cold
 XMi1 FASTB FAST VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMi2 FASTB FAST VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMtf tf VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtf tf VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsf tail FASTB tf VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends shaper_blr
 

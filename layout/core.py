@@ -27,6 +27,7 @@ RF_SPLIT = 8        # each drawn as this many straight rhigh bars in series (LVS
                     # 40 bars of 26 um make a near-square well, the least edge for its area
 RF_L = 210.0 / RF_SPLIT
 C2_SIDE = 5.44      # C2's cap_cmim side (cells/shaper.spice, shaper_rc)
+CINT_SIDE = 44.5    # Cint's cap_cmim side (cells/shaper.spice, shaper_blr)
 RF_PITCH = 0.7      # Rf's bar pitch: the poly space the kit allows, a smaller well on X
 RING_GAP = 1.8      # dummy MIM ring to the live MIMs: keeps TopMetal1 1.64 um apart
 MID_PITCH = 1.0     # shaper's S/D channel track pitch: 0.7 um gaps keep X off SHI's tracks
@@ -577,7 +578,7 @@ def shaper():
     put('p', 0.3, 4, [{'s': 'VDD', 'd': 'BLR'}, {'s': 'VDD', 'd': 'dc'}], 'G')
     put('p', 0.3, 10, [{'s': 'VDD', 'd': 'pa'}, {'s': 'VDD', 'd': 'G'}], 'pa')
     put('p', 0.5, 0.5, [{'s': 'VDD', 'd': 'FASTB'}], 'FAST')
-    put('p', 1, 2, [{'s': 'VDD', 'd': 'tf'}], 'VBP')
+    put('p', 2, 2, [{'s': 'VDD', 'd': 'tf'}], 'VBP')
     put('p', 1, 0.5, [{'s': 'tf', 'd': 'tail'}], 'FASTB')
     put('p', 0.3, 40, [{'s': 'VDD', 'd': 'tail'}], 'VBP')
     x += 3.0
@@ -612,10 +613,20 @@ def shaper():
     t = ptap(top, -2.4, yN - 1.5)
     R.add('mid', 'VSS', t[0], t[1], 1)
 
+    # risers of the nets that only transistors touch (the restorer's OTA nodes among them) stand
+    # right of the transistor rows, so that their tracks stay short; the rest rise past Cint
+    passive_nets = {'X', 'SHO', 'SHF', 'G', 'VDD', 'VSS'}
+    chans = {}
+    for (ch, n) in R.pts:
+        chans.setdefault(n, set()).add(ch)
+    local = sorted(n for n, c in chans.items() if len(c) > 1 and n not in passive_nets)
+    x_local = max(xp_end, xn_end) + 1.0
+    xriser = {n: x_local + 0.8 * k for k, n in enumerate(local)}
+
     # --- passives, right of the transistor rows, above the middle channel: R2 and C2 first, next
     # to Mpa, so that SHO is one short track in the gate channel; then Cfs, Rf over its well, Cint
     y_r = y_mid + 3.0
-    xr2 = max(xp_end, xn_end) + 4.0
+    xr2 = x_local + 0.8 * len(local) + 3.2
     # R2: 2 x 150 um as 6 bars of 50 um over the substrate (body VSS), X to SHO
     r2_a, r2_b = rchain(top, xr2, y_r, 6, 50.0)
     R.add('mid', 'X', r2_a[0], r2_a[1], 1)
@@ -646,17 +657,17 @@ def shaper():
     R.add('top', 'SHF', rf_a[0], rf_a[1], 1)
     R.add('mid', 'X', rf_b[0], rf_b[1], 1)
     xc = wx2 + 3.0
-    b, tp = cap_terms(top, xc, y_r + 2.0, 36.5, 'up')
+    b, tp = cap_terms(top, xc, y_r + 2.0, CINT_SIDE, 'up')
     R.add('mid', 'VDD', b[0], b[1], 4)
     R.add('mid', 'G', tp[0], tp[1], 4)
-    xend = xc + 36.5 + 3.0
+    xend = xc + CINT_SIDE + 3.0
     # ports that the channel ties to SHI: SHF (Rf's end) and BLR (Mr's drain) keep their own nets.
     # SHO and SHF (Cfs's top, Rf's start) go up to the gate channel, X down to the S/D channel, so
     # that no drop of SHF or SHO runs beside one of X. Track order: SHO first in the gate channel,
     # beside VREF, the start-up lines at its far side (the S/D channel's order keeps the P row's
     # nets above the N row's, whose drops share their x).
-    nets = sorted({n for (ch, n) in R.pts})
-    xriser = {n: xend + 0.8 * k for k, n in enumerate(nets)}
+    nets = sorted({n for (ch, n) in R.pts} - set(local))
+    xriser.update({n: xend + 0.8 * k for k, n in enumerate(nets)})
     R.run(xriser, [p for p in PORTS['shaper'] if any(n == p for (ch, n) in R.pts)],
           order={'top': ['SHO', 'VREF', 'SHF']}, last={'top': ['FAST', 'FASTB']})
     return top

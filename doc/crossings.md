@@ -28,26 +28,28 @@ six 2 ms start-up transients.
 ## Results with the drawn core
 
 This is the configuration as it stands, with the preamp and shaper simulated from their
-extraction. Phase margins are the worse of 0 and 1 nA. A dash is a run that gave no valid figure.
+extraction (restorer risers beside the transistor rows, Cint 3 pF, the operating point's
+fallback a 500 us power-up transient; `make crossings` on the working tree after commit 8de5ed2,
+with one simulation at a time). Phase margins are the worse of 0 and 1 nA.
 
 | figure (bar) | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ss_cold_high | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|---|---|
-| gain, V/fC (0.25 to 0.5) | 0.271 | 0.319 | 0.333 | - | 0.319 | 0.335 |
-| peaking time, ns (150 to 450) | 221 | 226 | 301 | - | 306 | 226 |
-| undershoot 0 nA, % (< 5) | 0.70 | 0.62 | 0.98 | 0.90 | 0.58 | 0.97 |
-| undershoot 1 nA, % (< 5) | 3.13 | 1.74 | 1.11 | 0.91 | 1.11 | 1.73 |
+| gain, V/fC (0.25 to 0.5) | 0.271 | 0.318 | 0.333 | 0.377 | 0.319 | 0.335 |
+| peaking time, ns (150 to 450) | 221 | 226 | 301 | 311 | 306 | 226 |
+| undershoot 0 nA, % (< 5) | 0.55 | 0.49 | 0.76 | 0.70 | 0.45 | 0.90 |
+| undershoot 1 nA, % (< 5) | 3.09 | 1.70 | 1.07 | 0.72 | 1.07 | 1.68 |
 | X headroom 0 / 1 nA, V (>= 0) | 0.38 / 0.30 | 0.32 / 0.19 | 0.41 / 0.32 | 0.33 / 0.20 | 0.31 / 0.22 | 0.40 / 0.30 |
-| baseline shift, mV (< 20) | 0.19 | 0.11 | 0.19 | - | 0.18 | 0.09 |
-| CSA phase margin, deg (>= 60) | 84.2 | 82.6 | 89.7 | - | 90.4 | 81.7 |
-| integrator phase margin, deg (>= 60) | 97.6 | 97.9 | 103.1 | - | 104.1 | 97.0 |
-| restorer phase margin, deg (>= 60) | **57.1** | **51.2** | **50.4** | - | **56.5** | **41.0** |
-| start-up, us (<= 500) | 208 | 171 | 233 | - | - | 211 |
-| analog power, uW (printed) | 7.67 | 7.13 | 8.34 | - | 7.13 | 8.27 |
+| baseline shift, mV (< 20) | 0.19 | 0.11 | 0.19 | 0.11 | 0.18 | 0.09 |
+| CSA phase margin, deg (>= 60) | 84.1 | 82.5 | 89.6 | 86.3 | 90.3 | 81.6 |
+| integrator phase margin, deg (>= 60) | 97.7 | 97.9 | 102.9 | 100.8 | 104.0 | 97.0 |
+| restorer phase margin, deg (>= 60) | 70.4 | 66.2 | 65.1 | 60.5 | 70.4 | **56.9** |
+| start-up, us (<= 500) | 172 | 201 | 215 | 268 | 330 | 177 |
+| analog power, uW (printed) | 7.67 | 7.13 | 8.34 | 7.85 | 7.13 | 8.28 |
 
 ## Results on the schematic
 
-The same run on the schematic netlists with the estimated wire loads, before the core was
-drawn.
+The same run on the schematic netlists with the estimated wire loads, before the core was drawn
+(Cint 2 pF, the fast tail ~50 nA, the default 10 us transient fallback of the operating point).
 
 | figure (bar) | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ss_cold_high | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|---|---|
@@ -68,27 +70,14 @@ The locked ss_cold (1.14 V with wcs passives) stays the tighter case, at 0.06 V.
 
 ## What misses
 
-- The restorer's phase margin. On the schematic it misses only at ff_cold_high (55.3 deg at
-  1 nA, 57.8 deg at 0 nA), where the loop crosses over at 12.6 to 13.7 kHz against 3.7 to
-  8.5 kHz at the other crossings: fast and cold gives the restorer its largest loop gain. With the drawn core
-  it misses at every crossing (41.0 deg at ff_cold_high), and also at the locked corners with the
-  same netlists (49.5 deg at tt, 55.4 deg at ff_hot). A trial on the schematic with Cint raised
-  from 2 to 3 pF gave 64.7 deg at ff_cold_high (crossover 9.7 kHz). That trial is not in the
-  cells.
-- No operating point at ss_cold_high. With the drawn core, the pulse, baseline, loops, power and
-  startup decks fail gmin and source stepping there, and ngspice falls back to a transient
-  operating point that stops while FAST is still high (OUT at 1.25 V, SHO at 1.0 V). Their
-  figures at that corner (gain 0.080 V/fC, shift 700 mV, 4.1 uW) describe that stopped state.
-  The undershoot deck converges there. On the schematic only the loops deck failed this way. The
-  same pulse deck with gmin = 1e-12 finds the normal point (gain 0.377 V/fC, SHO at 0.2705 V),
-  and so did the schematic loops deck (86.4, 108.4 and 60.7 deg). The startup deck at that
-  corner takes its reference from the same failed point, so its band is never met.
-- Start-up stopped by ngspice ("timestep too small", node ibias). Seen at ss_cold_bcs (51 us)
-  and ff_cold_high (38 us) on the schematic, and at ss_hot_low (37 us) with the drawn core. The
-  stop moves with the step control (at ff_cold_high 38 us with the bench's 200 ns maximum step,
-  61 us with 100 ns), so it is taken to be numerical. On the schematic the same decks run
-  to the end with KLU: 126 us at ss_cold_bcs, and 112 us at ff_cold_high, where trapezoidal
-  integration and tighter vntol and abstol agree within 1 us.
+- The restorer's phase margin at ff_cold_high: 56.9 deg at 1 nA and 59.4 deg at 0 nA with the
+  drawn core, where the loop crosses over at 8.5 kHz against 4.1 to 4.8 kHz at the locked corners:
+  fast and cold gives the restorer its largest loop gain. On the schematic with the former 2 pF
+  Cint it was 55.3 deg there. Open (signoff/pending, crossings-restorer-margin).
+
+The earlier misses of the drawn core are gone in this run: every crossing finds its operating
+point (ss_cold_high gave none before, while gmin and source stepping failed and the short
+transient fallback stopped with FAST high), and every start-up runs to its end.
 
 Every other row is met at every crossing. The lowest gain is 0.271 V/fC at ff_hot_low with the
-drawn core, and the deepest undershoot is 3.13 % at ff_hot_low and 1 nA.
+drawn core, and the deepest undershoot is 3.09 % at ff_hot_low and 1 nA.

@@ -172,15 +172,28 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
 - **The restorer lost its phase margin on the extraction** (49.5 deg at tt against 64.6 on the
   schematic): every OTA node ran a track to a riser at the far end of the 245 um shaper, beside
   FAST (50 to 77 fF a node, against gm ~15 nS and a 5 kHz crossover). A compact restorer block
-  with local channels brought the nodes to 5 to 18 fF and the margin to 61.6 deg at tt and 65.9 deg
-  at ff_hot, but with it the core bench found no operating point at ss_cold (the bias cell went to
-  NaN in gmin and source stepping). Open: the channel's benches stay on the schematic.
-- **The extracted channel found wrong operating points at ss_cold**: the loops deck and 3 of 20
-  channel seeds fell back to a transient operating point with FAST stuck high and SHO at 0.78 V
-  (the bias bank and its start-up, not the restorer). Open.
+  with local channels reached 61.6 / 65.9 deg (tt / ff_hot) but left the core bench without an
+  operating point at ss_cold. Fix: the risers of the nets that only transistors touch stand right
+  of the transistor rows (55.6 / 60.6 deg with 2 pF), and Cint 3 pF (crossover 5.9 to 4.2 kHz):
+  64.8 / 62.8 / 69.2 deg (tt / ss_cold / ff_hot) extracted.
+- **With Cint at 3 pF the start-up took 1309 us at ss_cold**: G slewed at ~20 nA in the fast phase
+  and was still 0.1 V off when FAST fell; the slow OTA's 1 nA then took a millisecond. Fix: the
+  fast tail one full PMOS unit and the FAST timer 14 um square (~290 fF, FAST falls at ~115 us):
+  264 / 258 / 165 us extracted.
+- **The extracted channel found wrong operating points at ss_cold**: gmin and source stepping
+  failed, and ngspice's fallback, a short transient operating point, stopped inside the start-up
+  (FAST high, SHO at 0.75 V), in the loops deck and in 3 of 20 channel seeds. Fix: the bias cell's
+  timer nodes get a .nodeset at their state after start-up, and the sign-off solves with KLU
+  (Sparse alone still failed once the fast tail changed). The .noise decks select Sparse again,
+  since ngspice's .noise does not run on KLU.
+- **The bias cell's .nodeset seeded the start-up transient** (uic): at ff_hot BSTB was high from
+  the start, the boost never ran, and OUT sat at VDD until 590 us. Fix: the startup deck starts
+  those nodes at 0 V with .ic, as every other node.
 - **The ss_cold start-up stopped at 13.5 us** ("timestep too small", node ibias) once the
   schematic carried the wiring inside the drawn cells; the stop moves with the step control.
-  Fix: the startup deck solves with KLU (256.5 / 131.4 / 101.1 us at ss_cold / tt / ff_hot).
+  Fix: the startup deck solves with KLU (256.5 / 131.4 / 101.1 us at ss_cold / tt / ff_hot). With
+  the extracted core the stop came back at tt (46 us) with KLU; trtol=1, which keeps the steps
+  shorter, runs through at the three corners.
 - **A channel seed at ss_cold found a wrong operating point in its code-16 ramp** (HIT high from
   the start), which voided the whole seed. Fix: that ramp only gives pretrim_e, which is printed;
   its loss is now reported and the locked figures of the seed stand.
