@@ -27,7 +27,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from girnel import measure, noise  # noqa: E402
-from girnel.spice import ROOT, SimulationError, deck, environment_value, figures, nominal_header, read_wrdata, run  # noqa: E402
+from girnel.spice import ROOT, SimulationError, deck, environment_value, figures, nominal_header, read_wrdata  # noqa: E402
+from girnel.spice import run_with_rerun as run  # noqa: E402
 
 QE = 1.602177e-19
 VREF = 0.27            # reference and baseline level (V), as in every bench

@@ -18,8 +18,9 @@ xdisc VDD VSS SHO VTH TRIMP TRIMN HIT VBND VCN VBPD VCP disc
 xdac  VDD VSS VBND T0 T1 T2 T3 T4 TRIMP TRIMN trimdac
 * WIRE LOADS
 * Estimated routes, metal over substrate at about 0.1 fF/um; plain capacitors because they model
-* routing, not a drawn device. inner = 1 adds the wiring inside the preamp and shaper for their
-* schematics; a deck of their extraction sets inner = 0, since the extraction carries it.
+* routing, not a drawn device. The sign-off simulates the preamp and shaper from their extraction,
+* which carries their inner wiring, so inner = 0; inner = 1 adds an estimate of it for a run on
+* their schematics (signoff sim --schematic).
 cw_in   IN   VSS 5f            $ detector bump to the CSA gate, ~50 um
 cw_out  OUT  VSS {8f*inner}    $ inside the preamp: Cf, Mf, the Mpz array and Cpz
 cw_shi  SHI  VSS {2f+8f*inner} $ preamp to shaper ~20 um; inside: Mpz drains, Cpz, integrator gate

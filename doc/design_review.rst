@@ -5,9 +5,9 @@ The plan was reviewed twice by reading, before the first circuit and again after
 each time by reviewers who had no part in it and worked concrete cases through it. Their findings
 are R1 to R13; a second reading of the plan found cases 1 to 3. Each row gives the failing case,
 its severity, the fix (or the reason for none) and the test or run that covers it, with what that
-run shows now. Figures are on the schematic unless marked extracted, and come from the sign-off
-run named in README's table of results unless another run is named. An item still open also
-stands in signoff/pending.
+run shows now. Figures are on the extracted core unless marked schematic, and come from the
+sign-off run named in README's table of results unless another run is named. An item still open
+also stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -31,18 +31,18 @@ stands in signoff/pending.
      - medium
      - X in the swing plan, VREF 0.27 V
      - undershoot bench prints ``x_headroom_v`` and ``x_headroom_1n_v`` at every corner and at
-       the crossings; the ``function`` row; X keeps at least 0.09 V at ss_cold with 1 nA on the extraction and 0.17 V at every crossing (Corner crossings); one hit for 6100 e at every corner
+       the crossings; the ``function`` row; X keeps at least 0.09 V at ss_cold with 1 nA on the extraction and 0.19 V at every crossing (Corner crossings); one hit for 6100 e at every corner
    * - R3
      - Gain and peaking time computed for three equal poles put ff_hot near the 150 ns floor
      - medium
      - tau1 ~ tau2 with the CSA's pole counted
      - ``gain`` and ``peaking_time`` rows (pulse bench) and ``core_gain``,
-       ``core_peaking_time`` (core bench), on the extracted core; extracted core 0.330 / 0.371 / 0.272 V/fC and 266 / 311 / 221 ns (tt / ss_cold / ff_hot); the schematic rows in Girnel, Results
+       ``core_peaking_time`` (core bench), on the extracted core; extracted core 0.330 / 0.371 / 0.272 V/fC and 266 / 311 / 221 ns (tt / ss_cold / ff_hot); the channel's rows in Girnel, Results
    * - R4
      - Start-up can't settle in 500 us without help (restorer slew, kHz loop, VGF behind pA)
      - high
      - buffered VGF, IPA boost and a fast restorer while FAST is high, ended by a timer
-     - ``startup`` row at every corner (131 / 258 / 101 us) and at the four crossings
+     - ``startup`` row at every corner (264 / 258 / 165 us) and at the six crossings
        (Corner crossings)
    * - R5
      - Mf:Mpz mismatch of ~10 % for small devices moves the gain at 1 nA and the undershoot
@@ -83,13 +83,13 @@ stands in signoff/pending.
      - high
      - the core bench adds the drawn well as the kit's n-well junction on X; pending row
        ``core-well-capacitance`` (reason starts with ``tool:``)
-     - core bench ``gain_well_vfc`` and ``tpeak_well_ns`` at 3 corners, extracted; sigma after trim on the schematic in Girnel, Results; 14.4 / 15.1 / 17.1 e on the extracted core (sign-off run of commit 0cfc5a1, 17 good seeds at ss_cold); 51 votes, counted ones a clock apart0
+     - core bench ``gain_well_vfc`` and ``tpeak_well_ns`` at 3 corners, extracted (figures in Girnel, Results)
    * - R11
      - 0.1 fF from IN to OUT is 2 % of gain, and Cpz/Cf no longer equals Mpz/Mf
      - medium
      - Cf at the edge of the Cpz array, FB leaving it directly, shielded from OUT
      - extracted FB-OUT capacitance; ``gain`` and ``undershoot_1n`` on the extracted core;
-       sigma after trim on the schematic in Girnel, Results; 14.4 / 15.1 / 17.1 e on the extracted core (sign-off run of commit 0cfc5a1, 17 good seeds at ss_cold); 51 votes, counted ones a clock apart1
+       FB-OUT 0.20 fF extracted (about 4 % of gain; 0.18 fF is Cf's own top-plate exit)
    * - R12
      - The counted step and the counters run out of range (a seed needing 31.8 wraps to 0;
        4-bit counters hold 23 votes as 7)
@@ -103,21 +103,21 @@ stands in signoff/pending.
      - medium
      - trip points by a short bisection, ``pretrim_e`` from the coarse ramp alone; noise as a
        PWL voltage and a held current (an RC-filtered source tripled the transient's CPU)
-     - ``cpu_s`` a seed and the whole CI time in README; sigma after trim on the schematic in Girnel, Results; 14.4 / 15.1 / 17.1 e on the extracted core (sign-off run of commit 0cfc5a1, 17 good seeds at ss_cold); 51 votes, counted ones a clock apart3
+     - ``cpu_s`` a seed and the whole CI time in README
    * - case 1
      - After a supply ramp IN charges from picoamps; a test of SHO alone passes with a dead
        preamplifier
      - high
      - IPA boost to ~1.2 nA for the first ~30 us; the startup bench holds OUT (2 mV) as well as
        SHO (0.5 mV)
-     - ``startup`` row: 131 / 258 / 101 us, OUT settled at 131 / 197 / 77 us
+     - ``startup`` row: 264 / 258 / 165 us, OUT settled at 134 / 198 / 80 us
    * - case 2
      - A restorer released by the calibrator would trim a moving baseline
      - medium
      - FAST ends by the bias bank's timer; the channel bench starts from the operating point
-     - startup bench ``fast_release_us``: 79 / 79 / 50 us, inside the settling it reports
+     - startup bench ``fast_release_us``: 115 / 114 / 75 us, inside the settling it reports
    * - case 3
      - The restorer's phase margin had no leakage condition
      - medium
      - the restorer carries all of Rf's DC current
-     - loops bench at 0 and 1 nA, the worse printed: 64.6 / 63.0 / 67.9 deg
+     - loops bench at 0 and 1 nA, the worse printed: 64.8 / 62.8 / 69.2 deg, extracted; 56.9 deg at the crossing ff 1.26 V -20 C (pending)

@@ -8,6 +8,7 @@ SimulationError: it is never read as a zero.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,6 +65,25 @@ def run(folder, name, text, minutes=30):
         first = bad[0] if bad else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({first}); see {path.with_suffix('.log')}")
     return log
+
+
+# The startup deck's solver settings, for a second try of a deck that ngspice could not solve.
+RERUN_OPTIONS = ".options klu trtol=1"
+
+
+def run_with_rerun(folder, name, text, minutes=30, runner=None):
+    """run(); where ngspice failed, once more as NAME_rerun with KLU and trtol=1: at ss_cold gmin
+    stepping can end in NaN and the transient fallback of the operating point then stop with
+    'timestep too small'. A deck that runs .noise is not rerun (ngspice's .noise has no KLU).
+    The rerun is reported on stderr; a second failure stands."""
+    runner = runner or run
+    try:
+        return runner(folder, name, text, minutes)
+    except SimulationError as error:
+        if "\nnoise " in text or ".control\n" not in text:
+            raise
+        print(f"{error}; rerun with {RERUN_OPTIONS}", file=sys.stderr)
+        return runner(folder, f"{name}_rerun", text.replace(".control\n", f"{RERUN_OPTIONS}\n.control\n", 1), minutes)
 
 
 def figures(log, names, where):

@@ -181,14 +181,20 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   fast tail one full PMOS unit and the FAST timer 14 um square (~290 fF, FAST falls at ~115 us):
   264 / 258 / 165 us extracted.
 - **The extracted channel found wrong operating points at ss_cold**: gmin and source stepping
-  failed, and ngspice's fallback, a short transient operating point, stopped inside the start-up
-  (FAST high, SHO at 0.75 V), in the loops deck and in 3 of 20 channel seeds. Fix: the bias cell's
-  timer nodes get a .nodeset at their state after start-up, and the sign-off solves with KLU
-  (Sparse alone still failed once the fast tail changed). The .noise decks select Sparse again,
-  since ngspice's .noise does not run on KLU.
-- **The bias cell's .nodeset seeded the start-up transient** (uic): at ff_hot BSTB was high from
-  the start, the boost never ran, and OUT sat at VDD until 590 us. Fix: the startup deck starts
-  those nodes at 0 V with .ic, as every other node.
+  failed, and ngspice's fallback, a 10 us transient operating point, stopped inside the start-up
+  (FAST high, SHO at 0.75 V), in the loops deck and in 3 of 20 channel seeds. A .nodeset of the
+  bias cell's timers at their state after start-up, and KLU, each converged on some netlists and
+  not on others, and KLU does not run .noise. Fix: every deck sets `optran 1 1 1 100n 500u 10u`,
+  so that the fallback is a 500 us transient from the supplies ramped in 10 us, long enough for
+  the channel's own start-up (on a mismatch sample at ss_cold the fallback alone gave the gain and
+  baseline that gmin stepping gives, 0.372 V/fC and 0.2701 V).
+- **One ss_cold seed's bisection found no operating point in CI** (seed 13): gmin stepping ended
+  in NaN and the 500 us fallback stopped with "timestep too small". Fix: the channel bench runs a
+  deck that ngspice failed on once more with the startup deck's KLU and trtol=1 (that deck then
+  solved every step, 60 s); a .noise deck is not rerun.
+- **The timers' .nodeset seeded the start-up transient** (uic): at ff_hot BSTB was high from the
+  start, the boost never ran, and OUT sat at VDD until 590 us. Fix: no .nodeset; the 500 us
+  fallback above.
 - **The ss_cold start-up stopped at 13.5 us** ("timestep too small", node ibias) once the
   schematic carried the wiring inside the drawn cells; the stop moves with the step control.
   Fix: the startup deck solves with KLU (256.5 / 131.4 / 101.1 us at ss_cold / tt / ff_hot). With
