@@ -25,7 +25,7 @@ also stands in signoff/pending.
      - calibration at zero leakage; a coarse SAR with one look a bit, then two counted passes,
        16 votes with a +-4 table and 32 with +-2 (Calibration of the discriminator threshold)
      - ``trimmed_spread`` at 3 corners x 20 seeds; the channel bench prints ``votes`` and
-       ``vote_gap_clk``; sigma after trim on the schematic in Girnel, Results; 14.4 / 15.1 / 17.1 e on the extracted core (sign-off run of commit 0cfc5a1, 17 good seeds at ss_cold); 51 votes, counted ones a clock apart
+       ``vote_gap_clk``; sigma after trim 15.8 / 17.7 / 20.7 e (ff_hot misses, pending); 51 votes, counted ones a clock apart
    * - R2
      - X, not SHO, limits the swing: 6100 e at ss_cold clips X near VDD - 0.2 V
      - medium
@@ -49,7 +49,7 @@ also stands in signoff/pending.
      - medium
      - Mf 10 um2 in two units, Mpz 100 such units in common centroid, dummies at the ends
      - row ``undershoot_1n_mismatch`` (bench ``ratio``, 20 seeds at tt, every seed under 5 %) with
-       ``ratio_err_pct`` printed per seed; every seed under 5 % (worst 1.42 % on the extraction, 0.94 % on the schematic), ratio sigma 3.4 to 4.0 %
+       ``ratio_err_pct`` printed per seed; every seed under 5 % (worst 1.37 %), ratio sigma 3.5 %
    * - R6
      - The disc's hysteresis and its mismatch are never trimmed
      - medium
@@ -75,7 +75,7 @@ also stands in signoff/pending.
        current into IN) and a series part (seeded voltage through 2 fF into IN); votes one a
        clock over the longest window
      - channel bench prints the autocorrelation at 1, 2, 4 clocks from .noise and from the
-       transient (tt: 0.58 / 0.20 / -0.05 and 0.57 / 0.10 / -0.05); ``make calstudy``, 10,000
+       transient (tt, mean of 20 seeds: 0.64 / 0.26 / -0.03 and 0.64 / 0.24 / -0.14); ``make calstudy``, 10,000
        seeds, with the measured series share and a disc model fitted to its S-curve under that
        noise: 12.4 / 12.0 / 14.6 e at 0 nA
    * - R10

@@ -32,16 +32,16 @@ the leakage's N-fold DC copy is absorbed by the baseline restorer.
 
 ## Results
 
-The channel's figures below come from one run of `make check` (what CI runs: `signoff run` on
-signoff/core.toml, then on signoff/girnel.toml) on a clean clone of commit dbc7d00, at the three
-locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives), ff_hot (ff, 1.26 V,
-70 C, bcs passives). The channel rows stand on the schematic with junction areas and estimated
-wire loads; the drawn core's rows stand on its extraction (Magic, capacitance only). Noise is a
-.noise estimate.
+The figures below come from one run of `.ci/run` (`make check`: `signoff run` on
+signoff/core.toml, then on signoff/girnel.toml) on a clean clone of commit 6e8b5b1, with an empty
+HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives),
+ff_hot (ff, 1.26 V, 70 C, bcs passives). Every channel bench simulates the preamp and shaper from
+their extraction (Magic, capacitance only) and the bias bank, discriminator and trim DAC from
+their schematics with junction areas and estimated wire loads. Noise is a .noise estimate.
 
-### The drawn core (signoff/core.toml, extracted preamp and shaper)
+### The drawn core (signoff/core.toml, extracted preamp and shaper): SIGNOFF PASS
 
-DRC zero and an LVS match on both cells; preamp 3,512 um2, shaper 23,591 um2.
+DRC zero and an LVS match on both cells; preamp 3,512 um2, shaper 23,385 um2.
 
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -50,56 +50,56 @@ DRC zero and an LVS match on both cells; preamp 3,512 um2, shaper 23,591 um2.
 | the same gain with Rf's n-well on X (design review R10, own row) | 0.332 | 0.375 | 0.273 |
 | the same peaking time with the n-well | 291 | 336 | 246 |
 
-### The channel (signoff/girnel.toml, schematic)
+### The channel (signoff/girnel.toml, extracted core)
 
 | row (locked limit) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.353 | 0.394 | 0.292 | pulse |
-| peaking time (150 to 450 ns) | 241 | 281 | 196 | pulse |
-| undershoot after 6100 e, 0 nA (< 5 %) | 0.91 | 0.92 | 0.91 | undershoot |
-| undershoot after 6100 e, 1 nA (< 5 %) | 0.90 | 1.03 | 2.34 | undershoot |
-| integrator output X: headroom to VDD - 0.2 V, 6100 e at 0 / 1 nA (design review R2) | 0.33 / 0.23 V | 0.19 / 0.06 V | 0.48 / 0.40 V | undershoot |
-| baseline shift, 0 to 1 nA (< 20 mV) | 0.14 | 0.13 | 0.19 | baseline |
-| CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 86.7 | 87.0 | 84.4 | loops |
-| integrator phase margin (>= 60 deg) | 108.7 | 108.7 | 107.8 | loops |
-| restorer phase margin (>= 60 deg) | 64.6 | 63.0 | 67.9 | loops |
-| start-up: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 131 | 257 (see below) | 101 | startup |
+| gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.330 | 0.371 | 0.272 | pulse |
+| peaking time (150 to 450 ns) | 266 | 311 | 221 | pulse |
+| undershoot after 6100 e, 0 nA (< 5 %) | 0.59 | 0.63 | 0.68 | undershoot |
+| undershoot after 6100 e, 1 nA (< 5 %) | 1.24 | 0.67 | 3.04 | undershoot |
+| integrator output X: headroom to VDD - 0.2 V, 6100 e at 0 / 1 nA (design review R2) | 0.36 / 0.25 V | 0.22 / 0.09 V | 0.50 / 0.42 V | undershoot |
+| baseline shift, 0 to 1 nA (< 20 mV) | 0.14 | 0.13 | 0.18 | baseline |
+| CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 86.4 | 86.8 | 83.9 | loops |
+| integrator phase margin (>= 60 deg) | 100.6 | 101.0 | 98.5 | loops |
+| restorer phase margin (>= 60 deg) | 64.8 | 62.8 | 69.2 | loops |
+| start-up: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 264 | 258 | 165 | startup |
 | analog power at idle (< 9 uW, tt) | 7.65 uW | | | power |
 | calibration cycles, every seed (<= 80) | 80 | 80 | 80 | channel |
-| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 14.4 e | 23.1 e (19 seeds): **not met** | 26.8 e: **not met** | channel |
-| threshold spread before trim, sigma of 20 seeds (printed) | 92 e | 77 e | 116 e | channel |
+| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 15.8 e | 17.7 e | 20.7 e: **not met** | channel |
+| threshold spread before trim, sigma of 20 seeds (printed) | 80 e | 74 e | 97 e | channel |
 | hits for one 1640 e photon, every seed (exactly 1) | 1 | 1 | 1 | channel |
 | hits in 5 us of baseline, every seed (0) | 0 | 0 | 0 | channel |
 | hits for one 6100 e photon, every seed (exactly 1) | 1 | 1 | 1 | channel |
-| baseline autocorrelation at 1 / 2 / 4 clocks, .noise (mean of seeds) | 0.58 / 0.19 / -0.05 | 0.67 / 0.33 / 0.02 | 0.45 / 0.06 / -0.05 | channel |
-| the same from the calibration transient | 0.58 / 0.17 / -0.17 | 0.66 / 0.29 / -0.12 | 0.45 / 0.04 / -0.18 | channel |
-| ENC at 0 nA, a .noise estimate | 35.7 e | 30.4 e | 43.0 e | noise |
-| ENC at 1 nA, a .noise estimate (stretch: < 100 e) | 69.8 e | 73.4 e | 68.8 e | noise |
+| baseline autocorrelation at 1 / 2 / 4 clocks, .noise (mean of seeds) | 0.64 / 0.26 / -0.03 | 0.72 / 0.40 / 0.06 | 0.52 / 0.12 / -0.06 | channel |
+| the same from the calibration transient | 0.64 / 0.24 / -0.14 | 0.71 / 0.35 / -0.06 | 0.53 / 0.09 / -0.17 | channel |
+| ENC at 0 nA, a .noise estimate | 35.1 e | 30.0 e | 42.1 e | noise |
+| ENC at 1 nA, a .noise estimate (stretch: < 100 e) | 71.0 e | 74.6 e | 69.6 e | noise |
 | the leakage's own shot noise against 2q x 1 nA through the channel (design review R7) | 1.04 | 1.04 | 1.04 | noise |
-| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %, own row, design review R5) | 0.98 | | | ratio |
-| Mpz : N x Mf current ratio error, sigma of those seeds (printed) | 4.0 % | | | ratio |
+| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %, own row, design review R5) | 1.37 | | | ratio |
+| Mpz : N x Mf current ratio error, sigma of those seeds (printed) | 3.5 % | | | ratio |
 
-Two items of that run failed and were mended after it. The ss_cold start-up stopped at 13.5 us
-("timestep too small" at node ibias); the startup deck now solves with KLU, which gives 256.5 /
-131.4 / 101.1 us (ss_cold / tt / ff_hot, `signoff sim signoff/girnel.toml startup`). One ss_cold
-channel seed found a wrong operating point in its code-16 ramp and lost every figure; that ramp
-now only loses its own printed pretrim_e. The whole run with both mends was not repeated here.
+The run ends SIGNOFF PASS on core.toml and SIGNOFF OPEN on girnel.toml: every item that failed
+stands in signoff/pending. A clean-clone run of the commit before, 7cb3212, had ended SIGNOFF FAIL
+on one item: ss_cold seed 13 lost every figure when its bisection deck found no operating point
+(gmin stepping ended in NaN, then the transient fallback stopped with "timestep too small"). The
+channel bench now runs such a deck once more with the startup deck's solver settings (KLU,
+trtol=1); in this run that rerun gave seed 13 its figures (784.7 e).
 
-Items not met or not built are listed in signoff/pending, which the run prints. Among them:
-the channel's benches on the extracted core (on the extraction the restorer's phase margin is
-49.5 deg at tt and 55.4 deg at ff_hot, and ss_cold finds no valid operating point in the loops
-deck and in 3 of 20 channel seeds; run of commit 0cfc5a1), the misses at the crossings (Corner
-crossings), the n-well capacitance that no extraction carries (a `tool:` row, with the core's
-own rows above standing in), and the third step's model, calibrator bench, reset test and flow.
+Items not met or not built are listed in signoff/pending, which the run prints: the trimmed
+spread at ff_hot, the restorer's phase margin at one crossing (56.9 deg at ff 1.26 V -20 C;
+Corner crossings), a baseline and a noise run of one ss_cold mismatch sample outside CI, the
+n-well capacitance that no extraction carries (a `tool:` row, with the core's own rows above
+standing in), and the third step's model, calibrator bench, reset test and flow.
 
 The calibrator's statistics over 10,000 seeds a case, from `make calstudy` on the RTL, are in
 Calibration of the discriminator threshold: 12.4 / 12.0 / 14.6 e at 0 nA and 29.2 / 32.2 /
 26.6 e at 1 nA (tt / ss_cold / ff_hot).
 
 CPU time: one channel seed (two gain runs, .noise, the 22 us calibration transient with d_cosim,
-two coarse ramps and an 8-step bisection) took 347 s of CPU on average in that run (452 s
-at most), with all 8 cores busy; on the extracted core it took 389 s (run of commit 0cfc5a1).
-The whole CI run took 53 minutes (3156 s) on 8 cores.
+two coarse ramps and an 8-step bisection) took 237 s of CPU on average in that run (248 / 256 /
+206 s at tt / ss_cold / ff_hot, 373 s at most), with all 8 cores busy. The channel's spec checks
+took 2059 s; the whole CI run took 2146 s (36 minutes) on 8 cores.
 
 ## Commands
 

@@ -228,9 +228,11 @@ corner, with noise injected at IN from the corner's 0 nA .noise.
 | 5 | noise split into series and parallel parts; three coarse looks, one count of 56 votes with a +-4 table; trip by bisection | 29.7 e (9 seeds; 7 of 15 counts saturated) | not run | not run | `signoff sim signoff/girnel.toml channel --corner tt --samples 20`, stopped after 15 seeds |
 | 6 | disc model fitted to the S-curve; two counted passes, 16 votes (+-4) then 32 (+-2) | 14.4 e | 15.1 e (17 seeds) | 17.1 e | `signoff run signoff/girnel.toml` on commit 0cfc5a1, extracted core; at ss_cold 3 seeds found no valid operating point (listed as girnel-extracted) |
 | 6, schematic | the same calibrator, channel on the schematic | 14.4 e | 23.1 e (19 seeds) | 26.8 e | `make check` on a clean clone of commit dbc7d00 |
+| 6, extracted channel | the same calibrator; restorer with Cint 3 pF and its risers beside the transistors | 15.8 e | 17.7 e | 20.7 e | `.ci/run` on a clean clone of commit 6e8b5b1 |
 
 Attempts 1 to 4 were limited by the calibrator's use of its cycles: one look a bit errs whenever a
 seed lies within ~2 LSB of an upper decision level. Attempt 5 showed that a count saturates
 beyond ~2 LSB because the disc averages the fast series noise. Attempt 6 meets the bar on the
 extracted core, but on the schematic a few seeds at ss_cold and ff_hot end 45 to 60 e above the
-others, and the row stays open there.
+others. With every channel bench on the extraction and the restorer's new Cint it misses at
+ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row stays open there.
