@@ -4,13 +4,20 @@
 #   make mc SEEDS=20 CORNER=tt    calibration over mismatch seeds: spread before and after trim
 #   make layout drc lvs pex       the drawn core (preamp, shaper) from the kit's PCells, checked
 #   make calstudy                 the calibrator RTL against a noisy disc model, 10,000 seeds a case
+#   make flow                     the calibrator through the kit's stock OpenROAD flow, timed at
+#                                 the slow and fast corners
 #   make crossings                the short benches at the crossings of the ranges (outside CI)
+#   make model-params             the model fitted at the three corners, into model/params
+#   make scan                     S-curves and count rate through the model (outside CI)
 #   make test                     the project's own tests (measurements, make arguments)
 #   make check                    what CI runs: the tests, then the whole sign-off of the drawn
 #                                 core and of the channel
 # Simulation goes through `signoff sim`, which loads the corner's models and the cells.
 
 SHELL   := /bin/bash
+empty   :=
+space   := $(empty) $(empty)
+comma   := ,
 CONFIG  := signoff/girnel.toml
 CORNER  ?= tt
 SEEDS   ?= 20
@@ -26,7 +33,7 @@ corner_ss_temp := -20
 corner_ff_temp := 70
 TEMP ?= $(corner_$(CORNER)_temp)
 
-.PHONY: all cosim sim noise mc test check layout drc lvs pex scan clean args
+.PHONY: all cosim sim noise mc test check layout drc lvs pex flow scan scan-args model-params clean args
 
 all: cosim
 
@@ -67,8 +74,49 @@ layout:
 drc lvs pex: layout
 	signoff run signoff/core.toml --only $@
 
-scan:
-	@echo "make scan: the real-number model is not built yet (it is listed in signoff/pending)" >&2; exit 1
+# The calibrator, RTL to routed block, in build/flow.
+flow:
+	bash flow/calibrator.sh
+
+# MODEL
+# model-params keeps each corner's fit for the scans and the calibrator's bench; the model bench
+# in the sign-off fits afresh and keeps nothing.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-params:
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 3 --out build/model-params
+	@for c in $(MODEL_CORNERS); do \
+	  cp build/model-params/spec/model/$$c/model_params.svh model/params/$$c.svh || exit 1; done
+
+# SCANS
+# Untrimmed spread of each corner, sigma of pretrim_e over 20 seeds (channel bench, extracted core,
+# clean-clone CI run of commit 6e8b5b1).
+SCAN_SEEDS  ?= 100
+SCAN_TRIALS ?= 10
+scan_spread_tt      := 80
+scan_spread_ss_cold := 74
+scan_spread_ff_hot  := 97
+
+# the binaries are kept between scans
+.SECONDARY: $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/Vscan_tb)
+
+build/scan/%/Vscan_tb: model/params/%.svh rtl/calibrator.sv model/channel.sv model/scan_tb.sv
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -j 2 --top-module scan_tb -Mdir $(dir $@)obj \
+	  -o ../Vscan_tb $^ > $(dir $@)verilator.log 2>&1 || { tail -20 $(dir $@)verilator.log; exit 1; }
+
+scan-args:
+	@if ! [[ "$(SCAN_SEEDS)" =~ ^[0-9]+$$ ]] || [ "$(SCAN_SEEDS)" -lt 2 ]; then \
+	  echo "make: SCAN_SEEDS must be a whole number of 2 or more (got '$(SCAN_SEEDS)')" >&2; exit 2; fi
+	@if ! [[ "$(SCAN_TRIALS)" =~ ^[0-9]+$$ ]] || [ "$(SCAN_TRIALS)" -lt 1 ]; then \
+	  echo "make: SCAN_TRIALS must be a whole number of 1 or more (got '$(SCAN_TRIALS)')" >&2; exit 2; fi
+
+build/scan/%/scan.txt: build/scan/%/Vscan_tb scan-args
+	build/scan/$*/Vscan_tb +corner=$* +spread_e=$(scan_spread_$*) +seeds=$(SCAN_SEEDS) +trials=$(SCAN_TRIALS) > $@.part
+	mv $@.part $@
+
+scan: scan-args $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/scan.txt)
+	$(PYTHON) model/scan.py build/scan "make scan SCAN_SEEDS=$(SCAN_SEEDS) SCAN_TRIALS=$(SCAN_TRIALS)"
 
 clean:
 	rm -rf build spec

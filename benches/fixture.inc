@@ -5,6 +5,7 @@
 *   tq     start of the charge pulse (s)    vref0 reference level (V)
 *   vth0   threshold level (V)
 *   ibias0 bench current (A)         ramp0 1 = steady supply, 0 = supply ramp from zero
+*   dvdd   supply step (V) at tvdd (s), 10 ns edge; none by default
 * vdd comes from the corner.
 * Operating point: every deck's control section sets `optran 1 1 1 100n 500u 10u`. Where Newton,
 * gmin and source stepping all fail, ngspice's fallback is a transient from the supplies ramped in
@@ -16,8 +17,8 @@
 * no signal of the channel, so it is held ideal.) With ramp0 = 0 (startup bench) the supply and
 * the bench current rise from zero in 1 us; by default (1) they are flat. The DC values serve
 * the operating point (source stepping in ngspice does not scale a PWL).
-.param ramp0=1
-vsup   VDD 0 DC {vdd} PWL(0 {vdd*ramp0} 1u {vdd})
+.param ramp0=1 dvdd=0 tvdd=1
+vsup   VDD 0 DC {vdd} PWL(0 {vdd*ramp0} 1u {vdd} {tvdd} {vdd} {tvdd+10n} {vdd+dvdd})
 vgnd   VSS 0 0
 
 * Bench current: a current source with 200 Mohm output resistance and 10 pF of pad, trace and

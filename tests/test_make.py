@@ -1,5 +1,5 @@
-"""The make targets refuse bad arguments and parts not built yet with a clear message and a
-non-zero exit, before any simulation starts."""
+"""The make targets refuse bad arguments with a clear message and a non-zero exit, before any
+simulation starts."""
 import subprocess
 from pathlib import Path
 
@@ -21,18 +21,13 @@ def make(*words):
     (["mc", "SEEDS=0"], "SEEDS must be a whole number of 2 or more"),
     (["mc", "SEEDS=1"], "SEEDS must be a whole number of 2 or more"),
     (["noise", "CORNER=xx"], "CORNER must be tt, ss or ff"),
+    (["scan", "SCAN_SEEDS=1"], "SCAN_SEEDS must be a whole number of 2 or more"),
+    (["scan", "SCAN_TRIALS=many"], "SCAN_TRIALS must be a whole number of 1 or more"),
 ])
 def test_bad_arguments_fail_with_a_message(words, says):
     done = make(*words)
     assert done.returncode != 0
     assert says in done.stderr
-
-
-@pytest.mark.parametrize("target", ["scan"])
-def test_parts_not_built_fail_with_a_message(target):
-    done = make(target)
-    assert done.returncode != 0
-    assert "not built yet" in done.stderr
 
 
 def test_good_arguments_pass_the_check():

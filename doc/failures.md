@@ -39,7 +39,10 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
 - **Off switches leak as much as the signals.** lv NMOS switches leak ~0.2 nA at VGS = 0 (as much
   as the restorer OTA's 0.15 nA outputs, giving a 12 mV offset); a PMOS boost switch leaked 15 pA
   at ff_hot (as much as IPA). Fix: the restorer's fast mode only switches extra tail current;
-  the IPA boost moved to NMOS pass devices (which then conducted too little: see the bias bank).
+  the IPA boost moved to NMOS pass devices (which then conducted too little, see the next entry).
+- **The NMOS pass of the IPA boost conducted too little.** Its gate drive was only VDD - V(IN),
+  ~0.4 V. Fix: a minimum PMOS pass with its gate at 0 V while boosting, and a PMOS pull-down that
+  leaves its source below IN after the boost, so that the off pass does not leak into IN.
 - **No lv NMOS diode below ~0.5 nA.** At ff, 70 C a 0.3u/20u NMOS passes 0.47 nA at VGS = 0, so
   nA diodes sat in triode and a W/L divider gave 2.5 instead of 14. Fix: the restorer OTA at a 1 nA
   tail with 1:1 outputs and 0.3u/80u NMOS stacks.
@@ -56,6 +59,11 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   comparator's output and stage 2 was weak; then the output inverter drew crowbar current with its
   input resting mid-rail on a noise-free vote. Fix: minimum inverter devices, 300 nA tail, cross
   ratio 0.8; the output inverter current-starved to ~100 nA.
+- **The discriminator's load at l=2u slowed the decision.** The load gates' capacitance on the
+  load nodes, against gm_d*(1 - ratio), sets the first stage's time constant. A 1 mV decision took
+  443 ns at tt. Fix: the load at l=1u, half the gate area (347 ns).
+- **A 50 nA stack made the discriminator's first inverter too slow** (1.4 us at ff_hot). Fix: one
+  VBP unit and one VBN unit, ~100 nA.
 - **DAC unit current 2 to 3 times the W/L ratio.** The diode had l=2u against the units' l=8u, and
   narrow-width effects added more. Fix: the diode at the units' length, the ratio set in simulation.
 - **Calibrator stuck in d_cosim.** d_cosim maps the first node of an instance's bracket to the MSB
@@ -81,7 +89,8 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
 - **The trim LSB rose with temperature** (0.80, 1.04, 1.30 mV at ss_cold, tt, ff_hot), because
   the DAC unit was a fixed share of the bias current while the pair's gm goes as 1/UT. Fix: the
   DAC reference is two long (l=6u) NMOS in series on VBN, whose lower threshold makes their
-  current fall with temperature: 1.08, 1.04, 1.05 mV.
+  current fall with temperature: 1.08, 1.04, 1.05 mV. Of the lengths 4, 6 and 8 um, the LSB still
+  rose with temperature at 4 um and fell at 8 um.
 - **The timer's DC state was held by 0.36 nA.** During gmin stepping FAST flipped, and the
   channel's operating point failed at ss_cold (and needed source stepping at tt). Fix: a latch
   PMOS pulls each timer capacitor to VDD once the timer has run out, so ~0.1 uA holds the DC state.
@@ -108,12 +117,16 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
 
 - **The picoamp source's noise was read as tunnelling shot noise.** The largest contributor
   to the first ENC (~70 to 80 e at 0 nA) was the IPA device's 'igig' term, which is the model's
-  induced gate noise of its 60 um2 gate, not its tiny gate current. Fix: the IPA device and its
-  replicas at w=0.3u l=25u (7.5 um2), and RC filters (10 Mohm, 1 pF) on the four bias lines:
-  ENC at 0 nA 35.7 e at tt (noise bench).
+  induced gate noise of its 60 um2 gate, not its tiny gate current. At 400 kHz it was five times
+  the shot noise of the device's own 16 pA. Fix: the IPA device and its replicas at w=0.3u
+  l=25u (7.5 um2), and RC filters (10 Mohm, 1 pF) on the four bias lines: ENC at 0 nA 35.7 e
+  at tt (noise bench).
+- **A smaller IPA device lost current.** A w=0.15u l=8u device, tried for a smaller gate, left IPA
+  at 9 pA at ss_cold. Fix: w=0.3u l=25u.
 - **2 Mohm bias-line filters stopped the start-up run** at tt ("timestep too small", node
   ibias, 34 us, at the end of the IPA boost). Fix: the tested 10 Mohm filters kept; the cause
-  is still open.
+  is still open. The 2 Mohm filters also left the channel's integrated output noise 5 % higher,
+  from the resistors' own noise below the filter corner.
 
 ## Third cut: counted calibration, injected noise, drawn core
 
@@ -212,6 +225,16 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   (benches/blocks/disc_tb.sp, the disc's second cut).
 - X's headroom for 6100 e at 1 nA is 0.06 V at ss_cold (undershoot bench): Mf's faster reset
   at 1 nA raises that peak.
+
+## Calibrator in the stock flow
+
+- **Core edge off the rows.** The first floorplan put the core's lower edge at 20.16 um; the
+  floorplanner moved it to 22.68 um (IFP-0028), as rows count from the die's edge in steps of
+  3.78 um. Fix: the core starts at 22.68 um, 6 rows up, and ends 27 rows higher.
+- **Slow detailed routing at 73 % of the core.** With the flow's speed script, synthesis left
+  56 buffers (two sg13g2_buf_16) for 7,540 um2 of cells in the 100 x 102 um core; detailed
+  routing took 143 s of a 210 s run. At 10 MHz speed buys nothing. Fix: ABC_AREA = 1
+  (5,270 um2, 54 %); routing 47 s, the whole script about 100 s, still no violation.
 
 ## The trimmed spread, attempt by attempt
 
