@@ -4,11 +4,14 @@
 #   make mc SEEDS=20 CORNER=tt    calibration over mismatch seeds: spread before and after trim
 #   make layout drc lvs pex       the drawn core (preamp, shaper) from the kit's PCells, checked
 #   make calstudy                 the calibrator RTL against a noisy disc model, 10,000 seeds a case
+#   make rtl-bench                the calibrator's self-checking bench on the channel model, its
+#                                 reset test and the study's trimmed sigma
 #   make flow                     the calibrator through the kit's stock OpenROAD flow, timed at
 #                                 the slow and fast corners
 #   make crossings                the short benches at the crossings of the ranges (outside CI)
 #   make model-params             the model fitted at the three corners, into model/params
 #   make scan                     S-curves and count rate through the model (outside CI)
+#   make datasheet-plots          pulse shapes and ENC against leakage (after make model-params)
 #   make test                     the project's own tests (measurements, make arguments)
 #   make check                    what CI runs: the tests, then the whole sign-off of the drawn
 #                                 core and of the channel
@@ -33,12 +36,13 @@ corner_ss_temp := -20
 corner_ff_temp := 70
 TEMP ?= $(corner_$(CORNER)_temp)
 
-.PHONY: all cosim sim noise mc test check layout drc lvs pex flow scan scan-args model-params clean args
+.PHONY: all cosim sim noise mc test check layout drc lvs pex flow scan scan-args model-params datasheet-plots clean args
 
 all: cosim
 
 include rtl/cosim.mk
 include rtl/calstudy.mk
+include rtl/bench.mk
 include crossings/crossings.mk
 
 # Argument checks shared by the simulation targets.
@@ -117,6 +121,13 @@ build/scan/%/scan.txt: build/scan/%/Vscan_tb scan-args
 
 scan: scan-args $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/scan.txt)
 	$(PYTHON) model/scan.py build/scan "make scan SCAN_SEEDS=$(SCAN_SEEDS) SCAN_TRIALS=$(SCAN_TRIALS)"
+
+datasheet-plots:
+	@test -d build/model-params/spec/model || { echo "make: run make model-params first" >&2; exit 2; }
+	signoff sim $(CONFIG) enc_leakage --corner tt,ss_cold,ff_hot --at ileak=0,0.1n,0.2n,0.5n,1n -j 3 \
+	  --out build/datasheet-enc
+	signoff sim $(CONFIG) supply_step --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet-supply
+	$(PYTHON) model/plots.py
 
 clean:
 	rm -rf build spec

@@ -151,6 +151,61 @@ seed and the code held until reset. No counter disagreed with its shadow count, 
 31.8 ended at 31 and no end-of-range seed wrapped (worst 1.6 LSB from the nearest end). The mean
 residual is within 0.2 e of zero.
 
+## Logic bench
+
+`make rtl-bench` (the sign-off's `rtl` bench) prints the calibrator's logic figures. It runs three
+things, two at a time.
+
+- The self-checking bench (`rtl/tb/calibrator_tb.sv`, Verilator) puts the calibrator on the
+  channel model with the tt corner's fit (`model/params/tt.svh`), at 10 MHz, VTH at the model's
+  baseline, no leakage and the model's noise on. Each seed draws the disc's offset from the
+  untrimmed spread, 111 e times the model's gain, and seeds its own noise. The ideal code puts the
+  effective threshold nearest the baseline, clamped to 0..31. After 20 clocks of reset, it checks
+  that DONE rises by clock 80 (rising edges after the release, as the channel bench counts them),
+  that DONE and the code then hold for 200 clocks of noise, that the code lies within 4 LSB of
+  the ideal, and that a seed whose ideal lies a whole LSB or more beyond the range ends at 0 or
+  31. In one seed of
+  three, RST_N falls 5 to 95 ns after a pseudo-random clock of the search (1 to 79). It stays low
+  for 2 to 8 clocks. The code must read 16 and DONE 0 within 0.1 ns and at every edge while it is
+  low, and the calibration that follows must pass the same checks. A failure prints its seed on
+  stderr, and `+first=N +seeds=1` reruns that seed alone.
+- The reset test (`rtl/tb/reset_tb.sv`, Icarus) starts three calibrators from unknown state. It
+  holds RST_N low for 6 clocks with DEC known, then runs 120 clocks with DEC from an LFSR, always
+  high and always low. It checks every output bit at each clock edge after RST_N first falls.
+  `reset_x` counts the bits that were ever unknown. With the reset of the code taken out of a copy
+  of the RTL, it counts 15.
+- The study above, at 10,000 seeds, for the six 0 and 1 nA cases. Its trimmed sigma is printed as
+  `sigma_<case>_e`.
+
+The bound of 4 LSB comes from the study. The worst residual in range at 0 nA is 3.0 LSB with the
+measured noise (55.3 e over 18.3 e, tt) and 4.1 LSB with parallel-only noise (92.0 e over 22.2 e,
+ff_hot). Rounding the ideal adds at most half an LSB, so a calibrator that works as the study
+found ends no more than 4 codes from the ideal.
+
+Made with `signoff sim signoff/girnel.toml rtl --corner tt` (10,000 seeds, 92 s from a clean
+tree):
+
+| figure | value |
+|---|---|
+| failures (late / hold / code / end / reset) | 0 (0 / 0 / 0 / 0 / 0) |
+| seeds, reset mid-search, ideal beyond the range | 10,000, 3333, 36 |
+| cycles, worst of all calibrations | 80 |
+| worst code - ideal (LSB) | 3 |
+| reset_x | 0 |
+| sigma at tt / ss_cold / ff_hot, 0 nA (e) | 12.4 / 12.0 / 14.6 |
+| sigma at tt / ss_cold / ff_hot, 1 nA (e) | 29.2 / 32.2 / 26.6 |
+
+The codes lie 0 / 1 / 2 / 3 LSB from the ideal in 5597 / 4146 / 252 / 5 seeds. A first version
+of the end check held every seed whose rounded ideal lay beyond the range, and seed 3710 failed
+it: it needs -0.61, so its ideal was code 0, but it ended at code 1. The 32 votes at code 0 caught
+25 hits, so the fine pass stepped +1; over those 3.2 us the noise at SHO averaged about +0.4 mV,
+against -0.63 mV expected. A count at the end of the range resolves no better than one elsewhere,
+so the end check now holds seeds a whole LSB or more past the end, and seeds nearer it meet the
+4 LSB bound like the rest (seed 3710 is 1.6 LSB from its ideal).
+
+A planted fault (the counted passes step the code against the count, tests/faults/step_sign.patch)
+gave 1985 failures at 3000 seeds: 1973 codes beyond the bound and 12 ends.
+
 ## Open points
 
 - Decision noise at the worst corner is 14.6 e (ff_hot, 0 nA), above the 12 e line of the

@@ -226,6 +226,12 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
 - X's headroom for 6100 e at 1 nA is 0.06 V at ss_cold (undershoot bench): Mf's faster reset
   at 1 nA raises that peak.
 
+## Calibrator bench
+
+- **Icarus reads a known bit as unknown.** In Icarus 13, `$isunknown` on one bit of an array
+  element, selected by loop variables, returned true for a known bit, and the first reset test
+  counted 5 unknown outputs on the clean RTL. Fix: the test compares each bit with 0 and with 1.
+
 ## Calibrator in the stock flow
 
 - **Core edge off the rows.** The first floorplan put the core's lower edge at 20.16 um; the
@@ -235,6 +241,28 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   56 buffers (two sg13g2_buf_16) for 7,540 um2 of cells in the 100 x 102 um core; detailed
   routing took 143 s of a 210 s run. At 10 MHz speed buys nothing. Fix: ABC_AREA = 1
   (5,270 um2, 54 %); routing 47 s, the whole script about 100 s, still no violation.
+
+## The real-number model
+
+- **One restorer for pulses and leakage.** The first model had one high-pass restorer, its time
+  constant fitted to the 6100 e undershoot. A 0 to 1 nA leakage step on the transistors moves the
+  baseline by 116 to 236 mV and recovers at 1.5 to 1.8 mV/us, the restorer OTA's slew, while the
+  undershoot after a pulse needs a 11 to 93 us high-pass that no slew-limited loop of that rate
+  can give. A restorer with a tanh slew limit fitted to both drove the fit's limit to zero.
+  Fix: two paths, a linear high-pass on the pulse path for the undershoot and a slew-limited
+  restorer on the mirrored leakage.
+- **Noise at 1 nA read from the 0 nA run.** The model bench's noise deck runs .noise twice;
+  `setplot noise1` picked the first run's spectrum both times, so the 1 nA noise came out equal to
+  the 0 nA one. Fix: each run's spectrum is selected by its own plot name (noise1, noise3).
+- **Output noise density taken as a power.** ngspice writes onoise_spectrum in V/sqrt(Hz); the
+  first fit read it as V^2/Hz and gave 14,000 e. Fix: the density is squared before the fit.
+- **Leakage step too short at ss_cold.** The baseline was not back within 7 % of its excursion
+  by 150 us at ss_cold, and the fit stopped. Fix: the step runs to 250 us.
+- **Expansion, not compression.** The gain per electron rises with the charge (52.7 to 55.0 uV/e
+  from 1000 to 6100 e at tt, more at 1 nA). The model's quadratic term is fitted at each leakage
+  and is negative.
+- **Scan binaries removed by make.** `make scan` deleted the Verilator binaries as intermediate
+  files after each run. Fix: they are marked secondary.
 
 ## The trimmed spread, attempt by attempt
 
