@@ -11,7 +11,8 @@
 #   make crossings                the short benches at the crossings of the ranges (outside CI)
 #   make model-params             the model fitted at the three corners, into model/params
 #   make scan                     S-curves and count rate through the model (outside CI)
-#   make datasheet-plots          pulse shapes and ENC against leakage (after make model-params)
+#   make datasheet-plots          pulse shapes, ENC against leakage, supply step and pulse threshold
+#                                 on transistors (after make model-params)
 #   make test                     the project's own tests (measurements, make arguments)
 #   make check                    what CI runs: the tests, then the whole sign-off of the drawn
 #                                 core and of the channel
@@ -127,6 +128,7 @@ datasheet-plots:
 	signoff sim $(CONFIG) enc_leakage --corner tt,ss_cold,ff_hot --at ileak=0,0.1n,0.2n,0.5n,1n -j 3 \
 	  --out build/datasheet-enc
 	signoff sim $(CONFIG) supply_step --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet-supply
+	signoff sim $(CONFIG) pulse_threshold --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet-pt
 	$(PYTHON) model/plots.py
 
 clean:

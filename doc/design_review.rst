@@ -25,7 +25,7 @@ also stands in signoff/pending.
      - calibration at zero leakage; a coarse SAR with one look a bit, then two counted passes,
        16 votes with a +-4 table and 32 with +-2 (Calibration of the discriminator threshold)
      - ``trimmed_spread`` at 3 corners x 20 seeds; the channel bench prints ``votes`` and
-       ``vote_gap_clk``; sigma after trim 15.8 / 17.7 / 20.7 e (ff_hot misses, pending); 51 votes, counted ones a clock apart
+       ``vote_gap_clk``; sigma after trim 15.8 / 17.7 / 20.7 e (ff_hot misses, pending); 51 votes, counted ones a clock apart; at 1 nA the threshold set for 820 e lies at 690 to 697 e and the study's trimmed sigma with the 1 nA noise is 26.6 to 32.2 e (Girnel pixel channel, Electrical characteristics)
    * - R2
      - X, not SHO, limits the swing: 6100 e at ss_cold clips X near VDD - 0.2 V
      - medium

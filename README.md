@@ -111,9 +111,14 @@ took 2059 s; the whole CI run took 2146 s (36 minutes) on 8 cores.
 Also `make noise` (ENC from .noise, an estimate), `make mc SEEDS=20 CORNER=tt` (thresholds over
 mismatch seeds, before and after trim), `make layout drc lvs pex` (the drawn core: GDS from the
 kit's PCells under build/layout, then the sign-off's DRC, LVS and extraction), `make calstudy`
-(the calibrator RTL against a noisy discriminator model, 10,000 seeds a case) and `make crossings`
-(the short benches at the crossings of the ranges, outside CI). `make scan` is not built yet and
-says so.
+(the calibrator RTL against a noisy discriminator model, 10,000 seeds a case), `make rtl-bench`
+(the calibrator's self-checking bench on the channel model, its reset test in Icarus and the
+study's figures), `make flow` (the calibrator through the kit's stock OpenROAD flow at 10 MHz,
+timed at the slow and fast corners), `make model-params` (the real-number model fitted at the
+three corners, kept in model/params), `make scan` (S-curves and count rate through the model,
+written to Scans of the channel model), `make datasheet-plots` (pulse shapes, ENC against
+leakage and the supply step) and `make crossings` (the short benches at the crossings of the
+ranges). The last four run outside CI, and their results are recorded in doc/.
 
 The project needs `signoff`, the sign-off tool installed on this machine (with ngspice 45 with
 d_cosim, Verilator and the IHP SG13G2 kit under $PDK_ROOT). `make check` ends with its verdict:
@@ -127,16 +132,24 @@ list of open items, signoff/pending, which the run prints.
 - `layout/`: `core.py`, the KLayout script that draws `preamp` and `shaper` from the kit's
   PCells, and `png.py`, which renders doc/img/preamp.png and doc/img/shaper.png.
 - `rtl/`: `calibrator.sv` (synthesisable) and `calibrator_cosim.sv`, its d_cosim wrapper, built by
-  `make cosim` with ngspice's vlnggen; `rtl/study/` the calibrator's statistical study.
+  `make cosim` with ngspice's vlnggen; `rtl/tb/` the calibrator's bench on the model and its
+  reset test; `rtl/study/` the calibrator's statistical study.
+- `model/`: `channel.sv`, the real-number model of the channel, its parameters at each corner
+  (`params/`, written by `make model-params`), and the testbenches and scripts of the scans and
+  the datasheet's plots.
+- `flow/`: `calibrator.sh`, the calibrator through the stock OpenROAD flow, with its
+  configuration and SDC.
 - `benches/`: plain ngspice decks (pulse, undershoot, baseline, loops, startup, power, noise,
-  ratio, core), the bench fixture, and `channel.py`, the calibration bench; `benches/blocks/`:
+  ratio, core, and the datasheet's enc_leakage and supply_step), the bench fixture, `channel.py`,
+  the calibration bench, and `model.py`, the model's fit and its agreement; `benches/blocks/`:
   each block's own deck.
-- `girnel/`: the measurements the channel bench makes (hits, trip points, cycles, the noise split
-  and autocorrelations), with tests in `tests/`.
+- `girnel/`: the measurements the benches make (hits, trip points, cycles, the noise split and
+  autocorrelations, the model's fits, the scans' thresholds and dead time), with tests in
+  `tests/`.
 - `signoff/`: the configurations (`girnel.toml`, `core.toml`), the locked limits (unchanged
   copies) and `pending`, the open items. `crossings/`: the crossings' configuration.
-- `doc/`: `design_review.rst` (the review table, R1 to R13 and cases 1 to 3), `calibration.md`,
-  `crossings.md`, `failures.md` (design failures met, with cause and fix, and the attempts on the
-  trimmed spread), and the layout views.
+- `doc/`: `datasheet.md`, `design_review.rst` (the review table, R1 to R13 and cases 1 to 3),
+  `calibration.md`, `crossings.md`, `scan.md` (written by `make scan`), `failures.md` (design
+  failures met, with cause and fix, and the attempts on the trimmed spread), and the plots.
 - `tests/`: the project's own tests; `tests/cases/` holds inputs written here, `tests/faults/` the
   planted faults (each a patch whose first lines say it is a deliberate test bug).

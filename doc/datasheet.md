@@ -65,9 +65,9 @@ tt, and a bound is the smaller or larger of the other two. Sources:
   bank, discriminator and trim DAC as schematics with junction areas and wire estimates. Run:
   `.ci/run` on a clean clone of commit 6e8b5b1 (the circuits have not changed since; later
   commits change comments and benches only), unless the row names another.
-- **E, sweep**: the same netlists through `make datasheet-plots` (enc_leakage and supply_step
-  benches) at commit cb2ed01.
-- **M**: the real-number model with each corner's fit, `make scan` at commit cb2ed01.
+- **E, sweep**: the same netlists through the enc_leakage, supply_step and pulse_threshold
+  benches (`make datasheet-plots`), run on the circuits of commit 6e8b5b1 at the three corners.
+- **M**: the real-number model with each corner's fit (model/params of commit cb2ed01), `make scan`.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -88,12 +88,15 @@ tt, and a bound is the smaller or larger of the other two. Sources:
 | threshold spread before trim | sigma of 20 mismatch seeds, code 16 | 74 | 80 | 97 | e | E |
 | threshold spread after trim | sigma of 20 mismatch seeds | 15.8 | 15.8 | 20.7 | e | E (ff_hot misses the 20 e limit) |
 | threshold spread after trim | sigma of 10,000 seeds, 0 nA noise | 12.0 | 12.4 | 14.6 | e | calibrator RTL study (make calstudy) |
+| threshold at 1 nA | calibrated and set at 0 nA for 820 e; through the 1 nA gain | 690 | 691 | 697 | e | E, model bench |
+| threshold spread after trim | sigma of 10,000 seeds, 1 nA noise | 26.6 | 29.2 | 32.2 | e | calibrator RTL study |
 | hits | one 1640 e or one 6100 e photon; 5 us of baseline | 1; 0 | 1; 0 | 1; 0 | hits | E, every seed |
 | largest supply step with no false hit | 10 ns edge, downward (worst) | 2.33 | 2.34 | 2.36 | mV | E, sweep |
 | supply step response | downward / upward, per mV | 347 / 14.5 | 351 / 16.5 | 352 / 20.1 | e | E, sweep |
 | dead time, paralyzable fit | 5.9 keV, threshold 820 e | 474 | 645 | 770 | ns | M |
 | HIT width | 5.9 keV / 22 keV | 366 / 631 | 449 / 776 | 543 / 961 | ns | M |
 | S-curve 50 % point after trim | VTH at 820 e, mean of 100 seeds | 984 | 989 | 1007 | e | M |
+| short-pulse threshold above the static trip | code 16, no noise, charge steps of 50 e; first hit less static trip | 89 | 153 | 188 | e | E, sweep (pulse_threshold) |
 | core area | preamp 3,512 um2 and shaper 23,385 um2 | | 26,897 | | um2 | drawn core (make layout) |
 
 Notes on the table:
@@ -105,10 +108,13 @@ Notes on the table:
 - A downward step on VDD carries IN with it, and Cdet dV passes through the preamplifier like a
   photon's charge (50 fF x 1 mV = 312 e). 2.3 mV is therefore the budget for supply noise and
   steps faster than the peaking time, at the 820 e threshold.
-- The model's S-curve lies ~170 e above 820 e: its discriminator (a 250 ns pole with a 4 mV knee,
-  fitted to the calibration's noise statistics) needs overdrive for a pulse as short as the
-  shaper's. The transistors' dynamic threshold has not been measured by a charge scan; their
-  static trip after trim is the 820 e that the threshold rows hold.
+- A pulse as short as the shaper's must pass the static trip by 90 to 190 e before the
+  discriminator decides. On the transistors (pulse_threshold bench, no noise, code 16, VTH set for
+  820 e) the first hit came at 950 / 900 / 950 e (tt / ss_cold / ff_hot, 50 e steps) against a
+  static trip at 797 / 811 / 762 e. The model's discriminator (a 250 ns pole with a 4 mV knee,
+  fitted to the calibration's noise statistics) does the same: with no noise at tt its first hit
+  comes at 950 e, and its S-curves after trim centre at 984 to 1007 e. A count threshold meant
+  for a charge Q must therefore be set for about Q - 130 e.
 
 ![ENC against leakage](img/enc_leakage.png)
 
