@@ -57,9 +57,8 @@ module girnel_channel #(
   logic [DELAY_STEPS-1:0] decision;
   int  delay_steps;
 
-  real a_rise, a_shape;
-  assign a_rise  = $exp(-STEP_NS / TAU_RISE_NS);
-  assign a_shape = $exp(-STEP_NS / TAU_SHAPE_NS);
+  localparam real A_RISE  = $exp(-STEP_NS / TAU_RISE_NS);   // one step of each pole
+  localparam real A_SHAPE = $exp(-STEP_NS / TAU_SHAPE_NS);
 
   // CHARGE INPUT
   // A photon's charge reaches the first pole after DELAY_NS; within one step it acts as an impulse.
@@ -96,9 +95,9 @@ module girnel_channel #(
     real r = 1.0 / TAU_RISE_NS, i = 0.0, s = 0.0, last = 0.0, best = 0.0;
     real sum_p = 0.0, sum_s = 0.0;
     for (int k = 0; k < 200000; k++) begin
-      s = a_shape * s + (1.0 - a_shape) * i;
-      i = a_shape * i + (1.0 - a_shape) * r;
-      r = a_rise * r;
+      s = A_SHAPE * s + (1.0 - A_SHAPE) * i;
+      i = A_SHAPE * i + (1.0 - A_SHAPE) * r;
+      r = A_RISE * r;
       if (s > best) best = s;
       sum_p += s * s;
       sum_s += (s - last) * (s - last);
@@ -151,9 +150,9 @@ module girnel_channel #(
     end
 
     // preamplifier rise, integrator and passive pole
-    shaped = a_shape * shaped + (1.0 - a_shape) * integ;
-    integ  = a_shape * integ + (1.0 - a_shape) * rise;
-    rise   = a_rise * rise + charge / TAU_RISE_NS;
+    shaped = A_SHAPE * shaped + (1.0 - A_SHAPE) * integ;
+    integ  = A_SHAPE * integ + (1.0 - A_SHAPE) * rise;
+    rise   = A_RISE * rise + charge / TAU_RISE_NS;
 
     // gain with leakage, compression of large pulses
     gain_v   = GAIN_UV_PER_E * 1.0e-6 * (1.0 + GAIN_SHIFT_PER_NA * ileak_na) / peak_per_e;
@@ -169,7 +168,7 @@ module girnel_channel #(
     // leakage, mirrored into the shaper through one shaping pole, and the restorer that
     // removes it at a limited rate
     //   r' = slew tanh((l - r) / (slew tau))
-    leakage += (LEAKAGE_V_PER_NA * ileak_na - leakage) * (1.0 - a_shape);
+    leakage += (LEAKAGE_V_PER_NA * ileak_na - leakage) * (1.0 - A_SHAPE);
     limit_v  = RESTORER_SLEW_V_PER_US * TAU_RESTORER_US;
     restorer += RESTORER_SLEW_V_PER_US * 1.0e-3 * STEP_NS * $tanh((leakage - restorer) / limit_v);
     sho_v = BASELINE_V + BASELINE_SHIFT_V_PER_NA * ileak_na + signal_v + leakage - restorer;

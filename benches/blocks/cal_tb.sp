@@ -14,7 +14,7 @@
 * the calibrator searches: rst_n is released at 1.02 us, the clock runs at 10 MHz with
 * 5 ns edges. After done, SHO steps 4 mV below its calibration level and ramps up
 * 8 mV at 0.27 mV/us: the crossing is the trip point with the found code, which the
-* deck compares with the calibration level (within 1 LSB) and with the code's LSB.
+* deck compares with the calibration level (within 2 LSB) and with the code's LSB.
 .lib cornerMOSlv.lib mos_tt
 .param vddv=1.20
 .temp 27
@@ -127,7 +127,7 @@ else
   let v_trip = shcv - 0.004 + (t_trip - 10u)*0.008/30u
   let err_mv = (v_trip - shcv)*1000
   echo "trip_with_code_mv = $&err_mv (trip point minus the calibration level of SHO)"
-  echo "(the search keeps the trip point at or below SHO: expected between -1 LSB and 0)"
+  echo "(no noise reaches this deck, so every count is 0 or full and the counted passes step 4 and 2 LSB: expected within 2 LSB either way)"
 end
 let idd = -i(vdda) - i(vddb)
 meas tran i_cal avg idd from=1.1u to=9u
