@@ -73,8 +73,12 @@ check: cosim layout test
 	signoff run $(CONFIG)
 
 # The drawn core (preamp, shaper): GDS from the kit's PCells, then the sign-off's drawn checks.
+# The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names and removes
+# them after loading, so two layouts built at once (planted faults) would take each other's files.
 layout:
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	tmp=$$(mktemp -d) && status=0 && \
+	  { TMPDIR=$$tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py || status=$$?; } && \
+	  rm -rf $$tmp && exit $$status
 
 drc lvs pex: layout
 	signoff run signoff/core.toml --only $@

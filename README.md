@@ -33,11 +33,12 @@ the leakage's N-fold DC copy is absorbed by the baseline restorer.
 ## Results
 
 The figures below come from one run of `.ci/run` (`make check`: `signoff run` on
-signoff/core.toml, then on signoff/girnel.toml) on a clean clone of commit 6e8b5b1, with an empty
+signoff/core.toml, then on signoff/girnel.toml) on a clean clone of commit f982798, with an empty
 HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives),
 ff_hot (ff, 1.26 V, 70 C, bcs passives). Every channel bench simulates the preamp and shaper from
 their extraction (Magic, capacitance only) and the bias bank, discriminator and trim DAC from
-their schematics with junction areas and estimated wire loads. Noise is a .noise estimate.
+their schematics with junction areas and estimated wire loads. Noise is a .noise estimate. The
+datasheet (Girnel pixel channel) gives the same figures with their minimum, typical and maximum.
 
 ### The drawn core (signoff/core.toml, extracted preamp and shaper): SIGNOFF PASS
 
@@ -50,56 +51,72 @@ DRC zero and an LVS match on both cells; preamp 3,512 um2, shaper 23,385 um2.
 | the same gain with Rf's n-well on X (design review R10, own row) | 0.332 | 0.375 | 0.273 |
 | the same peaking time with the n-well | 291 | 336 | 246 |
 
-### The channel (signoff/girnel.toml, extracted core)
+### The channel (signoff/girnel.toml)
 
-| row (locked limit) | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|
-| gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.330 | 0.371 | 0.272 | pulse |
-| peaking time (150 to 450 ns) | 266 | 311 | 221 | pulse |
-| undershoot after 6100 e, 0 nA (< 5 %) | 0.59 | 0.63 | 0.68 | undershoot |
-| undershoot after 6100 e, 1 nA (< 5 %) | 1.24 | 0.67 | 3.04 | undershoot |
-| integrator output X: headroom to VDD - 0.2 V, 6100 e at 0 / 1 nA (design review R2) | 0.36 / 0.25 V | 0.22 / 0.09 V | 0.50 / 0.42 V | undershoot |
-| baseline shift, 0 to 1 nA (< 20 mV) | 0.14 | 0.13 | 0.18 | baseline |
-| CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 86.4 | 86.8 | 83.9 | loops |
-| integrator phase margin (>= 60 deg) | 100.6 | 101.0 | 98.5 | loops |
-| restorer phase margin (>= 60 deg) | 64.8 | 62.8 | 69.2 | loops |
-| start-up: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 264 | 258 | 165 | startup |
-| analog power at idle (< 9 uW, tt) | 7.65 uW | | | power |
-| calibration cycles, every seed (<= 80) | 80 | 80 | 80 | channel |
-| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 15.8 e | 17.7 e | 20.7 e: **not met** | channel |
-| threshold spread before trim, sigma of 20 seeds (printed) | 80 e | 74 e | 97 e | channel |
-| hits for one 1640 e photon, every seed (exactly 1) | 1 | 1 | 1 | channel |
-| hits in 5 us of baseline, every seed (0) | 0 | 0 | 0 | channel |
-| hits for one 6100 e photon, every seed (exactly 1) | 1 | 1 | 1 | channel |
-| baseline autocorrelation at 1 / 2 / 4 clocks, .noise (mean of seeds) | 0.64 / 0.26 / -0.03 | 0.72 / 0.40 / 0.06 | 0.52 / 0.12 / -0.06 | channel |
-| the same from the calibration transient | 0.64 / 0.24 / -0.14 | 0.71 / 0.35 / -0.06 | 0.53 / 0.09 / -0.17 | channel |
-| ENC at 0 nA, a .noise estimate | 35.1 e | 30.0 e | 42.1 e | noise |
-| ENC at 1 nA, a .noise estimate (stretch: < 100 e) | 71.0 e | 74.6 e | 69.6 e | noise |
-| the leakage's own shot noise against 2q x 1 nA through the channel (design review R7) | 1.04 | 1.04 | 1.04 | noise |
-| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %, own row, design review R5) | 1.37 | | | ratio |
-| Mpz : N x Mf current ratio error, sigma of those seeds (printed) | 3.5 % | | | ratio |
+The source column says what was simulated: the extracted core (E), the calibrator's RTL in logic
+simulation (RTL), the routed calibrator (flow), or the real-number model against E (M vs E).
+
+| row (locked limit) | tt | ss_cold | ff_hot | source | bench |
+|---|---|---|---|---|---|
+| gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.330 | 0.371 | 0.272 | E | pulse |
+| peaking time (150 to 450 ns) | 266 | 311 | 221 | E | pulse |
+| undershoot after 6100 e, 0 nA (< 5 %) | 0.59 | 0.63 | 0.68 | E | undershoot |
+| undershoot after 6100 e, 1 nA (< 5 %) | 1.24 | 0.67 | 3.04 | E | undershoot |
+| integrator output X: headroom to VDD - 0.2 V, 6100 e at 0 / 1 nA (design review R2) | 0.36 / 0.25 V | 0.22 / 0.09 V | 0.50 / 0.42 V | E | undershoot |
+| baseline shift, 0 to 1 nA (< 20 mV) | 0.14 | 0.13 | 0.18 | E | baseline |
+| CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 86.4 | 86.8 | 83.9 | E | loops |
+| integrator phase margin (>= 60 deg) | 100.6 | 101.0 | 98.5 | E | loops |
+| restorer phase margin (>= 60 deg) | 64.8 | 62.8 | 69.2 | E | loops |
+| start-up: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 264 | 258 | 165 | E | startup |
+| analog power at idle (< 9 uW, tt) | 7.65 uW | | | E | power |
+| calibration cycles, every seed (<= 80) | 80 | 80 | 80 | E | channel |
+| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 15.8 e | 17.7 e | 20.7 e: **not met** | E | channel |
+| threshold spread before trim, sigma of 20 seeds (printed) | 80 e | 74 e | 97 e | E | channel |
+| hits for one 1640 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
+| hits in 5 us of baseline, every seed (0) | 0 | 0 | 0 | E | channel |
+| hits for one 6100 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
+| ENC at 0 nA, a .noise estimate | 35.1 e | 30.0 e | 42.1 e | E | noise |
+| ENC at 1 nA, a .noise estimate (stretch: < 100 e) | 71.0 e | 74.6 e | 69.6 e | E | noise |
+| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %, own row, design review R5) | 1.37 | | | E | ratio |
+| Mpz : N x Mf current ratio error, sigma of those seeds (printed) | 3.5 % | | | E | ratio |
+| model peak error at 1000, 3000, 5000 e, 0 and 1 nA, worst (< 5 %) | 0.86 % | 0.94 % | 1.47 % | M vs E | model |
+| calibrator bench failures, 10,000 seeds, a third reset mid-search (0) | 0 | | | RTL | rtl |
+| unknown outputs after reset, Icarus (0) | 0 | | | RTL | rtl |
+| detailed-route violations (0) | 0 | | | flow | flow |
+| worst slack at 10 MHz, 5 % derate, slow / fast Liberty (>= 0 ns) | 0.568 / 0.176 ns | | | flow | flow |
+
+The model beside the extracted core, from the model bench's own runs (`make model-params`, the
+same fit the sign-off makes) and the fitted model in Icarus:
+
+| figure | tt E | tt M | ss_cold E | ss_cold M | ff_hot E | ff_hot M |
+|---|---|---|---|---|---|---|
+| gain, 1640 e, 0 nA (V/fC) | 0.330 | 0.329 | 0.371 | 0.370 | 0.272 | 0.272 |
+| gain, 1640 e, 1 nA (V/fC) | 0.392 | 0.390 | 0.441 | 0.440 | 0.320 | 0.316 |
+| peaking time, 0 nA (ns) | 266 | 268 | 311 | 310 | 221 | 222 |
+| peaking time, 1 nA (ns) | 291 | 268 | 326 | 310 | 251 | 220 |
+| undershoot after 6100 e, 0 / 1 nA (%) | 0.59 / 1.24 | 0.56 / 1.37 | 0.63 / 0.67 | 0.60 / 0.75 | 0.68 / 3.04 | 0.64 / 3.10 |
+| ENC at 0 / 1 nA (e) | 35.1 / 71.0 | 34.3 / 70.7 | 30.0 / 74.6 | 29.4 / 74.5 | 42.1 / 69.6 | 41.0 / 69.1 |
+
+The model keeps the zero-leakage pulse shape at 1 nA, and its noise leaves out what .noise finds
+below 30 kHz (the restorer's own band), so its ENC reads ~2 % low.
+
+Both configurations' planted faults are caught: on the core, a layout slip that straps a third
+unit of the Mf/Mpz array to FB (LVS); on the channel, Cpz of 2N units (gain row), Rf's n-well tied to VSS (undershoot
+row; the model's gain and shape move with it) and a calibrator whose counted passes step against
+the count (calibrator bench, 6616 failures).
 
 The run ends SIGNOFF PASS on core.toml and SIGNOFF OPEN on girnel.toml: every item that failed
-stands in signoff/pending. A clean-clone run of the commit before, 7cb3212, had ended SIGNOFF FAIL
-on one item: ss_cold seed 13 lost every figure when its bisection deck found no operating point
-(gmin stepping ended in NaN, then the transient fallback stopped with "timestep too small"). The
-channel bench now runs such a deck once more with the startup deck's solver settings (KLU,
-trtol=1); in this run that rerun gave seed 13 its figures (784.7 e).
+stands in signoff/pending, and the only row that failed is the trimmed spread at ff_hot (20.7 e
+against 20 e, after six recorded attempts). The list also holds the restorer's phase margin at one
+crossing (56.9 deg at ff 1.26 V -20 C; Corner crossings), a baseline and a noise run of one
+ss_cold mismatch sample outside CI, and the n-well capacitance that no extraction carries (a
+`tool:` row, with the core's own rows above standing in).
 
-Items not met or not built are listed in signoff/pending, which the run prints: the trimmed
-spread at ff_hot, the restorer's phase margin at one crossing (56.9 deg at ff 1.26 V -20 C;
-Corner crossings), a baseline and a noise run of one ss_cold mismatch sample outside CI, the
-n-well capacitance that no extraction carries (a `tool:` row, with the core's own rows above
-standing in), and the third step's model, calibrator bench, reset test and flow.
+The calibrator's statistics over 10,000 seeds a case, from the study on the RTL (printed by the
+rtl bench), are in Calibration of the discriminator threshold: 12.4 / 12.0 / 14.6 e at 0 nA and
+29.2 / 32.2 / 26.6 e at 1 nA (tt / ss_cold / ff_hot).
 
-The calibrator's statistics over 10,000 seeds a case, from `make calstudy` on the RTL, are in
-Calibration of the discriminator threshold: 12.4 / 12.0 / 14.6 e at 0 nA and 29.2 / 32.2 /
-26.6 e at 1 nA (tt / ss_cold / ff_hot).
-
-CPU time: one channel seed (two gain runs, .noise, the 22 us calibration transient with d_cosim,
-two coarse ramps and an 8-step bisection) took 237 s of CPU on average in that run (248 / 256 /
-206 s at tt / ss_cold / ff_hot, 373 s at most), with all 8 cores busy. The channel's spec checks
-took 2059 s; the whole CI run took 2146 s (36 minutes) on 8 cores.
+CPU_AND_TIME
 
 ## Commands
 

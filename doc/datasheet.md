@@ -82,6 +82,9 @@ tt, and a bound is the smaller or larger of the other two. Sources:
 | baseline recovery after it | 75 % to 35 % of the excursion | 1.53 | 1.64 | 1.76 | mV/us | E, model bench |
 | ENC, a .noise estimate | 0 nA | 30.0 | 35.1 | 42.1 | e rms | E |
 | ENC, a .noise estimate | 1 nA, with its shot noise | 69.6 | 71.0 | 74.6 | e rms | E |
+| phase margin, preamplifier loop | 50 fF detector, worst of 0 and 1 nA | 83.9 | 86.4 | 86.8 | deg | E |
+| phase margin, integrator loop | | 98.5 | 100.6 | 101.0 | deg | E |
+| phase margin, restorer loop | worst of 0 and 1 nA | 62.8 | 64.8 | 69.2 | deg | E |
 | analog power | idle, bench current included | | 7.65 | | uW | E (tt only) |
 | start-up | 1 us supply ramp to SHO within 0.5 mV | 165 | 264 | 264 | us | E |
 | calibration | release of RST_N to DONE, every seed | 80 | 80 | 80 | cycles | E, 20 seeds a corner |
@@ -102,6 +105,8 @@ tt, and a bound is the smaller or larger of the other two. Sources:
 Notes on the table:
 
 - The start-up time is longest at tt (264 us); ss_cold settles in 258 us and ff_hot in 165 us.
+- The restorer's margin falls to 56.9 deg at one crossing of the ranges, ff at 1.26 V and -20 C
+  (Corner crossings); every other crossing gives 60.5 to 70.4 deg.
 - The gain rises by 17 to 19 % from 0 to 1 nA of leakage.
   The threshold is set through the gain at zero leakage, so at 1 nA it lies 15 to 16 % lower in
   electrons. The peaking time grows by 15 to 30 ns.

@@ -28,6 +28,12 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   phase starts near +180 deg where |T| < 1 (the restorer shapes that loop at low frequency).
   Fix: the phase at crossover is taken in (-360, 0] deg before 180 deg is added.
 
+- **Two layouts built at once broke one of them.** In the first whole run with three planted
+  faults, the layout build of one fault's copy stopped with "No such file or directory:
+  /tmp/rfcmim_code_pre.py": the kit's PCell library writes each preprocessed module to the
+  temporary folder by a fixed name and deletes it after loading, and another copy's build was
+  doing the same. Fix: `make layout` runs KLayout with a temporary folder of its own.
+
 ## Blocks (first cut)
 
 - **Current does not scale with width in this kit.** A w=5u l=2u NMOS sink carried 7.7 times a
@@ -243,6 +249,7 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   (5,270 um2, 54 %); routing 47 s, the whole script about 100 s, still no violation.
 
 ## The real-number model
+
 
 - **One restorer for pulses and leakage.** The first model had one high-pass restorer, its time
   constant fitted to the 6100 e undershoot. A 0 to 1 nA leakage step on the transistors moves the
