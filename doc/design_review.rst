@@ -66,7 +66,8 @@ also stands in signoff/pending.
      - medium
      - each seed from its operating point; clock and noise only in the run's window; trip by a
        coarse ramp and a bisection
-     - ``cpu_s`` a seed and the whole CI time in README
+     - ``cpu_s`` a seed and the whole CI time in README: 191 s a seed on average, 2066 s for the
+       whole run with the model, rtl and flow benches and three planted faults
    * - R9
      - Counted votes are correlated, so the window, not the count, sets the accuracy; the
        bench's white current made the noise look more correlated than it is
@@ -103,7 +104,8 @@ also stands in signoff/pending.
      - medium
      - trip points by a short bisection, ``pretrim_e`` from the coarse ramp alone; noise as a
        PWL voltage and a held current (an RC-filtered source tripled the transient's CPU)
-     - ``cpu_s`` a seed and the whole CI time in README
+     - ``cpu_s`` a seed and the whole CI time in README: 191 s a seed on average, 2066 s for the
+       whole run with the model, rtl and flow benches and three planted faults
    * - case 1
      - After a supply ramp IN charges from picoamps; a test of SHO alone passes with a dead
        preamplifier

@@ -33,7 +33,7 @@ the leakage's N-fold DC copy is absorbed by the baseline restorer.
 ## Results
 
 The figures below come from one run of `.ci/run` (`make check`: `signoff run` on
-signoff/core.toml, then on signoff/girnel.toml) on a clean clone of commit f982798, with an empty
+signoff/core.toml, then on signoff/girnel.toml) on a clean clone of commit eea8250, with an empty
 HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives),
 ff_hot (ff, 1.26 V, 70 C, bcs passives). Every channel bench simulates the preamp and shaper from
 their extraction (Magic, capacitance only) and the bias bank, discriminator and trim DAC from
@@ -116,7 +116,11 @@ The calibrator's statistics over 10,000 seeds a case, from the study on the RTL 
 rtl bench), are in Calibration of the discriminator threshold: 12.4 / 12.0 / 14.6 e at 0 nA and
 29.2 / 32.2 / 26.6 e at 1 nA (tt / ss_cold / ff_hot).
 
-CPU_AND_TIME
+CPU time: one channel seed (two gain runs, .noise, the 22 us calibration transient with d_cosim,
+two coarse ramps and an 8-step bisection) took 191 s of CPU on average in that run (195 / 207 /
+175 s at tt / ss_cold / ff_hot, 284 s at most), with all 8 cores busy. The channel's spec checks,
+with the model, rtl and flow benches beside them, took 1873 s, the three planted faults 142 s,
+and the whole CI run 2066 s (34 minutes) on 8 cores.
 
 ## Commands
 

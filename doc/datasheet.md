@@ -58,15 +58,15 @@ below the latch ratio (no hysteresis), trimmed by a 5-bit binary current DAC.
 ## Electrical characteristics
 
 Minimum, typical and maximum are the three locked corners: ss_cold (ss, 1.14 V, -20 C, wcs
-passives), tt (1.20 V, 27 C) and ff_hot (ff, 1.26 V, 70 C, bcs passives); the typical column is
-tt, and a bound is the smaller or larger of the other two. Sources:
+passives), tt (1.20 V, 27 C) and ff_hot (ff, 1.26 V, 70 C, bcs passives). The typical column is
+tt; minimum and maximum are the smallest and largest of the three. Sources:
 
 - **E**: the extracted core (preamp and shaper from Magic, capacitance only) with the bias
   bank, discriminator and trim DAC as schematics with junction areas and wire estimates. Run:
-  `.ci/run` on a clean clone of commit 6e8b5b1 (the circuits have not changed since; later
-  commits change comments and benches only), unless the row names another.
+  `.ci/run` on a clean clone of commit eea8250, unless the row names another.
 - **E, sweep**: the same netlists through the enc_leakage, supply_step and pulse_threshold
-  benches (`make datasheet-plots`), run on the circuits of commit 6e8b5b1 at the three corners.
+  benches (`make datasheet-plots`), run at the three corners on the circuits of commit eea8250
+  (unchanged in their devices since commit 6e8b5b1).
 - **M**: the real-number model with each corner's fit (model/params of commit cb2ed01), `make scan`.
 
 | parameter | conditions | min | typ | max | unit | source |
@@ -117,8 +117,8 @@ Notes on the table:
   discriminator decides. On the transistors (pulse_threshold bench, no noise, code 16, VTH set for
   820 e) the first hit came at 950 / 900 / 950 e (tt / ss_cold / ff_hot, 50 e steps) against a
   static trip at 797 / 811 / 762 e. The model's discriminator (a 250 ns pole with a 4 mV knee,
-  fitted to the calibration's noise statistics) does the same: with no noise at tt its first hit
-  comes at 950 e, and its S-curves after trim centre at 984 to 1007 e. A count threshold meant
+  fitted to the calibration's noise statistics) does the same, and its S-curves after trim
+  centre at 984 to 1007 e. A count threshold meant
   for a charge Q must therefore be set for about Q - 130 e.
 
 ![ENC against leakage](img/enc_leakage.png)
