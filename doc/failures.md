@@ -34,6 +34,19 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   temporary folder by a fixed name and deletes it after loading, and another copy's build was
   doing the same. Fix: `make layout` runs KLayout with a temporary folder of its own.
 
+- **A charge source left on during the static ramp.** The first pulse_threshold deck found the
+  static trip 8.8 mV above the baseline at tt: the 800 e pulse of the charge scan, on the same
+  source, fell inside the VTH ramp and tripped the disc. Fix: the scan's source is scaled by a
+  parameter that the ramp run sets to zero (static trip 1.2 mV above the baseline).
+- **A parameter used as a control vector.** The model bench's pulse deck computed the peaking time
+  from `tq`, a netlist parameter that ngspice's control language does not see, and every run
+  printed an empty figure. Fix: the start time is written into the deck as a number.
+- **An end check stricter than the count.** The calibrator bench first held every seed whose
+  rounded ideal lay beyond the trim range to the end code; seed 3710 needs -0.61, ended at code 1
+  (1.6 LSB from its ideal) and failed. A count at the end of the range resolves no better than
+  elsewhere. Fix: the end check holds seeds a whole LSB or more past the range; the rest meet the
+  4 LSB bound (Calibration of the discriminator threshold, Logic bench).
+
 ## Blocks (first cut)
 
 - **Current does not scale with width in this kit.** A w=5u l=2u NMOS sink carried 7.7 times a
