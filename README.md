@@ -85,10 +85,10 @@ simulation (RTL), the routed calibrator (flow), or the real-number model against
 | detailed-route violations (0) | 0 | | | flow | flow |
 | worst slack at 10 MHz, 5 % derate, slow / fast Liberty (>= 0 ns) | 0.568 / 0.176 ns | | | flow | flow |
 
-The model beside the extracted core: the E columns from the model bench's own transistor runs
-(`make model-params` at commit cb2ed01, the same fit the sign-off makes; gain, peaking time and
-undershoot at 0 nA match the run above), the M columns from the fitted model in Icarus (model,
-not transistors):
+The model beside the extracted core. In the E columns, gain and peaking time at 1 nA come from
+the model bench's transistor runs (`make model-params` at commit cb2ed01, the same fit the
+sign-off makes), and the rest from the run above. The M columns come from the fitted model in
+Icarus (model, not transistors):
 
 | figure | tt E | tt M | ss_cold E | ss_cold M | ff_hot E | ff_hot M |
 |---|---|---|---|---|---|---|
