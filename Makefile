@@ -1,23 +1,3 @@
-# Girnel: self-calibrating photon-counting pixel channel on IHP SG13G2.
-#   make sim CORNER=ss TEMP=-20   whole channel on transistors, calibrator in d_cosim
-#   make noise                    ENC from .noise at the three corners (an estimate)
-#   make mc SEEDS=20 CORNER=tt    calibration over mismatch seeds: spread before and after trim
-#   make layout drc lvs pex       the drawn core (preamp, shaper) from the kit's PCells, checked
-#   make calstudy                 the calibrator RTL against a noisy disc model, 10,000 seeds a case
-#   make rtl-bench                the calibrator's self-checking bench on the channel model, its
-#                                 reset test and the study's trimmed sigma
-#   make flow                     the calibrator through the kit's stock OpenROAD flow, timed at
-#                                 the slow and fast corners
-#   make crossings                the short benches at the crossings of the ranges (outside CI)
-#   make model-params             the model fitted at the three corners, into model/params
-#   make scan                     S-curves and count rate through the model (outside CI)
-#   make datasheet-plots          pulse shapes, ENC against leakage, supply step and pulse threshold
-#                                 on transistors (after make model-params)
-#   make test                     the project's own tests (measurements, make arguments)
-#   make check                    what CI runs: the tests, then the whole sign-off of the drawn
-#                                 core and of the channel
-# Simulation goes through `signoff sim`, which loads the corner's models and the cells.
-
 SHELL   := /bin/bash
 empty   :=
 space   := $(empty) $(empty)
@@ -41,10 +21,10 @@ TEMP ?= $(corner_$(CORNER)_temp)
 
 all: cosim
 
-include rtl/cosim.mk
-include rtl/calstudy.mk
-include rtl/bench.mk
-include crossings/crossings.mk
+include mk/cosim.mk
+include mk/calstudy.mk
+include mk/rtl-bench.mk
+include mk/crossings.mk
 
 # Argument checks shared by the simulation targets.
 args:
@@ -54,14 +34,17 @@ args:
 	@if ! [[ "$(SEEDS)" =~ ^[0-9]+$$ ]] || [ "$(SEEDS)" -lt 2 ]; then \
 	  echo "make: SEEDS must be a whole number of 2 or more (got '$(SEEDS)')" >&2; exit 2; fi
 
-sim: args cosim
-	signoff sim $(CONFIG) channel --corner $(corner_$(CORNER)) --at temp=$(TEMP) --samples 0
+# Every target that simulates the channel builds the drawn core's GDS first (its benches simulate
+# the extraction), and those with the calibrator in d_cosim its library.
+sim: args cosim layout
+	signoff sim $(CONFIG) channel --corner $(corner_$(CORNER)) --at temp=$(TEMP) --samples 0 --out build/sim
+	@$(PYTHON) -m girnel.sim_table build/sim/spec/channel "$(corner_$(CORNER)) at $(TEMP) C"
 
-noise: args
-	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) noise --corner $$c || exit 1; done
+noise: args layout
+	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) noise --corner $$c --out build/noise/$$c || exit 1; done
 	@echo "ENC above is an estimate from .noise (ngspice has no periodic noise analysis)."
 
-mc: args cosim
+mc: args cosim layout
 	signoff sim $(CONFIG) channel --corner $(corner_$(CORNER)) --samples $(SEEDS) --out build/mc
 	$(PYTHON) -m girnel.mc_table build/mc/spec/channel
 
@@ -92,7 +75,7 @@ flow:
 # in the sign-off fits afresh and keeps nothing.
 MODEL_CORNERS := tt ss_cold ff_hot
 
-model-params:
+model-params: layout
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 3 --out build/model-params
 	@for c in $(MODEL_CORNERS); do \
 	  cp build/model-params/spec/model/$$c/model_params.svh model/params/$$c.svh || exit 1; done
@@ -127,7 +110,7 @@ build/scan/%/scan.txt: build/scan/%/Vscan_tb scan-args
 scan: scan-args $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/scan.txt)
 	$(PYTHON) model/scan.py build/scan "make scan SCAN_SEEDS=$(SCAN_SEEDS) SCAN_TRIALS=$(SCAN_TRIALS)"
 
-datasheet-plots:
+datasheet-plots: layout
 	@test -d build/model-params/spec/model || { echo "make: run make model-params first" >&2; exit 2; }
 	signoff sim $(CONFIG) enc_leakage --corner tt,ss_cold,ff_hot --at ileak=0,0.1n,0.2n,0.5n,1n -j 3 \
 	  --out build/datasheet-enc

@@ -1,23 +1,6 @@
 #!/usr/bin/env python3
-"""channel: the whole Girnel channel on transistors, calibrating itself, then counting.
-
-One run is one corner and one mismatch sample (the sign-off run hands over the header with
-the corner's models, temperature, vdd and seed, and the cells' netlist). Steps:
-  1. gain of the corner without mismatch (1640 e pulse, zero leakage): sets VTH;
-  2. gain of this sample (the same pulse with its mismatch): refers its threshold to the input;
-  3. .noise of this sample at zero leakage, split into a parallel part (white current at IN) and
-     a series part (white voltage across the input capacitance) by a fit of the density at SHO;
-  4. one transient from the operating point with the calibrator in d_cosim (Verilator): the
-     calibration with both parts injected (seeded: a trrandom current into IN, and a PWL voltage
-     through a small bench capacitor into IN), VTH stepped to VREF + 820 e x G(corner), 5 us of
-     baseline, a 1640 e pulse and a 6100 e pulse, noise on until the end;
-  5. the trip point with the final code frozen and no noise, VTH falling towards the baseline
-     (as a rising pulse meets it): a coarse ramp, then a bisection by short transients; at code
-     16 the coarse ramp alone (pretrim_e is printed only).
-Prints: cycles, thr_e, pretrim_e, hits_5p9, false_hits, hits_22 (the locked figures) and the
-gains, peaking time, baseline, code, votes and their spacing, the noise parts and their
-autocorrelation at 1, 2 and 4 clocks (from .noise and from the transient), and CPU time.
-"""
+"""The whole channel on transistors calibrating itself, then counting: one corner and one mismatch
+sample a run."""
 import os
 import random
 import resource
@@ -42,7 +25,7 @@ T_Q1, WIN_Q1 = 15.5e-6, (15.3e-6, 17.8e-6)   # 1640 e pulse and its window
 T_Q2, WIN_Q2 = 18.0e-6, (17.9e-6, 21.8e-6)   # 6100 e pulse and its window (tail included)
 T_END = 22e-6
 T_NOISE = 0.3e-6        # the injected noise starts here and runs to the end
-NOISE_STEP = 20e-9     # the injected noise holds each value for 20 ns (50 MHz >> the shaper's band)
+NOISE_STEP = 40e-9     # the injected noise holds each value for 40 ns (25 MHz, far above the shaper's band)
 FIT_FROM = 30e3        # Hz: the noise parts are fitted above the restorer's own band
 C_SERIES = 2e-15       # bench capacitor that carries the series part into IN
 NOISE_EDGE = 5e-9      # the series voltage ramps to each new value in 5 ns
@@ -114,7 +97,7 @@ wrdata noise_z.txt mag(v(xch.xcore.sho))
 RAMP_SETTLE = 1e-6           # s: VTH held 50 mV above the reference while the disc settles
 FAST_RATE = 10e-3 / 1e-6     # V/s: the coarse ramp, 10 mV/us over +-50 mV
 SEARCH_ABOVE, SEARCH_BELOW = 6e-3, 2e-3   # the bisection's bracket about the coarse trip (which lags)
-SEARCH_STEPS = 8             # 8 mV / 2^8 = 31 uV, about half an electron
+SEARCH_STEPS = 6             # 8 mV / 2^6 = 0.125 mV, about 2 e
 SEARCH_START = 5e-3          # each step starts this far above its level, then steps down to it
 SEARCH_HOLD = 1.5e-6         # and reads HIT after this long (the disc decides 1 mV within ~0.65 us)
 
@@ -251,7 +234,7 @@ cvote vote 0 20f
 .control
 set num_threads=1
 optran 1 1 1 100n 500u 10u
-tran 2n {T_END} 0 5n
+tran 2n {T_END} 0 10n
 wrdata cal_wave.txt v(HIT) v(clk) v(done) v(vote) v(T0) v(T1) v(T2) v(T3) v(T4) v(xch.xcore.sho)
 .endc
 """
@@ -342,11 +325,12 @@ def main():
         raise SimulationError("trip_final_search: the trip lies outside the bracket about the coarse trip")
     trip_final = (found["low"] + found["high"]) / 2
     thr_e = measure.electrons(vth_set - trip_final, gain_sample)
+    gain_term_e, residual_e = measure.threshold_parts(thr_e, THRESHOLD_E, gain_corner, gain_sample)
     pretrim_e = measure.electrons(vth_set - rough["mid"], gain_sample) if "mid" in rough else None
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures_out = {
-        "cycles": cycles, "thr_e": thr_e,
+        "cycles": cycles, "thr_e": thr_e, "gain_term_e": gain_term_e, "residual_e": residual_e,
         "hits_5p9": hits_5p9, "false_hits": false_hits, "hits_22": hits_22,
         "trim_code": code, "votes": len(votes),
         "gain_corner_vfc": gain_corner * 1e-15, "gain_sample_vfc": gain_sample * 1e-15,

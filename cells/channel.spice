@@ -1,15 +1,7 @@
-* Girnel channel: the level above the five leaf blocks. It only wires them and carries the
-* estimated wire loads of the sensitive nets; it is not a listed cell, and decks include it.
-*
-* channel_core keeps three loop-break points as separate nets so that the loops bench can
-* open each feedback loop (Tian's double injection); channel ties them, as the drawn wires do:
-*   FB  - the CSA feedback node (Cf and Mf drains) against IN, the CSA input gate;
-*   SHF - the integrator feedback node (Rf, Cfs) against SHI, the integrator input gate;
-*   BLR - the baseline restorer's output current against SHI.
-* Signal flow: IN -> preamp -> OUT -> pole-zero (Mpz, Cpz) -> SHI -> shaper -> SHO -> disc -> HIT.
-* The discriminator and the trim DAC take their unit gate levels from lines of their own (VBND,
-* VBPD): their switching must not reach the front end's filtered bias lines.
-
+* FB, SHF and BLR are separate nets so that the loops bench can open the CSA, integrator and
+* restorer loops by double injection; channel ties them as the drawn wires do. The disc and trim
+* DAC take their gate levels from lines of their own (VBND, VBPD), so that their switching does
+* not reach the front end's filtered bias lines.
 .subckt channel_core VDD VSS IBIAS IN FB SHI SHF BLR VREF VTH T0 T1 T2 T3 T4 HIT inner=0
 xbias VDD VSS IBIAS VBN VCN VBP VCP IN VGF VSF FAST VBND VBPD bias
 xpre  VDD VSS IN FB OUT SHI VBN VCN VBP VCP VGF preamp

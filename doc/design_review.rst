@@ -123,3 +123,38 @@ also stands in signoff/pending.
      - medium
      - the restorer carries all of Rf's DC current
      - loops bench at 0 and 1 nA, the worse printed: 64.8 / 62.8 / 69.2 deg, extracted; 56.9 deg at the crossing ff 1.26 V -20 C (pending)
+   * - R14
+     - Bias sent up a 256-pixel column as gate voltages leaves the far pixels 23 to 32 % short of
+       current: ~1.4 mA in a 20 um rail drops ~13 mV over 25.6 mm
+     - high
+     - the column's bank sends currents into diodes in each pixel or group; rails sized or fed
+       from both ends for <= ~3.5 mV
+     - closed by the column step, not this one: the four-pixel transistor column at the column's
+       far end prints its stage currents against a pixel at the foot, at three corners
+   * - R15
+     - Flattening the gain against leakage with more Cpz clips X: ~63 units for +-3 %, G(0 nA)
+       26 to 36 % higher, X at 1.05 to 1.11 V for 6100 e at ss_cold against 0.94 V
+     - high
+     - PZ_FIX
+     - PZ_RUN
+   * - R16
+     - A 100 um tile is tight once the logic is counted: ~43 flops and the tables' arithmetic
+       give 3,800 to 5,800 um2 of logic, 9,200 to 10,200 um2 before column lines and bump
+     - medium
+     - an area budget per block; the hit counter also counts the votes; followpin rails only
+     - closed by the column step, not this one: the stock flow on the pixel logic prints its die
+       area; the placed tile's DRC, LVS and size
+   * - R17
+     - A 40 ns disc made fast with current breaks the power row: 1.0 to 1.6 uA more at r = 0.8
+       on 0.1 pF, 9.1 to 10.2 uW at tt
+     - high
+     - DISC_FIX
+     - DISC_RUN
+   * - R18
+     - A test pulse's fast return edge lifts OUT ~75 mV above IN, cuts Mf and Mpz off, and only
+       IPA clears it in 50 to 100 us, with the baseline 32 to 64 e low
+     - medium
+     - the photon's polarity on the fast edge, the return on a ramp of >= 0.7 ms, counting
+       gated off meanwhile
+     - closed by the column step, not this one: a test-pulse bench at 0 nA with a pulse train at
+       its intended rate prints OUT - IN and the baseline before each rising edge

@@ -154,3 +154,14 @@ def electrons(volts, gain_v_per_c):
     if not (math.isfinite(volts) and math.isfinite(gain_v_per_c)) or gain_v_per_c <= 0:
         raise MeasureError("electrons: the gain must be a positive finite number")
     return volts / (gain_v_per_c * 1.602177e-19)
+
+
+def threshold_parts(thr_e, set_e, gain_corner, gain_sample):
+    """A seed's threshold split into the gain term, set_e x (G_corner / G_sample - 1), which VTH
+    set through the corner's gain leaves in a seed of another gain, and the code's residual, the
+    rest (the trip's distance from the baseline referred through the seed's own gain)."""
+    values = (thr_e, set_e, gain_corner, gain_sample)
+    if not all(math.isfinite(v) for v in values) or gain_corner <= 0 or gain_sample <= 0:
+        raise MeasureError("threshold_parts: the threshold and gains must be finite, the gains positive")
+    gain_term = set_e * (gain_corner / gain_sample - 1.0)
+    return gain_term, thr_e - set_e - gain_term

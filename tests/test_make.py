@@ -33,3 +33,36 @@ def test_bad_arguments_fail_with_a_message(words, says):
 def test_good_arguments_pass_the_check():
     assert make("args", "CORNER=ff", "TEMP=70", "SEEDS=20").returncode == 0
     assert make("args", "CORNER=ss", "TEMP=-20").returncode == 0
+
+
+def clean_copy(tmp_path):
+    """The tracked files as they stand in the working tree, with no build folder."""
+    listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    for name in filter(None, listed.decode().split("\0")):
+        source = ROOT / name
+        if source.is_file():
+            target = tmp_path / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_bytes(source.read_bytes())
+    return tmp_path
+
+
+@pytest.mark.parametrize("target, needs", [
+    ("sim", ("layout/core.py", "vlnggen")),
+    ("mc", ("layout/core.py", "vlnggen")),
+    ("noise", ("layout/core.py",)),
+    ("model-params", ("layout/core.py",)),
+    ("datasheet-plots", ("layout/core.py",)),
+    ("crossings", ("layout/core.py",)),
+])
+def test_simulating_targets_build_first_from_a_clean_tree(tmp_path, target, needs):
+    tree = clean_copy(tmp_path)
+    assert not (tree / "build").exists()
+    done = subprocess.run(["make", "-n", "--no-print-directory", target], cwd=tree, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    first_sim = next(i for i, line in enumerate(lines) if "signoff sim" in line)
+    for word in needs:
+        built = [i for i, line in enumerate(lines) if word in line]
+        assert built and built[0] < first_sim, f"make {target} simulates before it runs {word}"

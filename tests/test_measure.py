@@ -150,3 +150,20 @@ def test_strobed_edges_counts_back_to_back_strobes():
         m.strobed_edges(t, v, 0.6, [2e-6])
     with pytest.raises(m.MeasureError):
         m.strobed_edges(t, v[:-1], 0.6, edges[:-1])
+
+
+def test_threshold_parts_known_answer_and_sign():
+    # a seed with 2 % less gain than the corner: VTH set through the corner's gain lies
+    # 820 x (1/0.98 - 1) = 16.7 e higher in that seed's electrons
+    gain_term, residual = m.threshold_parts(840.0, 820, 0.33e15, 0.33e15 * 0.98)
+    assert gain_term == pytest.approx(16.73, abs=0.01)
+    assert residual == pytest.approx(840.0 - 820 - 16.73, abs=0.01)
+    # the same seed with more gain than the corner: the term changes sign
+    gain_term, _ = m.threshold_parts(800.0, 820, 0.33e15 * 0.98, 0.33e15)
+    assert gain_term == pytest.approx(-16.4, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", [(math.nan, 820, 1.0, 1.0), (800.0, 820, 0.0, 1.0), (800.0, 820, 1.0, -1.0)])
+def test_threshold_parts_rejects_garbled_input(bad):
+    with pytest.raises(m.MeasureError):
+        m.threshold_parts(*bad)

@@ -6,7 +6,7 @@
 *   ff_hot:  mos_ff  vddv=1.26  .temp 70
 * The blocks hold no resistor or capacitor, so the passive corner does not act here.
 * The calibrator's interface supply vddd follows vddv.
-* Build the library first (make -f rtl/cosim.mk cosim), then run from the repository root
+* Build the library first (make cosim), then run from the repository root
 * (paths are relative to it) in a folder view holding the kit's .spiceinit, PDK=ihp-sg13g2:
 *   ngspice -b benches/blocks/cal_tb.sp
 *

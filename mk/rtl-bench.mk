@@ -1,10 +1,6 @@
-# Logic benches of the calibrator: the self-checking bench on the channel model (Verilator), the
-# reset test (Icarus) and the study's trimmed sigma at 0 and 1 nA. Only figures reach standard
-# output; build logs and the runs' own output go to build/rtl. Include after calstudy.mk.
-#   make rtl-bench                      every figure: bench, reset test, study
-#   make rtl-bench RTL_SEEDS=300        a quick look at the bench
-#   make rtl-reset                      the reset test alone
-#   make rtl-bench RTL_PARAMS=DIR       the model's parameters from DIR/tt.svh
+# LOGIC BENCHES OF THE CALIBRATOR
+# Only figures reach standard output; build logs and the runs' own output go to build/rtl. The
+# study's binary comes from calstudy.mk, which is included first.
 
 ROOT              ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 RTL_SEEDS         ?= 10000
@@ -24,14 +20,14 @@ RTL_OUTPUTS       := $(RTL_OUT)/bench.txt $(RTL_OUT)/reset.txt $(RTL_STUDY_CASES
 
 # BUILDS
 # -O2 halves the bench's run time against Verilator's default -Os.
-$(RTL_TB_BIN): $(RTL_TB_SRCS) $(RTL_PARAMS)/tt.svh $(ROOT)/rtl/bench.mk
+$(RTL_TB_BIN): $(RTL_TB_SRCS) $(RTL_PARAMS)/tt.svh $(ROOT)/mk/rtl-bench.mk
 	@rm -rf $(dir $@)
 	@mkdir -p $(dir $@)
 	@verilator --binary --timing --assert -Wall -j 2 -MAKEFLAGS OPT_FAST=-O2 --top-module calibrator_tb \
 	  -I$(RTL_PARAMS) -Mdir $(dir $@) -o Vcalibrator_tb $(RTL_TB_SRCS) > $(dir $@)verilator.log 2>&1 \
 	  || { tail -20 $(dir $@)verilator.log >&2; exit 1; }
 
-$(RTL_RESET_VVP): $(ROOT)/rtl/tb/reset_tb.sv $(RTL_CALIBRATOR) $(ROOT)/rtl/bench.mk
+$(RTL_RESET_VVP): $(ROOT)/rtl/tb/reset_tb.sv $(RTL_CALIBRATOR) $(ROOT)/mk/rtl-bench.mk
 	@mkdir -p $(dir $@)
 	@iverilog -g2012 -o $@ $(ROOT)/rtl/tb/reset_tb.sv $(RTL_CALIBRATOR) > $(dir $@)iverilog.log 2>&1 \
 	  || { rm -f $@; cat $(dir $@)iverilog.log >&2; exit 1; }

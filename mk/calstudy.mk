@@ -1,9 +1,4 @@
-# Statistical study of the calibrator RTL against a noisy discriminator model (Verilator).
-#   make calstudy                       every case, 10000 seeds each
-#   make calstudy CALSTUDY_SEEDS=500    a quick look
-#   make calstudy CALSTUDY_GAP=2        counted votes two clocks apart (the RTL's VOTE_GAP)
-#   make calstudy-scurve                the fitted disc's S-curve at tt
-
+# STATISTICAL STUDY OF THE CALIBRATOR
 ROOT           ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 CALSTUDY_SEEDS ?= 10000
 CALSTUDY_GAP   ?= 1
@@ -41,7 +36,7 @@ CALSTUDY_CASES := \
 .PHONY: calstudy calstudy-build calstudy-scurve
 calstudy-build: $(CALSTUDY_BIN)
 
-$(CALSTUDY_BIN): $(CALSTUDY_SRCS) $(ROOT)/rtl/calstudy.mk
+$(CALSTUDY_BIN): $(CALSTUDY_SRCS) $(ROOT)/mk/calstudy.mk
 	rm -rf $(dir $@)
 	mkdir -p $(dir $@)
 	verilator --binary --timing --assert -Wall -j 2 --top-module calstudy_tb -GVOTE_GAP=$(CALSTUDY_GAP) \

@@ -1,9 +1,4 @@
-# cosim.mk: builds the calibrator as a d_cosim library for ngspice (Verilator through
-# ngspice's vlnggen script). Include from the top Makefile; ROOT defaults to the
-# repository root (this file's parent folder).
-#
-#   make cosim   ->  build/cosim/calibrator_cosim.so
-#
+# CALIBRATOR AS A D_COSIM LIBRARY
 # vlnggen names its output after the first source ending in ".v"; with .sv sources it
 # finds none and writes ".so" and "_obj_dir" in the working folder, so the rule renames
 # the library. It also refuses to run where an inputs.h lies, hence its own folder.
@@ -17,7 +12,7 @@ VERILATOR_OPTS ?= --top-module calibrator_cosim -Wall
 .PHONY: cosim cosim-clean
 cosim: $(COSIM_LIB)
 
-$(COSIM_LIB): $(COSIM_SRCS) $(ROOT)/rtl/cosim.mk
+$(COSIM_LIB): $(COSIM_SRCS) $(ROOT)/mk/cosim.mk
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- $(VERILATOR_OPTS) $(COSIM_SRCS) > vlnggen.log 2>&1
