@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The whole channel on transistors calibrating itself, then counting: one corner and one mismatch
-sample a run."""
+sample per run."""
 import os
 import random
 import resource

@@ -19,13 +19,13 @@ also stands in signoff/pending.
      - fix
      - test or run, and what it shows
    * - R1
-     - Majority votes can't average noise correlated over ~5.3 tau: 12 votes a bit, 100 ns apart,
+     - Majority votes can't average noise correlated over ~5.3 tau: 12 votes per bit, 100 ns apart,
        are ~2 looks and leave 30 to 60 e after trim
      - high
-     - calibration at zero leakage; a coarse SAR with one look a bit, then two counted passes,
+     - calibration at zero leakage; a coarse SAR with one look per bit, then two counted passes,
        16 votes with a +-4 table and 32 with +-2 (Calibration of the discriminator threshold)
      - ``trimmed_spread`` at 3 corners x 20 seeds; the channel bench prints ``votes`` and
-       ``vote_gap_clk``; sigma after trim 15.8 / 17.7 / 20.7 e (ff_hot misses, pending); 51 votes, counted ones a clock apart; at 1 nA the threshold set for 820 e lies at 690 to 697 e and the study's trimmed sigma with the 1 nA noise is 26.6 to 32.2 e (Girnel pixel channel, Electrical characteristics)
+       ``vote_gap_clk``; sigma after trim 15.8 / 17.7 / 20.7 e (ff_hot misses, pending); 51 votes, counted ones one clock apart; at 1 nA the threshold set for 820 e lies at 690 to 697 e and the study's trimmed sigma with the 1 nA noise is 26.6 to 32.2 e (Girnel pixel channel, Electrical characteristics)
    * - R2
      - X, not SHO, limits the swing: 6100 e at ss_cold clips X near VDD - 0.2 V
      - medium
@@ -66,7 +66,7 @@ also stands in signoff/pending.
      - medium
      - each seed from its operating point; clock and noise only in the run's window; trip by a
        coarse ramp and a bisection
-     - ``cpu_s`` a seed and the whole CI time in README: 191 s a seed on average, 2066 s for the
+     - ``cpu_s`` per seed and the whole CI time in README: 191 s per seed on average, 2066 s for the
        whole run with the model, rtl and flow benches and three planted faults
    * - R9
      - Counted votes are correlated, so the window, not the count, sets the accuracy; the
@@ -97,14 +97,14 @@ also stands in signoff/pending.
      - medium
      - code + step clamped to 0..31; counters sized from the vote count; a simulation-only
        assertion against wide shadow counts
-     - ``make calstudy``: 200 seeds a case at both ends of the range, 31.8 ends at 31, no wrap,
+     - ``make calstudy``: 200 seeds per case at both ends of the range, 31.8 ends at 31, no wrap,
        no counter disagreement; the assertion fires on a copy with a counter one bit short
    * - R13
      - CI passes 30 minutes once every channel run is extracted
      - medium
      - trip points by a short bisection, ``pretrim_e`` from the coarse ramp alone; noise as a
        PWL voltage and a held current (an RC-filtered source tripled the transient's CPU)
-     - ``cpu_s`` a seed and the whole CI time in README: 191 s a seed on average, 2066 s for the
+     - ``cpu_s`` per seed and the whole CI time in README: 191 s per seed on average, 2066 s for the
        whole run with the model, rtl and flow benches and three planted faults
    * - case 1
      - After a supply ramp IN charges from picoamps; a test of SHO alone passes with a dead

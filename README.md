@@ -114,7 +114,7 @@ crossing (56.9 deg at ff 1.26 V -20 C; Corner crossings), a baseline and a noise
 ss_cold mismatch sample outside CI, and the n-well capacitance that no extraction carries (a
 `tool:` row, with the core's own rows above standing in).
 
-The calibrator's statistics over 10,000 seeds a case, from the study on the RTL (printed by the
+The calibrator's statistics over 10,000 seeds per case, from the study on the RTL (printed by the
 rtl bench), are in Calibration of the discriminator threshold: 12.4 / 12.0 / 14.6 e at 0 nA and
 29.2 / 32.2 / 26.6 e at 1 nA (tt / ss_cold / ff_hot).
 
@@ -134,7 +134,7 @@ and the whole CI run 2066 s (34 minutes) on 8 cores.
 Also `make noise` (ENC from .noise, an estimate), `make mc SEEDS=20 CORNER=tt` (thresholds over
 mismatch seeds, before and after trim), `make layout drc lvs pex` (the drawn core: GDS from the
 kit's PCells under build/layout, then the sign-off's DRC, LVS and extraction), `make calstudy`
-(the calibrator RTL against a noisy discriminator model, 10,000 seeds a case), `make rtl-bench`
+(the calibrator RTL against a noisy discriminator model, 10,000 seeds per case), `make rtl-bench`
 (the calibrator's self-checking bench on the channel model, its reset test in Icarus and the
 study's figures), `make flow` (the calibrator through the kit's stock OpenROAD flow at 10 MHz,
 timed at the slow and fast corners), `make model-params` (the real-number model fitted at the

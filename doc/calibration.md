@@ -59,9 +59,9 @@ back.
 | 4 | one look at bit 4 (code 16 has been held through reset) |
 | 10, 16 | one look each at bits 3 and 2, 6 clocks after each code change |
 | 16 | code set to the middle of the four codes left (bits 1, 0 = 10) |
-| 25 to 40 | wide pass: 16 votes, one a clock, 9 clocks after the code change |
+| 25 to 40 | wide pass: 16 votes, one per clock, 9 clocks after the code change |
 | 40 | code moved by the wide table, clamped to 0..31 |
-| 49 to 80 | fine pass: 32 votes, one a clock |
+| 49 to 80 | fine pass: 32 votes, one per clock |
 | 80 | code moved by the fine table, clamped to 0..31; DONE rises and holds |
 
 VOTE is a one-clock strobe on each vote (51 in all). The RTL's parameters give the coarse bits and
@@ -128,7 +128,7 @@ whole study takes ~75 s on one core.
 
 ## Results
 
-Made with `make calstudy` (10,000 seeds a case, seed base 1). Sigma is over all seeds, including
+Made with `make calstudy` (10,000 seeds per case, seed base 1). Sigma is over all seeds, including
 those whose offset lies beyond the trim range. "In range" leaves those out. The worst seed is
 given as e (seed index).
 

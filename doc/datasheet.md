@@ -87,7 +87,7 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
 | phase margin, restorer loop | worst of 0 and 1 nA | 62.8 | 64.8 | 69.2 | deg | E |
 | analog power | idle, bench current included | | 7.65 | | uW | E (tt only) |
 | start-up | 1 us supply ramp to SHO within 0.5 mV | 165 | 264 | 264 | us | E |
-| calibration | release of RST_N to DONE, every seed | 80 | 80 | 80 | cycles | E, 20 seeds a corner |
+| calibration | release of RST_N to DONE, every seed | 80 | 80 | 80 | cycles | E, 20 seeds per corner |
 | threshold spread before trim | sigma of 20 mismatch seeds, code 16 | 74 | 80 | 97 | e | E |
 | threshold spread after trim | sigma of 20 mismatch seeds | 15.8 | 15.8 | 20.7 | e | E (ff_hot misses the 20 e limit) |
 | threshold spread after trim | sigma of 10,000 seeds, 0 nA noise | 12.0 | 12.4 | 14.6 | e | calibrator RTL study (make calstudy) |
