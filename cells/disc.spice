@@ -3,50 +3,58 @@
 
 .subckt disc VDD VSS SHO VTH TRIMP TRIMN HIT VBN VCN VBP VCP
 
-* TAIL: three VBP units, 300 nA for the pair's gm against ~0.1 pF a load node, which sets the
-* decision time
-XMPT1 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* TAIL
+XMPT1 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units, 300 nA
 XMPT2 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPT3 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* INPUT PAIR: w/l 8, weak inversion at 100 nA, 8 um2 for sigma(Vt) ~0.8 mV
+* INPUT PAIR
 * bulk on TAIL in its own well, for the tail's headroom with SHO at 0.6 V and VDD at 1.14 V
-XMP1 TRIMP SHO TAIL TAIL sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP2 TRIMN VTH TAIL TAIL sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1 TRIMP SHO TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ 8 um2 for sigma(Vt) ~0.8 mV; shared drain halves the load node's junction
+XMP2 TRIMN VTH TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
-* CROSS-COUPLED LOAD: cross/diode ratio 0.8 for ~5x gain, l=1u for little gate capacitance on the
-* load nodes, which sets the first stage's time constant
-* The ratio stays below 1 at 3 sigma of mismatch, so that the stage never latches and has no
-* hysteresis.
-XMNDA TRIMP TRIMP VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNDB TRIMN TRIMN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNXA TRIMP TRIMN VSS VSS sg13_lv_nmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMNXB TRIMN TRIMP VSS VSS sg13_lv_nmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* FIRST-STAGE LOAD
+* Cross/diode ratio 0.5 for a gain of ~3 with tau = C / (0.5 gm), ~20 ns at tt. The ratio stays
+* far below 1 at 3 sigma of mismatch, so the stage never latches and has no hysteresis.
+XMNDA TRIMP TRIMP VSS VSS sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, for a low gm/I and little offset
+XMNDB TRIMN TRIMN VSS VSS sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNXA TRIMP TRIMN VSS VSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the diode
+XMNXB TRIMN TRIMP VSS VSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* STAGE 2 COMPARATOR
-* half-size copies of the load diodes, ~50 nA, l=2u for output resistance
-XMNO1 P3 TRIMN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* small PMOS mirror for a fast pole at P3
-XMPO3 P3 P3 VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPO4 OUT1 P3 VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNO2 OUT1 TRIMP VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* SECOND STAGE
+* The same 0.5 ratio on PMOS loads, for a gain of ~2.5.
+XMNA QA TRIMP VSS VSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the diode, ~50 nA
+XMNB QB TRIMN VSS VSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPDA QA QA VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ short, QA's gates set the pole
+XMPDB QB QB VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPXA QA QB VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ half the diode
+XMPXB QB QA VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* STAGE 3 INVERTERS
-* first inverter starved to ~100 nA, drawn only while OUT1 sits at its threshold during the
-* calibrator's votes
-XMPS1 NS1 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* minimum inner devices, their gates are most of OUT1's load
-XMPI1 N1 OUT1 NS1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMNI1 N1 OUT1 NN1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMNS1 NN1 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* THIRD STAGE
+XMPC QC QA VDD VDD sg13_lv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 1.5 diodes, ~100 nA to slew OUT
+XMPO OUT QB VDD VDD sg13_lv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNC QC QC VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNO OUT QC VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output inverter starved to ~200 nA by two units a side, because N1 can rest mid-rail on a
-* noise-free vote
-XMPS2 NS2 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* FOURTH STAGE
+* XMNK is a copy of XMNC at about its current density, so OUT trips near QC's level. Both halves
+* of the third stage then see the same drain levels at the trip, and the disc has no systematic
+* offset at any corner.
+XMPS1 N1 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit, 100 nA only while HIT is high
+XMNK N1 OUT VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OUTPUT INVERTER
+* Starved by four units a side, ~400 nA, because N1 can rest mid-rail on a noise-free vote. The
+* current is drawn only during an edge; it sets HIT's rise into ~20 fF.
+XMPS2A NS2 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS2B NS2 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS2C NS2 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS2D NS2 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPI2 HIT N1 NS2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNI2 HIT N1 NN2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNS2 NN2 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNS2A NN2 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS2B NN2 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNS2C NN2 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNS2D NN2 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends disc
