@@ -57,30 +57,6 @@ if $tupv < 0 | $tdnv < 0
   let nfail = nfail + 1
 end
 
-* TRIP AT CODES 0 AND 31
-alter vtb4 dc = 0
-dc vshsrc 0.24 0.34 0.05m
-let t0c = -1
-meas dc t0c when v(HIT)=$vhv rise=1
-set t0v = "$&t0c"
-alter vtb0 dc = $vddset
-alter vtb1 dc = $vddset
-alter vtb2 dc = $vddset
-alter vtb3 dc = $vddset
-alter vtb4 dc = $vddset
-dc vshsrc 0.28 0.38 0.05m
-let t31 = -1
-meas dc t31 when v(HIT)=$vhv rise=1
-set t31v = "$&t31"
-alter vtb0 dc = 0
-alter vtb1 dc = 0
-alter vtb2 dc = 0
-alter vtb3 dc = 0
-if $t0v < 0 | $t31v < 0
-  echo "FAIL: no trip at code 0 or 31"
-  let nfail = nfail + 1
-end
-
 * FIRST STAGE: differential gain from SHO at the trip
 alter vshsrc dc = $tupv
 ac dec 40 10k 1g
@@ -113,17 +89,45 @@ meas tran lbig trig at=9.001u targ v(HIT) val=$vhv rise=2
 meas tran idisc avg i(vdisc) from=1u to=2u
 meas tran idac avg i(vdac) from=1u to=2u
 set ldecv = "$&ldec"
+let idisc_na = idisc*1e9
+let idac_na = idac*1e9
+set idiscv = "$&idisc_na"
+set idacv = "$&idac_na"
 set lbigv = "$&lbig"
 if $ldecv < 0 | $lbigv < 0
   echo "FAIL: HIT did not rise on a step"
   let nfail = nfail + 1
 end
 
+* TRIP AT CODES 0 AND 31
+alter vtb4 dc = 0
+dc vshsrc 0.24 0.34 0.05m
+let t0c = -1
+meas dc t0c when v(HIT)=$vhv rise=1
+set t0v = "$&t0c"
+alter vtb0 dc = $vddset
+alter vtb1 dc = $vddset
+alter vtb2 dc = $vddset
+alter vtb3 dc = $vddset
+alter vtb4 dc = $vddset
+dc vshsrc 0.28 0.38 0.05m
+let t31 = -1
+meas dc t31 when v(HIT)=$vhv rise=1
+set t31v = "$&t31"
+alter vtb0 dc = 0
+alter vtb1 dc = 0
+alter vtb2 dc = 0
+alter vtb3 dc = 0
+if $t0v < 0 | $t31v < 0
+  echo "FAIL: no trip at code 0 or 31"
+  let nfail = nfail + 1
+end
+
 if nfail = 0
   let tau1_ns = 1e9/(2*pi*$f3v)
   let a1_lf = $a1maxv
-  let disc_na = idisc*1e9
-  let dac_na = idac*1e9
+  let disc_na = $idiscv
+  let dac_na = $idacv
   let lsb_mv = ($t31v - $t0v)/31*1000
   let range_low_mv = ($t0v - $tupv)*1000
   let range_high_mv = ($t31v - $tupv)*1000

@@ -67,7 +67,7 @@ if nseeds = 0
   * ---------- operating point (code 16, SHO 20 mV below VTH 0.31) ----------
   alter vsho dc = 0.29
   op
-  print v(vbn) v(vbp) v(xd.tail) v(trimp) v(trimn) v(xd.p3) v(xd.out1) v(xd.n1) v(hit) v(xt.pd)
+  print v(vbn) v(vbp) v(xd.tail) v(trimp) v(trimn) v(xd.qa) v(xd.qb) v(xd.out) v(xd.n1) v(hit) v(xt.pd)
   let idisc_op = -i(vddd)
   let idac_op = -i(vddt)
   print idisc_op idac_op
@@ -191,8 +191,8 @@ if nseeds = 0
     alter vt2 dc = $&v2
     alter vt3 dc = $&v3
     alter vt4 dc = $&v4
-    let lo = 0.31 + (code - 16)*0.0011 - 0.008 - abs(code - 16)*0.0007
-    let hi = 0.31 + (code - 16)*0.0011 + 0.008 + abs(code - 16)*0.0007
+    let lo = 0.31 + (code - 16)*0.0014 - 0.008 - abs(code - 16)*0.0007
+    let hi = 0.31 + (code - 16)*0.0014 + 0.008 + abs(code - 16)*0.0007
     set lov = "$&lo"
     set hiv = "$&hi"
     dc vsho $lov $hiv 0.00005
@@ -243,8 +243,8 @@ else
       alter vt2 dc = $&v2
       alter vt3 dc = $&v3
       alter vt4 dc = $&v4
-      let lo = 0.31 + (code - 16)*0.0011 - 0.02 - abs(code - 16)*0.0007
-      let hi = 0.31 + (code - 16)*0.0011 + 0.02 + abs(code - 16)*0.0007
+      let lo = 0.31 + (code - 16)*0.0014 - 0.02 - abs(code - 16)*0.0007
+      let hi = 0.31 + (code - 16)*0.0014 + 0.02 + abs(code - 16)*0.0007
       set lov = "$&lo"
       set hiv = "$&hi"
       dc vsho $lov $hiv 0.00005

@@ -26,7 +26,8 @@ unit device, across Cpz = N Cf, so the shaper receives the charge N Q with no sl
 leakage's N-fold copy goes to the baseline restorer (translinear pole-zero cancellation). The
 shaper is a cascoded integrator with an rhigh Rf and a MIM Cfs, a passive R2C2 pole, and a slow
 OTA restorer that holds SHO at VREF. The discriminator is a PMOS pair with a cross-coupled load
-below the latch ratio (no hysteresis), trimmed by a 5-bit binary current DAC.
+at half the latch ratio (no hysteresis), a second cross-coupled stage, a current comparator and a
+starved output inverter, trimmed by a 5-bit binary current DAC.
 
 ## Pins
 

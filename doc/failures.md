@@ -307,3 +307,24 @@ beyond ~2 LSB because the disc averages the fast series noise. Attempt 6 meets t
 extracted core, but on the schematic a few seeds at ss_cold and ff_hot end 45 to 60 e above the
 others. With every channel bench on the extraction and the restorer's new Cint it misses at
 ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row stays open there.
+
+## Second generation: discriminator
+
+- **Systematic offset of the first disc.** The first disc tripped 1.07 / 0.72 / 2.92 mV below VTH
+  at tt / ss_cold / ff_hot (disc_tb, ideal bias), which moved the mean trim code to 17.2 / 16.1 /
+  19.6. Its second stage compared a diode-connected branch at ~0.95 V with an output that trips at
+  the inverter's threshold, so the two halves ran at different drain voltages. Fix: the new third
+  stage feeds a copy of its own NMOS diode at the same current density (XMNK), so both halves trip
+  at equal drain levels. The systematic offset is now under 0.1 mV at every corner.
+- **A fast first stage alone did not shorten the decision.** With the first stage at ~9 ns, a
+  shaped pulse still had to pass the static trip by ~2 mV (quick disc deck, CR-RC2 of 125 ns): the
+  output inverter, starved to 200 nA into HIT's 20 fF, rose more slowly than the pulse stayed
+  above the trip. Fix: the output inverter is starved by four units a side (~400 nA, drawn only
+  during an edge).
+- **Small second-stage loads raised the offset.** Loads of 0.1 to 0.2 um2 on the first and second
+  stages gave a disc offset sigma of 5.8 mV over 20 seeds (tt), against 3.55 mV for the first
+  disc. Fix: first-stage loads at l = 3 um (low gm/I, more area), second-stage PMOS at l = 0.4 um;
+  3.56 mV over the same seeds, at the cost of a first-stage pole of ~20 to 30 ns.
+- **pulse_threshold still misses.** The bisected excess at tt (extracted core) is 64 e, against
+  the 30 e budget. The disc chain's latency near the trip (~150 ns for 1 mV) and not the first
+  stage's pole now sets it. Not fixed yet.
