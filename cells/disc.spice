@@ -9,9 +9,11 @@ XMPT2 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMPT3 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUT PAIR
-* bulk on TAIL in its own well, for the tail's headroom with SHO at 0.6 V and VDD at 1.14 V
-XMP1 TRIMP SHO TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ 8 um2 for sigma(Vt) ~0.8 mV; shared drain halves the load node's junction
-XMP2 TRIMN VTH TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* Bulk on VDD, so that the gate-to-bulk capacitance loads SHO alike whether the pair is balanced
+* or steered, and the shaped pulse keeps its height at the trip. VTH sits ~45 mV above SHO's
+* baseline, so the tail keeps its headroom at 1.14 V in spite of the body effect.
+XMP1 TRIMP SHO TAIL VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ 4 um2: small gate load on SHO, sigma(Vt) ~1.1 mV; shared drain
+XMP2 TRIMN VTH TAIL VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 
 * FIRST-STAGE LOAD
 * Cross/diode ratio 0.5 for a gain of ~3 with tau = C / (0.5 gm), ~20 ns at tt. The ratio stays

@@ -6,8 +6,8 @@
 * current falls with temperature and cancels the UT in the pair's gm. At l=6u the LSB is flat.
 XMNR0 PD VBN RS1 VSS sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNR1 RS1 VBN VSS VSS sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* PMOS DIODE: 12 units, so that each unit carries 1/12 of the reference, ~2.8 nA, for an LSB of
-* ~1.3 mV: 15 LSB then cover 4 sigma of the untrimmed spread at every corner
+* PMOS DIODE: 13 units, so that each unit carries 1/13 of the reference, for an LSB of 1.3 to
+* 1.6 mV: 15 LSB then cover 4 sigma of the untrimmed spread at ff_hot, where it is widest
 * w=1u l=8u units, 8 um2 for ~2.3 % current mismatch, sigma(DNL) ~0.13 LSB at the 15 to 16 step
 * Every unit is an instance of its own, because copies made with m= share one mismatch draw.
 XMPD0 PD PD VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -22,6 +22,7 @@ XMPD8 PD PD VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMPD9 PD PD VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD10 PD PD VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD11 PD PD VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD12 PD PD VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * always-on unit into TRIMN, so that code 16 is the zero
 * Each bit goes to one output or the other, so the sum stays at 32 units and the disc's common
 * mode does not move with the code.
