@@ -18,7 +18,17 @@ rthsrc vth_src VTH 10k
 cthpad VTH 0 1p
 vshsrc sho_src 0 DC 0.29 AC 1 PWL(0 0.29 1 0.29)
 rshsrc sho_src SHO 10k
-.include trimbits.inc
+* trim bits through 1 kohm: code 16 at DC; in the second transient code 0 from 16 us, 31 from 53 us
+vtb0 t0_src 0 DC 0 PWL(0 0 53u 0 53.01u {vdd})
+vtb1 t1_src 0 DC 0 PWL(0 0 53u 0 53.01u {vdd})
+vtb2 t2_src 0 DC 0 PWL(0 0 53u 0 53.01u {vdd})
+vtb3 t3_src 0 DC 0 PWL(0 0 53u 0 53.01u {vdd})
+vtb4 t4_src 0 DC {vdd} PWL(0 {vdd} 16u {vdd} 16.01u 0 53u 0 53.01u {vdd})
+rtb0 t0_src T0 1k
+rtb1 t1_src T1 1k
+rtb2 t2_src T2 1k
+rtb3 t3_src T3 1k
+rtb4 t4_src T4 1k
 
 xbias VDD VSS IBIAS VBN VCN VBP VCP IPA VGF VSF FAST VBND VBPD bias
 xdisc VDDD VSS SHO VTH TRIMP TRIMN HIT VBND VCN VBPD VCP disc
@@ -99,29 +109,45 @@ if $ldecv < 0 | $lbigv < 0
   let nfail = nfail + 1
 end
 
-* TRIP AT CODES 0 AND 31
-alter vtb4 dc = 0
-dc vshsrc 0.24 0.34 0.05m
+* TRIP AT CODES 16, 0 AND 31
+* A transient from code 16's operating point, since a new operating point at code 0 or 31 does not
+* converge at every corner. SHO ramps at 2 mV/us through each code's trip: code 16 from 20 mV below
+* its DC trip (3 to 15.5 us), code 0 from 45 mV below (28 to 53 us), code 31 from 5 mV below (55 to
+* 80 us). Each trip lags the ramp alike, so differences from code 16 are clean.
+let ra = $tupv - 0.020
+let rb = $tupv + 0.005
+let rc = $tupv - 0.045
+let rd = $tupv - 0.005
+let re = $tupv + 0.045
+set rav = "$&ra"
+set rcv = "$&rc"
+set rdv = "$&rd"
+alter @vshsrc[pwl] = [ 0 $&ra 3u $&ra 15.5u $&rb 16u $&rb 16.01u $&rc 28u $&rc 53u $&rb 53.01u $&rd 55u $&rd 80u $&re ]
+tran 10n 80u 0 20n
+let t16c = -1
 let t0c = -1
-meas dc t0c when v(HIT)=$vhv rise=1
-set t0v = "$&t0c"
-alter vtb0 dc = $vddset
-alter vtb1 dc = $vddset
-alter vtb2 dc = $vddset
-alter vtb3 dc = $vddset
-alter vtb4 dc = $vddset
-dc vshsrc 0.28 0.38 0.05m
 let t31 = -1
-meas dc t31 when v(HIT)=$vhv rise=1
-set t31v = "$&t31"
-alter vtb0 dc = 0
-alter vtb1 dc = 0
-alter vtb2 dc = 0
-alter vtb3 dc = 0
-if $t0v < 0 | $t31v < 0
-  echo "FAIL: no trip at code 0 or 31"
+meas tran t16c when v(HIT)=$vhv rise=1 td=3u
+meas tran t0c when v(HIT)=$vhv rise=1 td=28u
+meas tran t31 when v(HIT)=$vhv rise=1 td=55u
+set t16v = "$&t16c"
+set t0tv = "$&t0c"
+set t31tv = "$&t31"
+if $t16v < 0 | $t0tv < 0 | $t31tv < 0
+  echo "FAIL: no trip at code 16, 0 or 31"
   let nfail = nfail + 1
+else
+  if $t16v > 16e-6 | $t0tv > 53e-6
+    echo "FAIL: no trip at code 16, 0 or 31"
+    let nfail = nfail + 1
+  end
 end
+let vr16 = $rav + 2e3*($t16v - 3u)
+let vr0 = $rcv + 2e3*($t0tv - 28u)
+let vr31 = $rdv + 2e3*($t31tv - 55u)
+set t0v = "$&vr0"
+set t31v = "$&vr31"
+set tr16v = "$&vr16"
 
 if nfail = 0
   let tau1_ns = 1e9/(2*pi*$f3v)
@@ -129,8 +155,8 @@ if nfail = 0
   let disc_na = $idiscv
   let dac_na = $idacv
   let lsb_mv = ($t31v - $t0v)/31*1000
-  let range_low_mv = ($t0v - $tupv)*1000
-  let range_high_mv = ($t31v - $tupv)*1000
+  let range_low_mv = ($t0v - $tr16v)*1000
+  let range_high_mv = ($t31v - $tr16v)*1000
   let hyst_mv = ($tupv - $tdnv)*1000
   let offset_mv = ($tupv - 0.31)*1000
   let latency_1mv_ns = $ldecv*1e9

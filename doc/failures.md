@@ -325,6 +325,17 @@ ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row s
   stages gave a disc offset sigma of 5.8 mV over 20 seeds (tt), against 3.55 mV for the first
   disc. Fix: first-stage loads at l = 3 um (low gm/I, more area), second-stage PMOS at l = 0.4 um;
   3.56 mV over the same seeds, at the cost of a first-stage pole of ~20 to 30 ns.
-- **pulse_threshold still misses.** The bisected excess at tt (extracted core) is 64 e, against
-  the 30 e budget. The disc chain's latency near the trip (~150 ns for 1 mV) and not the first
-  stage's pole now sets it. Not fixed yet.
+- **The disc's input load took height off the pulse at the trip.** With the pair's bulk on TAIL,
+  a steered pair (VTH far off, as where pulse_threshold measures the gain) bootstraps its gate
+  capacitance, but a balanced pair does not: SHO saw 3.7 fF against 20.4 fF, and a pulse that
+  peaked 46.7 mV when the gain was measured peaked 44.5 mV at the trip (tt, extracted core), some
+  40 e of the 64 e excess. Fix: bulk on VDD, so the gate-to-bulk part loads SHO alike in both
+  states, and a 4 um2 pair (w = 4 um): the loss is now 0.75 mV and the excess 42 e at tt.
+- **The disc bench lost its bias at code 31.** A fresh operating point after the trim bits were
+  altered did not converge at ss_cold; the transient operating point left the bias bank off and
+  no trip was found. Fix: the code 0 and 31 trips come from one transient that starts at code 16's
+  operating point and ramps SHO at 2 mV/us through each trip, code 16 included.
+- **pulse_threshold still misses.** The bisected excess at tt (extracted core) is 42 e against the
+  30 e budget. What is left is the chain's latency near the trip (~150 ns for 1 mV, mostly OUT's
+  slew from ground to the fourth stage's threshold on a small imbalance current) and ~14 e of the
+  balanced pair's gate load. A stage-3 current of 1.5 to 2 diodes did not move it. Not fixed yet.
