@@ -13,6 +13,8 @@
 #   make scan                     S-curves and count rate through the model (outside CI)
 #   make datasheet-plots          pulse shapes, ENC against leakage, supply step and pulse threshold
 #                                 on transistors (after make model-params)
+#   make mismatch-groups          sigma(G)/G over 20 seeds with one device group varying at a time
+#                                 (schematic, MM_CORNER; every device also at MM_EVERY)
 #   make test                     the project's own tests (measurements, make arguments)
 #   make check                    what CI runs: the tests, then the whole sign-off of the drawn
 #                                 core and of the channel
@@ -37,7 +39,7 @@ corner_ss_temp := -20
 corner_ff_temp := 70
 TEMP ?= $(corner_$(CORNER)_temp)
 
-.PHONY: all cosim sim noise mc test check layout drc lvs pex flow scan scan-args model-params datasheet-plots clean args
+.PHONY: all cosim sim noise mc mismatch-groups test check layout drc lvs pex flow scan scan-args model-params datasheet-plots clean args
 
 all: cosim
 
@@ -64,6 +66,14 @@ noise: args
 mc: args cosim
 	signoff sim $(CONFIG) channel --corner $(corner_$(CORNER)) --samples $(SEEDS) --out build/mc
 	$(PYTHON) -m girnel.mc_table build/mc/spec/channel
+
+# GAIN MISMATCH BY DEVICE GROUP
+MM_CORNER ?= tt
+MM_EVERY  ?= tt,ss_cold,ff_hot
+
+mismatch-groups:
+	$(PYTHON) benches/mismatch_groups.py --corner $(MM_CORNER) --every $(MM_EVERY) --samples $(SEEDS) -j 2 \
+	  --out build/mm-groups
 
 test:
 	$(PYTHON) -m pytest -q tests
