@@ -43,7 +43,7 @@ SPLITS = {
     "integrator amplifier": {
         "M1 input": [("shaper_amp", r"XM1[ab]")],
         "M2 PMOS cascode": [("shaper_amp", r"XM2[ab]")],
-        "M3 NMOS cascode": [("shaper_amp", r"XM3[ab]")],
+        "M3 NMOS cascode": [("shaper_amp", r"XM3[a-j]")],
         "M4 sink": [("shaper_amp", r"XM4[a-j]")],
     },
 }

@@ -21,7 +21,7 @@ N_MCP = 7           # CSA PMOS cascode units
 N_MSN = 35          # CSA NMOS sink units
 N_MCN = 35          # CSA NMOS cascode units
 CPZ_COLS = 10       # Cpz array: 10 columns x 5 rows, Cf below the middle of its lower edge
-N_M4 = 10           # integrator sink units
+N_M4 = 10           # integrator sink units, and cascode units, one on each
 N_RF = 5            # Rf pieces in the schematic (210 um each)
 RF_SPLIT = 8        # each drawn as this many straight rhigh bars in series (LVS merges them):
                     # 40 bars of 26 um make a near-square well, the least edge for its area
@@ -586,7 +586,7 @@ def shaper():
     put('p', 0.3, 10, [{'s': 'tail', 'd': 'nb'}], 'VREF', bulk='tail')
     xp_end = x
     x = 0.0
-    put('n', 1, 0.5, [{'s': 'n3', 'd': 'X'}] * 2, 'VCN')
+    put('n', 1, 0.5, [{'s': 'n3', 'd': 'X'}] * N_M4, 'VCN')
     put('n', 1, 2, [{'s': 'VSS', 'd': 'n3'}] * N_M4, 'VBN')
     put('n', 1, 2, [{'s': 'VSS', 'd': 'dc'}, {'s': 'VSS', 'd': 'X'}], 'dc')
     put('n', 0.5, 0.5, [{'s': 'VSS', 'd': 'FASTB'}], 'FAST')

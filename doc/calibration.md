@@ -206,6 +206,67 @@ so the end check now holds seeds a whole LSB or more past the end, and seeds nea
 A planted fault (the counted passes step the code against the count, tests/faults/step_sign.patch)
 gave 1985 failures at 3000 seeds: 1973 codes beyond the bound and 12 ends.
 
+## Gain mismatch
+
+Half of the trimmed spread is gain mismatch, 820 e x sigma(G)/G. We located it with mismatch
+runs in which one group of devices varies and every other kit device has `mm_ok=0`
+(`make mismatch-groups`, benches/mismatch_groups.py): the pulse bench on the schematic, 20 seeds
+(1 to 20), G the SHO peak for 1640 e at 0 nA. The all-varying case gives 1.22 / 1.69 / 1.23 %
+at tt / ss_cold / ff_hot, close to CI's 1.31 / 1.68 / 1.31 % on the extracted core.
+
+| group varying (tt) | devices | sigma(G)/G before (%) | after (%) |
+|---|---|---|---|
+| Cf | 1 | 0.326 | 0.321 |
+| Cpz | 50 | 0.045 | |
+| Mf | 2 | 0.055 | |
+| Mpz and dummies | 106 | 0.008 | |
+| CSA input and cascodes | 49 | 0.070 | |
+| CSA sink | 35 | 0.148 | |
+| integrator amplifier | 16 (after: 24) | 0.469 | 0.178 |
+| Cfs | 1 | 0.023 | |
+| Rf | 5 | 0.145 | |
+| R2 and C2 | 3 | 0.079 | |
+| restorer | 22 | 0.060 | |
+| bias bank | 134 | 1.166 | 0.934 |
+| disc and DAC | 92 | 0.006 | |
+| no device | 0 | 0.000 | 0.000 |
+| every device | 516 (after: 524) | 1.216 | 0.890 |
+
+The bias bank and the integrator amplifier were split further (`--split`, same run settings,
+before the cure):
+
+| group varying (tt) | sigma(G)/G (%) |
+|---|---|
+| bias: NMOS master | 1.008 |
+| bias: VCN generator | 1.026 |
+| bias: VCP generator | 0.064 |
+| bias: every other part | <= 0.03 |
+| integrator: M3 NMOS cascode | 0.436 |
+| integrator: M4 sink | 0.080 |
+| integrator: M1 input, M2 PMOS cascode | <= 0.015 |
+
+Two mechanisms carry it. The integrator's NMOS cascode ran two units at five times the bias
+master's density, so its sink sat at ~50 mV of VDS, below saturation. The amplifier's gain then
+followed every mV of VCN and of M3's threshold, and at beta ~1/50 (Cfs against Cpz) its
+finite gain cost ~5 % of G. VCN's generator diode (0.5u/0.5u, 7.8 mV of sigma(VT)) and M3
+moved G by 0.11 to 0.17 % a mV. The second is the NMOS master: G rises 0.29 % for 1 % more bias
+current (pulse bench, tt, IBIAS 490 to 510 nA), mostly through the CSA's rise time, and the
+master's five 1u/2u units give ~3 % of current sigma.
+
+The cure so far is the first: M3 is ten 1u/0.5u units, one on each sink unit, so the sink runs
+at ~93 mV (tt). G rises to 0.386 / 0.437 / 0.316 V/fC (tt / ss_cold / ff_hot, schematic) and
+the peaking time falls 5 ns at tt.
+
+| every device varying | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| before (%) | 1.216 | 1.691 | 1.233 |
+| after (%) | 0.890 | 1.024 | 1.193 |
+
+The cure helps little at ff_hot, where the sink already had more VDS. The target of 0.8 % is not met yet. What remains is the NMOS master (~0.9 % of the bias bank's
+0.93 %) and Cf (0.32 %). The master cannot grow at its unit density without more IBIAS, and a
+stacked master shifts every copy's current, so it is left for the next cut. Cf as a
+series-parallel array of four units (still 5 fF) would halve its share.
+
 ## Open points
 
 - Decision noise at the worst corner is 14.6 e (ff_hot, 0 nA), above the 12 e line of the

@@ -307,3 +307,13 @@ beyond ~2 LSB because the disc averages the fast series noise. Attempt 6 meets t
 extracted core, but on the schematic a few seeds at ss_cold and ff_hot end 45 to 60 e above the
 others. With every channel bench on the extraction and the restorer's new Cint it misses at
 ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row stays open there.
+
+## Second generation: gain mismatch
+
+- **Integrator sink below saturation.** The shaper amplifier's NMOS cascode was two units at
+  five times the bias master's density, so the ten sink units sat at ~50 mV of VDS (tt). The
+  amplifier's gain then depended on VCN and on M3's threshold, and the channel's gain moved
+  0.11 to 0.17 % a mV: M3 alone gave 0.44 % of sigma(G)/G and VCN's generator 1.0 %
+  (`make mismatch-groups`, tt, schematic, 20 seeds). Fix: one cascode unit on each sink unit,
+  as in the bias master, which puts the sink at ~93 mV. sigma(G)/G fell from 1.22 to 0.89 % at
+  tt and from 1.69 to 1.02 % at ss_cold, and G rose ~5 %.
