@@ -586,12 +586,15 @@ def shaper():
     put('p', 0.3, 10, [{'s': 'tail', 'd': 'nb'}], 'VREF', bulk='tail')
     xp_end = x
     x = 0.0
-    put('n', 1, 0.5, [{'s': 'n3', 'd': 'X'}] * N_M4, 'VCN')
+    put('n', 1, 0.5, [{'s': 'n3', 'd': 'X'}] * 2, 'VCN')
     put('n', 1, 2, [{'s': 'VSS', 'd': 'n3'}] * N_M4, 'VBN')
     put('n', 1, 2, [{'s': 'VSS', 'd': 'dc'}, {'s': 'VSS', 'd': 'X'}], 'dc')
     put('n', 0.5, 0.5, [{'s': 'VSS', 'd': 'FASTB'}], 'FAST')
     put('n', 0.3, 40, [{'s': 'sa', 'd': 'na'}, {'s': 'VSS', 'd': 'sa'}, {'s': 'soa', 'd': 'pa'}, {'s': 'VSS', 'd': 'soa'}], 'na')
     put('n', 0.3, 40, [{'s': 'sb', 'd': 'nb'}, {'s': 'VSS', 'd': 'sb'}, {'s': 'sob', 'd': 'G'}, {'s': 'VSS', 'd': 'sob'}], 'nb')
+    # the other cascode units at the row's end, so that the drops of the row's first groups keep
+    # their x under the PMOS row's
+    put('n', 1, 0.5, [{'s': 'n3', 'd': 'X'}] * (N_M4 - 2), 'VCN')
     xn_end = x
     # gates: P gates to a channel above the PMOS row, N gates to one below the NMOS row
     ytopP = max(e[3] for b, e in pw) + 0.74 + 0.9

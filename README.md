@@ -42,7 +42,7 @@ datasheet (Girnel pixel channel) gives the same figures with their minimum, typi
 
 ### The drawn core (signoff/core.toml, extracted preamp and shaper): SIGNOFF PASS
 
-DRC zero and an LVS match on both cells; preamp 3,512 um2, shaper 23,385 um2.
+DRC zero and an LVS match on both cells; preamp 3,512 um2, shaper 24,769 um2.
 
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -255,7 +255,8 @@ master's five 1u/2u units give ~3 % of current sigma.
 
 The cure so far is the first: M3 is ten 1u/0.5u units, one on each sink unit, so the sink runs
 at ~93 mV (tt). G rises to 0.386 / 0.437 / 0.316 V/fC (tt / ss_cold / ff_hot, schematic) and
-the peaking time falls 5 ns at tt.
+the peaking time falls 5 ns at tt. The drawn core passes its sign-off
+(`signoff run signoff/core.toml`, SIGNOFF PASS) with the shaper at 24,769 um2.
 
 | every device varying | tt | ss_cold | ff_hot |
 |---|---|---|---|

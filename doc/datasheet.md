@@ -100,7 +100,7 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
 | HIT width | 5.9 keV / 22 keV | 366 / 631 | 449 / 776 | 543 / 961 | ns | M |
 | S-curve 50 % point after trim | VTH at 820 e, mean of 100 seeds | 984 | 989 | 1007 | e | M |
 | short-pulse threshold above the static trip | code 16, no noise, charge steps of 50 e; first hit less static trip | 89 | 153 | 188 | e | E, sweep (pulse_threshold) |
-| core area | preamp 3,512 um2 and shaper 23,385 um2 | | 26,897 | | um2 | drawn core (make layout) |
+| core area | preamp 3,512 um2 and shaper 24,769 um2 | | 28,281 | | um2 | drawn core (make layout) |
 
 Notes on the table:
 

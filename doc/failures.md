@@ -317,3 +317,7 @@ ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row s
   (`make mismatch-groups`, tt, schematic, 20 seeds). Fix: one cascode unit on each sink unit,
   as in the bias master, which puts the sink at ~93 mV. sigma(G)/G fell from 1.22 to 0.89 % at
   tt and from 1.69 to 1.02 % at ss_cold, and G rose ~5 %.
+- **Shaper layout short after the wider cascode.** Drawing the ten cascode units in place of two
+  moved every later group of the NMOS row, and a drop of dc landed on one of FASTB (LVS: dc and
+  FASTB merged, and two M4 and V3 errors). Fix: two units stay in place and the other eight go
+  to the end of the NMOS row; `signoff run signoff/core.toml` then passed.
