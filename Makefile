@@ -1,3 +1,28 @@
+<<<<<<< HEAD
+=======
+# Girnel: self-calibrating photon-counting pixel channel on IHP SG13G2.
+#   make sim CORNER=ss TEMP=-20   whole channel on transistors, calibrator in d_cosim
+#   make noise                    ENC from .noise at the three corners (an estimate)
+#   make mc SEEDS=20 CORNER=tt    calibration over mismatch seeds: spread before and after trim
+#   make layout drc lvs pex       the drawn core (preamp, shaper) from the kit's PCells, checked
+#   make calstudy                 the calibrator RTL against a noisy disc model, 10,000 seeds a case
+#   make rtl-bench                the calibrator's self-checking bench on the channel model, its
+#                                 reset test and the study's trimmed sigma
+#   make flow                     the calibrator through the kit's stock OpenROAD flow, timed at
+#                                 the slow and fast corners
+#   make crossings                the short benches at the crossings of the ranges (outside CI)
+#   make model-params             the model fitted at the three corners, into model/params
+#   make scan                     S-curves and count rate through the model (outside CI)
+#   make datasheet-plots          pulse shapes, ENC against leakage, supply step and pulse threshold
+#                                 on transistors (after make model-params)
+#   make mismatch-groups          sigma(G)/G over 20 seeds with one device group varying at a time
+#                                 (schematic, MM_CORNER; every device also at MM_EVERY)
+#   make test                     the project's own tests (measurements, make arguments)
+#   make check                    what CI runs: the tests, then the whole sign-off of the drawn
+#                                 core and of the channel
+# Simulation goes through `signoff sim`, which loads the corner's models and the cells.
+
+>>>>>>> mm
 SHELL   := /bin/bash
 empty   :=
 space   := $(empty) $(empty)
@@ -17,7 +42,7 @@ corner_ss_temp := -20
 corner_ff_temp := 70
 TEMP ?= $(corner_$(CORNER)_temp)
 
-.PHONY: all cosim sim noise mc test check layout drc lvs pex flow scan scan-args model-params datasheet-plots clean args
+.PHONY: all cosim sim noise mc mismatch-groups test check layout drc lvs pex flow scan scan-args model-params datasheet-plots clean args
 
 all: cosim
 
@@ -47,6 +72,14 @@ noise: args layout
 mc: args cosim layout
 	signoff sim $(CONFIG) channel --corner $(corner_$(CORNER)) --samples $(SEEDS) --out build/mc
 	$(PYTHON) -m girnel.mc_table build/mc/spec/channel
+
+# GAIN MISMATCH BY DEVICE GROUP
+MM_CORNER ?= tt
+MM_EVERY  ?= tt,ss_cold,ff_hot
+
+mismatch-groups:
+	$(PYTHON) benches/mismatch_groups.py --corner $(MM_CORNER) --every $(MM_EVERY) --samples $(SEEDS) -j 2 \
+	  --out build/mm-groups
 
 test:
 	$(PYTHON) -m pytest -q tests

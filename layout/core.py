@@ -21,7 +21,7 @@ N_MCP = 7           # CSA PMOS cascode units
 N_MSN = 35          # CSA NMOS sink units
 N_MCN = 35          # CSA NMOS cascode units
 CPZ_COLS = 10       # Cpz array: 10 columns x 5 rows, Cf below the middle of its lower edge
-N_M4 = 10           # integrator sink units
+N_M4 = 10           # integrator sink units, and cascode units, one on each
 N_RF = 5            # Rf pieces in the schematic (210 um each)
 RF_SPLIT = 8        # each drawn as this many straight rhigh bars in series (LVS merges them):
                     # 40 bars of 26 um make a near-square well, the least edge for its area
@@ -592,6 +592,9 @@ def shaper():
     put('n', 0.5, 0.5, [{'s': 'VSS', 'd': 'FASTB'}], 'FAST')
     put('n', 0.3, 40, [{'s': 'sa', 'd': 'na'}, {'s': 'VSS', 'd': 'sa'}, {'s': 'soa', 'd': 'pa'}, {'s': 'VSS', 'd': 'soa'}], 'na')
     put('n', 0.3, 40, [{'s': 'sb', 'd': 'nb'}, {'s': 'VSS', 'd': 'sb'}, {'s': 'sob', 'd': 'G'}, {'s': 'VSS', 'd': 'sob'}], 'nb')
+    # the other cascode units at the row's end, so that the drops of the row's first groups keep
+    # their x under the PMOS row's
+    put('n', 1, 0.5, [{'s': 'n3', 'd': 'X'}] * (N_M4 - 2), 'VCN')
     xn_end = x
     # gates: P gates to a channel above the PMOS row, N gates to one below the NMOS row
     ytopP = max(e[3] for b, e in pw) + 0.74 + 0.9

@@ -339,3 +339,17 @@ ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row s
   30 e budget. What is left is the chain's latency near the trip (~150 ns for 1 mV, mostly OUT's
   slew from ground to the fourth stage's threshold on a small imbalance current) and ~14 e of the
   balanced pair's gate load. A stage-3 current of 1.5 to 2 diodes did not move it. Not fixed yet.
+
+## Second generation: gain mismatch
+
+- **Integrator sink below saturation.** The shaper amplifier's NMOS cascode was two units at
+  five times the bias master's density, so the ten sink units sat at ~50 mV of VDS (tt). The
+  amplifier's gain then depended on VCN and on M3's threshold, and the channel's gain moved
+  0.11 to 0.17 % a mV: M3 alone gave 0.44 % of sigma(G)/G and VCN's generator 1.0 %
+  (`make mismatch-groups`, tt, schematic, 20 seeds). Fix: one cascode unit on each sink unit,
+  as in the bias master, which puts the sink at ~93 mV. sigma(G)/G fell from 1.22 to 0.89 % at
+  tt and from 1.69 to 1.02 % at ss_cold, and G rose ~5 %.
+- **Shaper layout short after the wider cascode.** Drawing the ten cascode units in place of two
+  moved every later group of the NMOS row, and a drop of dc landed on one of FASTB (LVS: dc and
+  FASTB merged, and two M4 and V3 errors). Fix: two units stay in place and the other eight go
+  to the end of the NMOS row; `signoff run signoff/core.toml` then passed.
