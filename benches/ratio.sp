@@ -23,9 +23,9 @@ vblr BLR SHI 0
 set num_threads=1
 optran 1 1 1 100n 500u 10u
 
-* Ratio at the 1 nA operating point; Mpz is 100 units and Mf 2, so N = 50
+* Ratio at the 1 nA operating point; Mpz is 112 units and Mf 2, so N = 56
 op
-let npz = 50
+let npz = 56
 let imf = i(vfb)
 let impz = i(vblr) - i(vshf)
 let ratioerr = 100*(impz/(npz*imf) - 1)

@@ -93,16 +93,18 @@ XMCN34 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMCN35 OUT VCN nc VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * FEEDBACK
-* Cf 5 fF: 1.77u square of cap_cmim (1.5 fF/um2 plus edge)
-XCF OUT FB cap_cmim w=1.77u l=1.77u
+* Cf 10 fF: two 1.77u squares of cap_cmim (5 fF each). Twice the unit halves the charge that the
+* CSA leaves on IN's ~120 fF at the peak, which Mf returns at 1 nA but not at 0 nA.
+XCF1 OUT FB cap_cmim w=1.77u l=1.77u
+XCF2 OUT FB cap_cmim w=1.77u l=1.77u
 * Mf: two 0.5u/10u units, 10 um2 for ~3.7 % ratio mismatch; weak inversion, saturated
 XMF1 FB VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMF2 FB VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* POLE-ZERO BLOCK, N = 50
+* POLE-ZERO BLOCK, N = 56
 * Mpz is 2N units of Mf's device on Mf's gate and source, drains on SHI, so the current leaving
-* SHI is N x (ILEAK + IPA + i_signal) at every instant. N = 50 keeps Rf's distributed
-* capacitance small beside N/Cfs in the shaper's gain.
+* SHI is N x (ILEAK + IPA + i_signal) at every instant. N = 56 keeps Rf's distributed
+* capacitance small beside N/Cfs in the shaper's gain, and the gain at ff_hot above 0.28 V/fC.
 XMPZ1 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ2 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ3 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -203,6 +205,18 @@ XMPZ97 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMPZ98 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ99 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPZ100 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ101 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ102 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ103 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ104 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ105 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ106 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ107 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ108 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ109 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ110 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ111 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPZ112 SHI VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Dummies at the column ends, drain and source on OUT, gate on the VGF sheet
 XMD1 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD2 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -210,7 +224,51 @@ XMD3 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMD4 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD5 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD6 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Cpz: N units of Cf's cap_cmim, so Cpz/Cf = Mpz/Mf
+XMD7 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD8 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* BALANCE UNITS: 38 units of Mf's device on Mf's gate and source, drains on VDD. OUT's own
+* capacitance (junctions, wiring, ~100 fF) is no part of the N+1 feedback copies that load OUT,
+* so at 0 nA it keeps charge on IN; these units give it a conductance in Mf's ratio, so that
+* OUT's whole load scales with Cf and Mf alike and the leakage cannot move the gain.
+XMB1 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB2 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB3 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB4 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB5 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB6 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB7 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB8 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB9 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB10 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB11 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB12 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB13 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB14 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB15 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB16 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB17 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB18 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB19 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB20 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB21 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB22 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB23 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB24 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB25 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB26 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB27 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB28 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB29 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB30 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB31 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB32 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB33 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB34 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB35 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB36 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB37 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB38 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Cpz: N units of Cf, 112 of the cap_cmim unit, so Cpz/Cf = Mpz/Mf
 XCPZ1 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ2 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ3 OUT SHI cap_cmim w=1.77u l=1.77u
@@ -261,4 +319,66 @@ XCPZ47 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ48 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ49 OUT SHI cap_cmim w=1.77u l=1.77u
 XCPZ50 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ51 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ52 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ53 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ54 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ55 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ56 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ57 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ58 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ59 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ60 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ61 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ62 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ63 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ64 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ65 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ66 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ67 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ68 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ69 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ70 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ71 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ72 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ73 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ74 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ75 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ76 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ77 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ78 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ79 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ80 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ81 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ82 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ83 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ84 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ85 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ86 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ87 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ88 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ89 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ90 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ91 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ92 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ93 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ94 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ95 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ96 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ97 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ98 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ99 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ100 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ101 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ102 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ103 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ104 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ105 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ106 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ107 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ108 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ109 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ110 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ111 OUT SHI cap_cmim w=1.77u l=1.77u
+XCPZ112 OUT SHI cap_cmim w=1.77u l=1.77u
 .ends preamp

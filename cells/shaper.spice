@@ -39,12 +39,12 @@ XRf2 f1 f2 X rhigh w=0.5u l=210u
 XRf3 f2 f3 X rhigh w=0.5u l=210u
 XRf4 f3 f4 X rhigh w=0.5u l=210u
 XRf5 f4 X X rhigh w=0.5u l=210u
-* R2 ~0.97 Mohm, two 150 um pieces: tau2 ~75 ns with C2, SHO's wiring and the disc's input;
+* R2 ~0.97 Mohm, two 150 um pieces: tau2 ~50 ns with C2, SHO's wiring and the disc's input;
 * shorter than tau1 because the CSA's rise and the integrator's pole add to the peaking time
 XR2a X r2 VSS rhigh w=0.5u l=150u
 XR2b r2 SHO VSS rhigh w=0.5u l=150u
-* C2 45 fF (5.44 um square): 55 fF less SHO's drawn wiring
-XC2 SHO VSS cap_cmim w=5.44u l=5.44u
+* C2 33 fF (4.6 um square): a shorter tau2 keeps the gain at ff_hot above 0.28 V/fC
+XC2 SHO VSS cap_cmim w=4.6u l=4.6u
 .ends shaper_rc
 
 * BASELINE RESTORER

@@ -12,21 +12,23 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT_DIR = os.path.join(ROOT, 'build', 'layout')
 
 # Unit counts of the schematics (cells/preamp.spice, cells/shaper.spice)
-N_CPZ = 50          # Cpz units, N
-N_MPZ = 2 * N_CPZ   # Mpz units, 2N copies of Mf's unit
+N_CF = 2            # Cf units
+N_CPZ = 112         # Cpz units, N x Cf
+N_MPZ = 112         # Mpz units, 2N copies of Mf's unit
 N_MF = 2            # Mf units, at the centre of the Mpz array
+N_BAL = 38          # balance units (Mf's device, drains on VDD), a column right of the array
 MPZ_COLS = 3        # Mpz/Mf array columns; the middle one holds Mf
 N_MIN = 7           # CSA input PMOS units
 N_MCP = 7           # CSA PMOS cascode units
 N_MSN = 35          # CSA NMOS sink units
 N_MCN = 35          # CSA NMOS cascode units
-CPZ_COLS = 10       # Cpz array: 10 columns x 5 rows, Cf below the middle of its lower edge
+CPZ_COLS = 8        # Cpz array: 8 columns x 14 rows, Cf below the middle of its lower edge
 N_M4 = 10           # integrator sink units
 N_RF = 5            # Rf pieces in the schematic (210 um each)
 RF_SPLIT = 8        # each drawn as this many straight rhigh bars in series (LVS merges them):
                     # 40 bars of 26 um make a near-square well, the least edge for its area
 RF_L = 210.0 / RF_SPLIT
-C2_SIDE = 5.44      # C2's cap_cmim side (cells/shaper.spice, shaper_rc)
+C2_SIDE = 4.6       # C2's cap_cmim side (cells/shaper.spice, shaper_rc)
 CINT_SIDE = 44.5    # Cint's cap_cmim side (cells/shaper.spice, shaper_blr)
 RF_PITCH = 0.7      # Rf's bar pitch: the poly space the kit allows, a smaller well on X
 RING_GAP = 1.8      # dummy MIM ring to the live MIMs: keeps TopMetal1 1.64 um apart
@@ -277,23 +279,39 @@ def preamp():
     term('VSS', xfb + SHIELD, ylo - 2.0)
     # substrate ties left and right of the array
     xtr = cols[2]['x1'] + 1.56
-    for k in range(4):
+    for k in range(5):
         ptap(top, -2.2, 2.0 + k * 7.0)
-    box(top, 'M1', -1.95, 2.0, -1.45, 24.0)
+    box(top, 'M1', -1.95, 2.0, -1.45, 31.0)
     term('VSS', -1.8, 2.3, 1)
-    for k in range(4):
+    for k in range(5):
         ptap(top, xtr, 2.0 + k * 7.0)
-    box(top, 'M1', xtr + 0.25, 2.0, xtr + 0.75, 24.0)
+    box(top, 'M1', xtr + 0.25, 2.0, xtr + 0.75, 31.0)
     term('VSS', xtr + 0.5, 2.3, 1)
+    # balance units: one column right of the ties, a dummy at each end, drains on VDD
+    xb0 = xtr + 2.2
+    units = ([{'s': 'OUT', 'd': 'VDD', 'dummy': True}] + [{'s': 'OUT', 'd': 'VDD'}] * N_BAL
+             + [{'s': 'OUT', 'd': 'VDD', 'dummy': True}])
+    bal = column(top, 'n', 0.5, 10, xb0, 0.0, units)
+    x, ylo, yhi = bal['lines']['OUT']
+    term('OUT', x, ylo)
+    x, ylo, yhi = bal['lines']['VDD']
+    term('VDD', x, ylo)
+    gx1, gx2, yg = bal['gate']
+    term('VGF', (gx1 + gx2) / 2, yg)
+    xtb = bal['x1'] + 1.0
+    for k in range(4):
+        ptap(top, xtb, 2.0 + k * 7.0)
+    box(top, 'M1', xtb + 0.25, 2.0, xtb + 0.75, 24.0)
+    term('VSS', xtb + 0.5, 2.3, 1)
 
-    # --- MIM array: Cpz grid CPZ_COLS x 5 (bottom plates one M5 sheet = SHI, top plates one TM1
+    # --- MIM array: Cpz grid of CPZ_COLS columns (bottom plates one M5 sheet = SHI, top plates one TM1
     # sheet = OUT); Cf below the middle of its lower edge, right above FB, its own M5 island inside
     # a VSS M5 guard on three sides (the ring's bottom row is the fourth); a ring of dummies
     # (plates shorted, on VSS) 1.8 um outside, open at the lower right for OUT.
     p = 2.37
     crow = N_CPZ // CPZ_COLS
     x_cf = xfb - 0.885
-    gx = x_cf - 4 * p
+    gx = x_cf - (CPZ_COLS // 2 - 1) * p
     y_ring0 = y_shi + 1.9
     y_cf = y_ring0 + 1.77 + RING_GAP
     gy = y_cf + 1.77 + 1.45 + 1.0
@@ -303,22 +321,23 @@ def preamp():
             mim(top, gx + i * p, gy + j * p)
     box(top, 'M5', gx - 0.6, gy - 0.6, gx2 + 0.6, gy2 + 0.6)
     box(top, 'TM1', gx + 0.065, gy + 0.065, gx2 - 0.065, gy2 - 0.065)
-    mim(top, x_cf, y_cf)                                   # Cf
-    box(top, 'TM1', x_cf + 0.065, y_cf + 0.065, x_cf + 1.705, gy + 1.0)
+    for k in range(N_CF):                                  # Cf, top plates one TM1 strip
+        mim(top, x_cf + k * p, y_cf)
+    box(top, 'TM1', x_cf + 0.065, y_cf + 0.065, x_cf + (N_CF - 1) * p + 1.705, gy + 1.0)
     wire(top, 'M4', xfb, y_fb, xfb, y_cf - 0.3, w=0.2)
     via(top, xfb, y_cf - 0.3, 4, 5)
-    ix1, ix2, iy2, yr0 = x_cf - 0.6, x_cf + 2.37, y_cf + 2.37, y_ring0 + 2.0
+    ix1, ix2, iy2, yr0 = x_cf - 0.6, x_cf + (N_CF - 1) * p + 2.37, y_cf + 2.37, y_ring0 + 2.0
     box(top, 'M5', ix1 - 0.85, yr0, ix1 - 0.4, iy2 + 0.85)
     box(top, 'M5', ix2 + 0.4, yr0, ix2 + 0.85, iy2 + 0.85)
     box(top, 'M5', ix1 - 0.85, iy2 + 0.4, ix2 + 0.85, iy2 + 0.85)
     # SHI: the left column's line and the two others' reach the sheet on separate M3 tracks and
     # M4 risers, so that FB's line rises between them and crosses no SHI metal
     x0s, x1s, x2s = (col['lines']['SHI'][0] for col in cols)
-    xl = gx + 2 * p + 0.9
+    xl = x_cf - 2 * p + 0.9
     wire(top, 'M3', xl, y_shi, x0s, y_shi)
     wire(top, 'M3', x1s, y_shi, x2s, y_shi)
     lab['SHI'] = ('M3', x2s, y_shi)
-    for xr in (xl, gx + 6 * p + 0.9, gx + 8 * p + 0.9):
+    for xr in (xl, x_cf + 2 * p + 0.9, x_cf + 4 * p + 0.9):
         via(top, xr, y_shi, 3, 4)
         wire(top, 'M4', xr, y_shi, xr, gy - 0.3)
         via(top, xr, gy - 0.3, 4, 5)
@@ -364,8 +383,10 @@ def preamp():
     via(top, xo, oy, 4, 5)
     term('OUT', xo, oy, 4)
     # ring to VSS: M4 from its lower open end down the left of the array
-    via(top, rx1 - 0.3, ry1 - 0.3, 4, 5)
-    term('VSS', rx1 - 0.3, ry1 - 0.3, 4)
+    xv = min(rx1 - 0.3, -2.9)                               # left of the Mpz array's drops
+    wire(top, 'M5', xv, ry1 - 0.3, rx1 - 0.3, ry1 - 0.3, w=0.4)
+    via(top, xv, ry1 - 0.3, 4, 5)
+    term('VSS', xv, ry1 - 0.3, 4)
 
     # --- CSA: NMOS sink and cascode columns, PMOS input and cascode columns, below a channel
     y_tr = [-1.7 - 0.7 * k for k in range(6)]
