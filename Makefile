@@ -3,6 +3,7 @@
 #   make noise                    ENC from .noise at the three corners (an estimate)
 #   make mc SEEDS=20 CORNER=tt    calibration over mismatch seeds: spread before and after trim
 #   make layout drc lvs pex       the drawn core (preamp, shaper) from the kit's PCells, checked
+#   make strays                   the extracted Cf, Cpz and their wiring strays, and Cpz/Cf
 #   make calstudy                 the calibrator RTL against a noisy disc model, 10,000 seeds a case
 #   make rtl-bench                the calibrator's self-checking bench on the channel model, its
 #                                 reset test and the study's trimmed sigma
@@ -37,7 +38,7 @@ corner_ss_temp := -20
 corner_ff_temp := 70
 TEMP ?= $(corner_$(CORNER)_temp)
 
-.PHONY: all cosim sim noise mc test check layout drc lvs pex flow scan scan-args model-params datasheet-plots clean args
+.PHONY: all cosim sim noise mc test check layout drc lvs pex strays flow scan scan-args model-params datasheet-plots clean args
 
 all: cosim
 
@@ -82,6 +83,11 @@ layout:
 
 drc lvs pex: layout
 	signoff run signoff/core.toml --only $@
+
+# Cf and Cpz with the extracted wiring beside them, and the ratio they set
+strays: layout
+	signoff extract signoff/core.toml preamp
+	$(PYTHON) -m girnel.strays build/extracted/preamp.spice
 
 # The calibrator, RTL to routed block, in build/flow.
 flow:
