@@ -25,7 +25,7 @@ def run_deck(tmp_path, core_text, params=""):
     return done, dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
 
 
-@pytest.mark.parametrize("impz, ratio", [("52.5n", 5.0), ("47.5n", -5.0)])
+@pytest.mark.parametrize("impz, ratio", [("58.8n", 5.0), ("53.2n", -5.0)])
 def test_ratio_sign_and_size(tmp_path, impz, ratio):
     done, got = run_deck(tmp_path, CORE.read_text(), f".param impz={impz}")
     assert done.returncode == 0, done.stdout[-2000:]

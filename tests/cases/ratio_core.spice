@@ -1,7 +1,7 @@
 * Stand-in for channel_core with a known answer for benches/ratio.sp: Mf carries exactly 1 nA
 * from FB, the pole-zero path {impz} out of SHI, the restorer {irst} into BLR and Rf the rest
 * through SHF; SHO follows a written pulse whose dip sits at {tdip}.
-.param impz=52.5n irst=60n tdip=20u
+.param impz=58.8n irst=60n tdip=20u
 .subckt channel_core VDD VSS IBIAS IN FB SHI SHF BLR VREF VTH T0 T1 T2 T3 T4 HIT
 imf  FB  VSS 1n
 rin  IN  nin 1Meg
