@@ -42,14 +42,16 @@ datasheet (Girnel pixel channel) gives the same figures with their minimum, typi
 
 ### The drawn core (signoff/core.toml, extracted preamp and shaper): SIGNOFF PASS
 
-DRC zero and an LVS match on both cells; preamp 3,512 um2, shaper 23,385 um2.
+DRC zero and an LVS match on both cells; preamp 6,039 um2, shaper 23,307 um2. Run:
+`signoff run signoff/core.toml -j 1` on the circuits of commit 59cc23c (the first run of eea8250
+gave 0.330 / 0.371 / 0.272 V/fC before the gain was made flat against leakage).
 
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| core gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.330 | 0.371 | 0.272 |
-| core peaking time (150 to 450 ns) | 266 | 311 | 221 |
-| the same gain with Rf's n-well on X (design review R10, own row) | 0.332 | 0.375 | 0.273 |
-| the same peaking time with the n-well | 291 | 336 | 246 |
+| core gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.350 | 0.399 | 0.288 |
+| core peaking time (150 to 450 ns) | 281 | 326 | 231 |
+| the same gain with Rf's n-well on X (design review R10, own row) | 0.344 | 0.396 | 0.281 |
+| the same peaking time with the n-well | 321 | 371 | 266 |
 
 ### The channel (signoff/girnel.toml)
 
@@ -85,6 +87,36 @@ simulation (RTL), the routed calibrator (flow), or the real-number model against
 | detailed-route violations (0) | 0 | | | flow | flow |
 | worst slack at 10 MHz, 5 % derate, slow / fast Liberty (>= 0 ns) | 0.568 / 0.176 ns | | | flow | flow |
 
+### Gain against leakage (second generation)
+
+The pole-zero block was changed so that the gain no longer rises with the sensor's leakage: Cf is
+two MIM units (10 fF) and Cpz is N of them with N = 56, 38 balance units of Mf's device sit on
+OUT with their drains on VDD, and C2 is 33 fF (doc/failures.md, Second generation: gain against
+leakage, gives the mechanism). The figures below are for the circuits of commit 59cc23c, from
+`signoff sim signoff/girnel.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 1` on the
+extracted preamp and shaper; the rest of this section's tables still hold the run of eea8250.
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| gain, 1640 e, 0 nA (V/fC) | 0.350 | 0.399 | 0.288 | pulse |
+| gain, 1640 e, 1 nA (V/fC) | 0.350 | 0.401 | 0.285 | pulse |
+| gain change, 0 to 1 nA (+-3 %) | -0.13 % | +0.46 % | -1.08 % | pulse |
+| gain change over 20 mismatch seeds | -2.0 to +2.3 % (sigma 1.16 %) | | | pulse, `--samples 20` |
+| peaking time, 0 / 1 nA (ns) | 281 / 301 | 326 / 351 | 231 / 251 | pulse |
+| undershoot after 6100 e, 0 / 1 nA (%) | 0.62 / 0.66 | 0.65 / 0.77 | 0.61 / 0.62 | undershoot |
+| X's headroom to VDD - 0.2 V, 6100 e, 0 / 1 nA (V) | 0.351 / 0.349 | 0.217 / 0.212 | 0.487 / 0.489 | undershoot |
+| baseline shift, 0 to 1 nA (mV) | 0.15 | 0.14 | 0.20 | baseline |
+| phase margin, CSA / integrator / restorer (deg) | 110.8 / 109.0 / 64.5 | 110.0 / 114.3 / 62.3 | 108.2 / 103.0 / 69.0 | loops |
+| start-up (us) | 264 | 258 | 165 | startup |
+| analog power (uW) | 7.65 | 7.00 | 8.66 | power |
+| ENC at 0 / 1 nA, a .noise estimate (e) | 35.8 / 78.5 | 30.6 / 82.7 | 42.9 / 76.2 | noise |
+
+`make strays` prints the extracted capacitances that set the ratio: Cf 9.40 fF drawn with 0.39 fF
+of IN and FB wiring to OUT beside it, Cpz 526.3 fF drawn with 14.05 fF of OUT to SHI wiring, so
+Cpz/Cf is 56 drawn and 55.2 extracted against Mpz/Mf = 56. The preamp grew from 3,512 to
+6,039 um2. ENC at 1 nA rose from ~71 to ~79 e, and the model's parameters (model/params) and the
+channel bench's figures (spread, threshold at 1 nA) are not rerun on these circuits yet.
+
 The model beside the extracted core. In the E columns, gain and peaking time at 1 nA come from
 the model bench's transistor runs (`make model-params` at commit cb2ed01, the same fit the
 sign-off makes), and the rest from the run above. The M columns come from the fitted model in
@@ -103,7 +135,7 @@ The model keeps the zero-leakage pulse shape at 1 nA, and its noise leaves out w
 below 30 kHz (the restorer's own band), so its ENC reads ~2 % low.
 
 Both configurations' planted faults are caught: on the core, a layout slip that straps a third
-unit of the Mf/Mpz array to FB (LVS); on the channel, Cpz of 2N units (gain row), Rf's n-well tied to VSS (undershoot
+unit of the Mf/Mpz array to FB (LVS); on the channel, Cpz of 2N units of Cf (gain row), Rf's n-well tied to VSS (undershoot
 row; the model's gain and shape move with it) and a calibrator whose counted passes step against
 the count (calibrator bench, 6616 failures).
 

@@ -23,7 +23,9 @@ The channel draws 7.7 uW at 1.2 V.
 The preamplifier is a cascoded PMOS-input charge-sensitive amplifier. Its feedback transistor Mf
 gives IN its DC path and sinks the leakage. The pole-zero block places Mpz, 2N copies of Mf's
 unit device, across Cpz = N Cf, so the shaper receives the charge N Q with no slow tail, and the
-leakage's N-fold copy goes to the baseline restorer (translinear pole-zero cancellation). The
+leakage's N-fold copy goes to the baseline restorer (translinear pole-zero cancellation). Cf is
+two MIM units and N = 56. Balance units of Mf's device on OUT, with their drains on VDD, give
+OUT's own capacitance a conductance in Mf's ratio, so the gain does not move with leakage. The
 shaper is a cascoded integrator with an rhigh Rf and a MIM Cfs, a passive R2C2 pole, and a slow
 OTA restorer that holds SHO at VREF. The discriminator is a PMOS pair with a cross-coupled load
 below the latch ratio (no hysteresis), trimmed by a 5-bit binary current DAC.
@@ -68,25 +70,29 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
   benches (`make datasheet-plots`), run at the three corners on the circuits of commit eea8250
   (unchanged in their devices since commit 6e8b5b1).
 - **M**: the real-number model with each corner's fit (model/params of commit cb2ed01), `make scan`.
+- **E2**: the extracted core after the gain was made flat against leakage (commit 59cc23c), through
+  `signoff sim signoff/girnel.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 1`. Rows
+  still marked E, M or sweep come from the earlier circuit and are not rerun yet.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| gain at SHO | 1640 e, 0 nA | 0.272 | 0.330 | 0.371 | V/fC | E |
-| gain at SHO | 1640 e, 1 nA | 0.320 | 0.392 | 0.441 | V/fC | E, model bench (make model-params, cb2ed01) |
-| peaking time | 1640 e, 0 nA, from the start of the 10 ns pulse | 221 | 266 | 311 | ns | E |
-| peaking time | 1640 e, 1 nA | 251 | 291 | 326 | ns | E, model bench |
-| undershoot after 6100 e | 0 nA | 0.59 | 0.59 | 0.68 | % | E |
-| undershoot after 6100 e | 1 nA | 0.67 | 1.24 | 3.04 | % | E |
-| baseline shift | leakage 0 to 1 nA | 0.13 | 0.14 | 0.18 | mV | E |
+| gain at SHO | 1640 e, 0 nA | 0.288 | 0.350 | 0.399 | V/fC | E2 |
+| gain at SHO | 1640 e, 1 nA | 0.285 | 0.350 | 0.401 | V/fC | E2 |
+| gain change | 1640 e, 0 to 1 nA | -1.08 | -0.13 | +0.46 | % | E2; -2.0 to +2.3 % over 20 mismatch seeds at tt |
+| peaking time | 1640 e, 0 nA, from the start of the 10 ns pulse | 231 | 281 | 326 | ns | E2 |
+| peaking time | 1640 e, 1 nA | 251 | 301 | 351 | ns | E2 |
+| undershoot after 6100 e | 0 nA | 0.61 | 0.62 | 0.65 | % | E2 |
+| undershoot after 6100 e | 1 nA | 0.62 | 0.66 | 0.77 | % | E2 |
+| baseline shift | leakage 0 to 1 nA | 0.14 | 0.15 | 0.20 | mV | E2 |
 | baseline excursion | leakage step 0 to 1 nA in 1 us | 116 | 172 | 236 | mV | E, model bench |
 | baseline recovery after it | 75 % to 35 % of the excursion | 1.53 | 1.64 | 1.76 | mV/us | E, model bench |
-| ENC, a .noise estimate | 0 nA | 30.0 | 35.1 | 42.1 | e rms | E |
-| ENC, a .noise estimate | 1 nA, with its shot noise | 69.6 | 71.0 | 74.6 | e rms | E |
-| phase margin, preamplifier loop | 50 fF detector, worst of 0 and 1 nA | 83.9 | 86.4 | 86.8 | deg | E |
-| phase margin, integrator loop | | 98.5 | 100.6 | 101.0 | deg | E |
-| phase margin, restorer loop | worst of 0 and 1 nA | 62.8 | 64.8 | 69.2 | deg | E |
-| analog power | idle, bench current included | | 7.65 | | uW | E (tt only) |
-| start-up | 1 us supply ramp to SHO within 0.5 mV | 165 | 264 | 264 | us | E |
+| ENC, a .noise estimate | 0 nA | 30.6 | 35.8 | 42.9 | e rms | E2 |
+| ENC, a .noise estimate | 1 nA, with its shot noise | 76.2 | 78.5 | 82.7 | e rms | E2 |
+| phase margin, preamplifier loop | 50 fF detector, worst of 0 and 1 nA | 108.2 | 110.8 | 110.8 | deg | E2 |
+| phase margin, integrator loop | | 103.0 | 109.0 | 114.3 | deg | E2 |
+| phase margin, restorer loop | worst of 0 and 1 nA | 62.3 | 64.5 | 69.0 | deg | E2 |
+| analog power | idle, bench current included | 7.00 | 7.65 | 8.66 | uW | E2 |
+| start-up | 1 us supply ramp to SHO within 0.5 mV | 165 | 264 | 264 | us | E2 |
 | calibration | release of RST_N to DONE, every seed | 80 | 80 | 80 | cycles | E, 20 seeds a corner |
 | threshold spread before trim | sigma of 20 mismatch seeds, code 16 | 74 | 80 | 97 | e | E |
 | threshold spread after trim | sigma of 20 mismatch seeds | 15.8 | 15.8 | 20.7 | e | E (ff_hot misses the 20 e limit) |
@@ -100,16 +106,16 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
 | HIT width | 5.9 keV / 22 keV | 366 / 631 | 449 / 776 | 543 / 961 | ns | M |
 | S-curve 50 % point after trim | VTH at 820 e, mean of 100 seeds | 984 | 989 | 1007 | e | M |
 | short-pulse threshold above the static trip | code 16, no noise, charge steps of 50 e; first hit less static trip | 89 | 153 | 188 | e | E, sweep (pulse_threshold) |
-| core area | preamp 3,512 um2 and shaper 23,385 um2 | | 26,897 | | um2 | drawn core (make layout) |
+| core area | preamp 6,039 um2 and shaper 23,307 um2 | | 29,346 | | um2 | drawn core (make layout) |
 
 Notes on the table:
 
 - The start-up time is longest at tt (264 us); ss_cold settles in 258 us and ff_hot in 165 us.
 - The restorer's margin falls to 56.9 deg at one crossing of the ranges, ff at 1.26 V and -20 C
   (Corner crossings); every other crossing gives 60.5 to 70.4 deg.
-- The gain rises by 17 to 19 % from 0 to 1 nA of leakage.
-  The threshold is set through the gain at zero leakage, so at 1 nA it lies 15 to 16 % lower in
-  electrons. The peaking time grows by 15 to 30 ns.
+- The gain moves by -1.1 to +0.5 % from 0 to 1 nA of leakage, so a threshold set at 0 nA holds
+  at 1 nA within 10 e at 820 e. The peaking time still grows by 15 to 25 ns at 1 nA. The
+  threshold-at-1-nA row below is from the earlier circuit, whose gain rose 17 to 19 %.
 - A downward step on VDD carries IN with it, and Cdet dV passes through the preamplifier like a
   photon's charge (50 fF x 1 mV = 312 e). 2.3 mV is therefore the budget for supply noise and
   steps faster than the peaking time, at the 820 e threshold.

@@ -242,8 +242,9 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   budget; 0.35 to 0.55 uA settled), and a 1 mV rising decision takes 645 ns at ff_hot (400 ns
   asked); the calibrator waits 9 clocks before the last two bits' votes to cover it
   (benches/blocks/disc_tb.sp, the disc's second cut).
-- X's headroom for 6100 e at 1 nA is 0.06 V at ss_cold (undershoot bench): Mf's faster reset
-  at 1 nA raises that peak.
+- X's headroom for 6100 e at 1 nA was 0.06 V at ss_cold (undershoot bench): Mf's faster reset
+  at 1 nA raised that peak. With the gain flat against leakage it is 0.212 V (Second
+  generation: gain against leakage).
 
 ## Calibrator bench
 
@@ -307,3 +308,45 @@ beyond ~2 LSB because the disc averages the fast series noise. Attempt 6 meets t
 extracted core, but on the schematic a few seeds at ss_cold and ff_hot end 45 to 60 e above the
 others. With every channel bench on the extraction and the restorer's new Cint it misses at
 ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row stays open there.
+
+## Second generation: gain against leakage
+
+- **The gain rose with the sensor's leakage.** From 0 to 1 nA the gain rose 14.5 % on the
+  schematic at tt (0.366 to 0.419 V/fC) and 17 to 19 % on the extracted core, and the peaking
+  time grew 30 ns. Fewer Mpz units (~73 of 100) would have flattened tt, which read as a 27 %
+  difference between the two branches. Cause: the branches are in ratio, the charge before them
+  is not. Probes in series with Cf, Mf, Cpz and Mpz (1640 e, schematic, tt) gave Cpz/Cf charge
+  50.5 at 1 us and Mpz/Mf charge 50.4 at 3 us, but at 0 nA only 82 % of Q had passed Cf and 5 %
+  Mf by the peak (226 ns): IN still held 0.28 mV on its ~120 fF, 13 % of Q, because the CSA's
+  gain at that time was 154 (310 at DC). At 1 nA Mf returns that charge within ~200 ns (all of
+  Q through Mf by 1 us), so the current branch delivers N x Q inside the shaping and the charge
+  branch only N x 0.87 Q at 0 nA. OUT is loaded by (N+1) copies of Cf and Mf, which cancel in
+  the transfer, and by what is in no copy: its own capacitance (junctions of 42 CSA drains and
+  104 Mf/Mpz sources, ~36 fF on the schematic, ~80 fF extracted) and the CSA's output
+  conductance (NMOS side, with the VCN line following OUT by 1.5 %). Runs that showed it: Cdet
+  10 / 50 / 100 fF gave 12.6 / 14.5 / 16.4 %, 50 fF more on OUT 19.1 %, an ideal tenfold CSA gm
+  4.5 %, 100 fF more on SHI no change. Against it works the inversion charge of the long Mf and
+  Mpz units at their sources (0.011 fF a unit at 0 nA, 0.56 fF at 1 nA), which slows the 1 nA
+  rise and lengthens its peaking time. Fix: Cf is two units (10 fF) and Cpz N of them, which
+  halves the share left on IN; 38 balance units of Mf's device (gate VGF, source OUT, drain VDD)
+  give OUT's own capacitance a conductance in Mf's ratio. Extracted: -0.13 / +0.46 / -1.08 %
+  (tt / ss_cold / ff_hot), -2.0 to +2.3 % over 20 mismatch seeds at tt.
+- **Balance units alone spread over the corners.** With Cf at 5 fF, 50 balance units gave
+  +3.7 / +1.7 / -0.4 % on the schematic and a 35 to 40 ns longer peaking time at 1 nA: they match
+  OUT's capacitance at one corner, while the share left on IN moves with the CSA's gain. Fix: Cf
+  doubled first, so the balance units carry only what is left.
+- **Three Cf units cost the gain at ff_hot.** Cf of 15 fF and 150 Cpz units gave 2.0 / 2.1 /
+  1.6 % on the schematic but 0.272 V/fC at ff_hot: SHI's larger Cpz keeps more of the charge
+  at the integrator's input. Shorter Mf and Mpz units (1u/5u) cut the inversion charge but made
+  the change 16.6 %. Fix: two units.
+- **Gain at ff_hot under 0.28 V/fC.** The extracted core gave 0.272 V/fC before this work and
+  0.264 with two Cf units. Fix: N = 56 (112 Mpz units, 112 Cpz units) and C2 33 fF, a shorter
+  tau2: 0.288 V/fC at ff_hot, 0.399 at ss_cold, X's headroom there 0.217 V for 6100 e.
+- **Two Cf top plates too close.** The second Cf unit's TopMetal1 strip lay 0.73 um from the
+  first (TM1.b, 1.64 um). Fix: one strip over both units.
+- **The MIM ring's VSS drop shorted OUT.** With the array two columns narrower, the ring's M4 drop
+  to the VSS track fell on the left Mpz column's OUT drop (LVS: VSS and OUT shorted). Fix: the
+  drop sits at a fixed place left of the array, reached on Metal5.
+- **`signoff sim` takes every core by default.** A pulse run at ff_hot with samples started eight
+  ngspice processes. Fix: every run names its cores (`-j 1` or `-j 2`) and `--samples 0` where no
+  mismatch is wanted.
