@@ -110,6 +110,8 @@ extracted preamp and shaper; the rest of this section's tables still hold the ru
 | start-up (us) | 264 | 258 | 165 | startup |
 | analog power (uW) | 7.65 | 7.00 | 8.66 | power |
 | ENC at 0 / 1 nA, a .noise estimate (e) | 35.8 / 78.5 | 30.6 / 82.7 | 42.9 / 76.2 | noise |
+| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %) | 0.89 % | | | ratio, `--samples 20 -j 2` |
+| Mpz : N x Mf current ratio error, sigma of those seeds | 4.7 % | | | ratio |
 
 `make strays` prints the extracted capacitances that set the ratio: Cf 9.40 fF drawn with 0.39 fF
 of IN and FB wiring to OUT beside it, Cpz 526.3 fF drawn with 14.05 fF of OUT to SHI wiring, so
