@@ -118,6 +118,10 @@ of IN and FB wiring to OUT beside it, Cpz 526.3 fF drawn with 14.05 fF of OUT to
 Cpz/Cf is 56 drawn and 55.2 extracted against Mpz/Mf = 56. The preamp grew from 3,512 to
 6,039 um2. ENC at 1 nA rose from ~71 to ~79 e, and the model's parameters (model/params) and the
 channel bench's figures (spread, threshold at 1 nA) are not rerun on these circuits yet.
+The planted fault of the gain row now draws Cpz as 2N Cf (224 units); on a copy of the project
+with it applied, the pulse bench gives 0.511 / 0.606 / 0.405 V/fC (tt / ss_cold / ff_hot), so the
+gain row catches it at two corners (pulse runs, not the sign-off's own fault run). The full
+`signoff run signoff/girnel.toml` was not run on these circuits.
 
 The model beside the extracted core. In the E columns, gain and peaking time at 1 nA come from
 the model bench's transistor runs (`make model-params` at commit cb2ed01, the same fit the
