@@ -227,7 +227,7 @@ XMD6 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMD7 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD8 OUT VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * BALANCE UNITS: 38 units of Mf's device on Mf's gate and source, drains on VDD. OUT's own
-* capacitance (junctions, wiring, ~100 fF) is no part of the N+1 feedback copies that load OUT,
+* capacitance (junctions, wiring, ~80 fF extracted) is no part of the N+1 feedback copies on OUT,
 * so at 0 nA it keeps charge on IN; these units give it a conductance in Mf's ratio, so that
 * OUT's whole load scales with Cf and Mf alike and the leakage cannot move the gain.
 XMB1 VDD VGF OUT VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
