@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from girnel import measure, noise  # noqa: E402
+from girnel import measure, noise, vcd  # noqa: E402
 from girnel.spice import ROOT, SimulationError, deck, environment_value, figures, nominal_header, read_wrdata  # noqa: E402
 from girnel.spice import run_with_rerun as run  # noqa: E402
 
@@ -20,10 +20,10 @@ THRESHOLD_E = 820      # threshold above baseline, electrons (half a 5.9 keV pho
 CLOCK_NS = 100         # 10 MHz calibrator clock
 T_RST = 0.5e-6         # release of RST_N, after the operating point
 T_VTH = 9.0e-6         # VTH steps from VREF to its set level (calibration is over by 8.5 us)
-WIN_BASE = (10e-6, 15e-6)     # 5 us of baseline for false hits
-T_Q1, WIN_Q1 = 15.5e-6, (15.3e-6, 17.8e-6)   # 1640 e pulse and its window
-T_Q2, WIN_Q2 = 18.0e-6, (17.9e-6, 21.8e-6)   # 6100 e pulse and its window (tail included)
-T_END = 22e-6
+WIN_BASE = (9.5e-6, 14.5e-6)  # 5 us of baseline for false hits
+T_Q1, WIN_Q1 = 14.7e-6, (14.5e-6, 16.8e-6)   # 1640 e pulse and its window
+T_Q2, WIN_Q2 = 17.0e-6, (16.9e-6, 20.8e-6)   # 6100 e pulse and its window (tail included)
+T_END = 21e-6
 T_NOISE = 0.3e-6        # the injected noise starts here and runs to the end
 NOISE_STEP = 40e-9     # the injected noise holds each value for 40 ns (25 MHz, far above the shaper's band)
 FIT_FROM = 30e3        # Hz: the noise parts are fitted above the restorer's own band
@@ -96,8 +96,8 @@ wrdata noise_z.txt mag(v(xch.xcore.sho))
 
 RAMP_SETTLE = 1e-6           # s: VTH held 50 mV above the reference while the disc settles
 FAST_RATE = 10e-3 / 1e-6     # V/s: the coarse ramp, 10 mV/us over +-50 mV
-SEARCH_ABOVE, SEARCH_BELOW = 6e-3, 2e-3   # the bisection's bracket about the coarse trip (which lags)
-SEARCH_STEPS = 6             # 8 mV / 2^6 = 0.125 mV, about 2 e
+SEARCH_ABOVE, SEARCH_BELOW = 4e-3, 1e-3   # the bisection's bracket about the coarse trip, which lags ~1.3 mV
+SEARCH_STEPS = 5             # 5 mV / 2^5 = 0.16 mV, about 3 e
 SEARCH_START = 5e-3          # each step starts this far above its level, then steps down to it
 SEARCH_HOLD = 1.5e-6         # and reads HIT after this long (the disc decides 1 mV within ~0.65 us)
 
@@ -209,8 +209,8 @@ cnoise vn IN {C_SERIES}
 xch VDD VSS IBIAS IN VREF VTH T0 T1 T2 T3 T4 HIT channel
 
 * Calibrator interface, supplied at vddd. Clock: 10 MHz from a 50 ohm driver with 2 ns edges,
-* 100 cycles from 0.25 us, then stopped; RST_N released at {T_RST * 1e6:g} us with a 2 ns edge.
-vclk clk_src 0 PULSE(0 {vddd} 0.25u 2n 2n {CLOCK_NS / 2 - 2}n {CLOCK_NS}n 100)
+* 92 cycles from 0.25 us, then stopped; RST_N released at {T_RST * 1e6:g} us with a 2 ns edge.
+vclk clk_src 0 PULSE(0 {vddd} 0.25u 2n 2n {CLOCK_NS / 2 - 2}n {CLOCK_NS}n 92)
 rclk clk_src clk 50
 cclk clk 0 50f
 vrst rst_src 0 DC 0 PWL(0 0 {T_RST} 0 {T_RST + 2e-9} {vddd})
@@ -221,7 +221,8 @@ crst rstn 0 50f
 .model calmod d_cosim simulation="{so}" delay=1n
 ain [clk rstn HIT] [clk_d rst_d dec_d] to_logic
 acal [clk_d rst_d dec_d] [t0_d t1_d t2_d t3_d t4_d done_d vote_d] calmod
-aout [t0_d t1_d t2_d t3_d t4_d done_d vote_d] [t0_o t1_o t2_o t3_o t4_o done vote] to_level
+* VOTE stays a digital node, written to a VCD file: an analog copy cost 12 % of the transient's CPU.
+aout [t0_d t1_d t2_d t3_d t4_d done_d] [t0_o t1_o t2_o t3_o t4_o done] to_level
 * The calibrator's output drivers, 1 kohm each, into the trim DAC's switch gates.
 rt0 t0_o T0 1k
 rt1 t1_o T1 1k
@@ -229,13 +230,13 @@ rt2 t2_o T2 1k
 rt3 t3_o T3 1k
 rt4 t4_o T4 1k
 cdone done 0 20f
-cvote vote 0 20f
-.save v(HIT) v(clk) v(done) v(vote) v(T0) v(T1) v(T2) v(T3) v(T4) v(xch.xcore.sho)
+.save v(HIT) v(clk) v(done) v(T0) v(T1) v(T2) v(T3) v(T4) v(xch.xcore.sho)
 .control
 set num_threads=1
 optran 1 1 1 100n 500u 10u
 tran 2n {T_END} 0 10n
-wrdata cal_wave.txt v(HIT) v(clk) v(done) v(vote) v(T0) v(T1) v(T2) v(T3) v(T4) v(xch.xcore.sho)
+wrdata cal_wave.txt v(HIT) v(clk) v(done) v(T0) v(T1) v(T2) v(T3) v(T4) v(xch.xcore.sho)
+eprvcd vote_d > votes.vcd
 .endc
 """
 
@@ -288,7 +289,11 @@ def main():
     vth_set = VREF + THRESHOLD_E * QE * gain_corner
     run(folder, "calibration", deck("calibration and hit test", header, netlist,
                                    calibration_body(vth_set, sigma_i, sigma_v, seed, vdd, vddd)), minutes=35)
-    t, (hit, clk, done, vote, *rest) = read_wrdata(folder / "cal_wave.txt", 10)
+    t, (hit, clk, done, *rest) = read_wrdata(folder / "cal_wave.txt", 9)
+    vote_file = folder / "votes.vcd"
+    if not vote_file.exists():
+        raise SimulationError("calibration: ngspice wrote no votes.vcd")
+    vote = vcd.step_waveform(vcd.changes(vote_file.read_text(), "vote_d"), t[-1], vddd)
     trim, sho = rest[:5], rest[5]
     edges = measure.rising_edges(t, clk, vddd / 2)
     done_at = measure.rising_edges(t, done, vddd / 2)
@@ -296,7 +301,7 @@ def main():
         raise SimulationError("the calibrator never raised done")
     cycles = measure.clock_cycles(edges, T_RST, done_at[0])
     code = measure.code_of([bit[-1] for bit in trim], vddd / 2)
-    votes = measure.strobed_edges(t, vote, vddd / 2, [e for e in edges if T_RST < e <= done_at[0] + CLOCK_NS * 1e-9])
+    votes = measure.strobed_edges(*vote, vddd / 2, [e for e in edges if T_RST < e <= done_at[0] + CLOCK_NS * 1e-9])
     gap = measure.min_gap(votes)
     false_hits = measure.count_hits(t, hit, vdd / 2, *WIN_BASE)
     hits_5p9 = measure.count_hits(t, hit, vdd / 2, *WIN_Q1)

@@ -8,30 +8,32 @@ CALSTUDY_SRCS  := $(ROOT)/rtl/study/calstudy_tb.sv $(ROOT)/rtl/calibrator.sv $(R
                   $(ROOT)/rtl/study/calibrator_sar.sv
 
 # DISC
-# The fitted disc: a 250 ns pole that averages the fast series noise (the S-curve's width,
-# ~0.6 of the noise at SHO) and a 4 mV knee past which it follows the input (brief, large
-# excursions pass as short HIT pulses). +scurve=N prints its S-curve, N holds a point.
-CALSTUDY_DISC ?= +disc_tau_ns=250 +disc_knee_mv=4 +latency_ns=200
+# The second-generation disc: a 45 ns pole standing for its first stage (14 to 39 ns) and the
+# chain's latency near the trip, which together give the excess of a shaped pulse over the
+# static trip, and a 4 mV knee past which it follows the input. +scurve=N prints its S-curve, N
+# holds a point.
+CALSTUDY_DISC ?= +disc_tau_ns=45 +disc_knee_mv=4 +latency_ns=150
 
 # CASES
 # name : noise at SHO (e rms, .noise at 0 or 1 nA) : untrimmed sigma (e) : trim LSB (e) : series
 # share : trim LSB (mV).
-# The LSB in electrons is each corner's DAC LSB (1.037 / 1.078 / 1.047 mV, trim DAC block deck)
-# over its gain (0.353 / 0.392 / 0.294 V/fC). The series share of the noise power at 0 nA is the
-# channel bench's fit of the .noise density at SHO (0.72 / 0.67 / 0.75); at 1 nA the same series
-# part over the 1 nA noise. The parallel-only cases show what the share is worth.
-# tt_0na_lsb1p2 takes the 1.2 mV LSB that the whole channel shows at the trip (21.2 e).
+# Noise from the noise bench, LSB from the disc bench (1.389 / 1.586 / 1.291 mV) over each
+# corner's gain (0.371 / 0.431 / 0.301 V/fC, pulse bench), series share of the power at 0 nA
+# from the channel bench's fit of the .noise density at SHO (0.69 / 0.66 / 0.71), and at 1 nA the
+# same series part over the 1 nA noise; all on the extracted core, nominal runs at each corner.
+# The untrimmed sigma is the first disc's spread in mV with the new disc's larger offset (4.06
+# against 3.56 mV), over the new gain; the channel bench measures it over 20 seeds. The
+# parallel-only cases show what the series share is worth.
 CALSTUDY_CASES := \
-  tt_0na:35.7:111:18.3:0.72:1.037 \
-  ss_cold_0na:30.4:107:17.2:0.67:1.078 \
-  ff_hot_0na:43.0:131:22.2:0.75:1.047 \
-  tt_1na:69.8:111:18.3:0.19:1.037 \
-  ss_cold_1na:73.7:107:17.2:0.11:1.078 \
-  ff_hot_1na:68.7:131:22.2:0.30:1.047 \
-  tt_0na_lsb1p2:35.7:111:21.2:0.72:1.2 \
-  tt_0na_parallel_only:35.7:111:18.3:0:1.037 \
-  ss_cold_0na_parallel_only:30.4:107:17.2:0:1.078 \
-  ff_hot_0na_parallel_only:43.0:131:22.2:0:1.047
+  tt_0na:35.6:78:23.4:0.69:1.389 \
+  ss_cold_0na:30.5:70:23.0:0.66:1.586 \
+  ff_hot_0na:42.5:96:26.8:0.71:1.291 \
+  tt_1na:77.9:78:23.4:0.15:1.389 \
+  ss_cold_1na:81.6:70:23.0:0.09:1.586 \
+  ff_hot_1na:75.9:96:26.8:0.22:1.291 \
+  tt_0na_parallel_only:35.6:78:23.4:0:1.389 \
+  ss_cold_0na_parallel_only:30.5:70:23.0:0:1.586 \
+  ff_hot_0na_parallel_only:42.5:96:26.8:0:1.291
 
 .PHONY: calstudy calstudy-build calstudy-scurve
 calstudy-build: $(CALSTUDY_BIN)
@@ -52,5 +54,5 @@ calstudy: $(CALSTUDY_BIN)
 	done
 
 calstudy-scurve: $(CALSTUDY_BIN)
-	@$(CALSTUDY_BIN) +case=tt_0na_scurve +noise_e=35.7 +spread_e=111 +lsb_e=18.3 +series=0.72 +lsb_mv=1.037 \
+	@$(CALSTUDY_BIN) +case=tt_0na_scurve +noise_e=35.6 +spread_e=78 +lsb_e=23.4 +series=0.69 +lsb_mv=1.389 \
 	  $(CALSTUDY_DISC) +seeds=2 +ends=0 +scurve=400 | grep -E '^(case|scurve|disc|noise|rho)'

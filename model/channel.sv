@@ -26,10 +26,10 @@ module girnel_channel #(
     parameter real NOISE_PARALLEL_1N_E = 0.0,
     parameter real NOISE_SERIES_1N_E   = 0.0,
     // DISCRIMINATOR
-    parameter real TRIM_LSB_V       = 1.04e-3, // threshold step per code, code 16 = no trim
-    parameter real DISC_TAU_NS      = 250.0,   // first stage's pole, averages the fast noise
+    parameter real TRIM_LSB_V       = 1.39e-3, // threshold step per code, code 16 = no trim
+    parameter real DISC_TAU_NS      = 45.0,    // first stage and the chain's latency near the trip
     parameter real DISC_KNEE_V      = 4.0e-3,  // overdrive past which the pole is bypassed
-    parameter real DISC_DELAY_NS    = 200.0,   // decision delay
+    parameter real DISC_DELAY_NS    = 150.0,   // decision delay
     // SIMULATION
     parameter real STEP_NS          = 2.0
 ) (

@@ -48,7 +48,7 @@ def test_every_case_prints_finite_figures(built):
                           capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stderr
     cases = parse(done.stdout)
-    assert len(cases) == 10
+    assert len(cases) == 9
     for name, figures in cases.items():
         for key in ("sigma_e", "worst_e", "cycles", "clamps", "overflows", "sigma_old_e", "sigma_sar_e",
                     "saturated_old", "code_at_31p8"):
