@@ -15,6 +15,14 @@ XMPT3 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMP1 TRIMP SHO TAIL VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ 4 um2: small gate load on SHO, sigma(Vt) ~1.1 mV; shared drain
 XMP2 TRIMN VTH TAIL VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 
+* NEUTRALISATION
+* SHO's pair side loads SHO more when the pair is balanced than when it is steered (a balanced
+* tail half-follows SHO). XCN couples SHO to TRIMN, which moves with SHO at ~1.4x when balanced,
+* so its charge cancels the extra gate charge there; XCP is its twin on the VTH side for
+* symmetry. Capacitors carry no DC, so offset and hysteresis stay as they are.
+XCN SHO TRIMN cap_cmim w=1.8u l=1.8u $ ~5 fF, the pair's balanced-minus-steered load over 1.4
+XCP VTH TRIMP cap_cmim w=1.8u l=1.8u $ twin of XCN, so both load nodes carry the same capacitance
+
 * FIRST-STAGE LOAD
 * Cross/diode ratio 0.5 for a gain of ~3 with tau = C / (0.5 gm), ~20 ns at tt. The ratio stays
 * far below 1 at 3 sigma of mismatch, so the stage never latches and has no hysteresis.

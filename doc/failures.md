@@ -335,7 +335,12 @@ ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row s
   altered did not converge at ss_cold; the transient operating point left the bias bank off and
   no trip was found. Fix: the code 0 and 31 trips come from one transient that starts at code 16's
   operating point and ramps SHO at 2 mV/us through each trip, code 16 included.
-- **pulse_threshold still misses.** The bisected excess at tt (extracted core) is 42 e against the
-  30 e budget. What is left is the chain's latency near the trip (~150 ns for 1 mV, mostly OUT's
-  slew from ground to the fourth stage's threshold on a small imbalance current) and ~14 e of the
-  balanced pair's gate load. A stage-3 current of 1.5 to 2 diodes did not move it. Not fixed yet.
+- **pulse_threshold still missed with the VDD bulk.** The excess was 42 / 36.5 / 52 e at tt /
+  ss_cold / ff_hot: the balanced pair still loaded SHO ~6 fF more than the steered one (14.5
+  against 8.7 fF, tt, from an .ac at SHO), and the chain's latency near the trip (~150 ns for a
+  1 mV step, OUT slewing to XMNK's threshold) took the rest. Fix: a ~5 fF MIM capacitor from SHO
+  to TRIMN (XCN, twin XCP from VTH to TRIMP). TRIMN follows SHO at ~1.4x when the pair is
+  balanced, so the capacitor's charge cancels the pair's extra gate charge there and the shaped
+  pulse keeps the height at the trip that it has where the gain is measured; the same coupling
+  gives the first stage a small lead over its own pole. The excess is now -6 / -5 / 25 e. At
+  1.6 um a side (~4 fF) it was -1 / -5 / 31 e and ff_hot missed; 1.8 um is kept.
