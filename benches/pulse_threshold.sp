@@ -51,10 +51,12 @@ let static = 820 + ($baseset - vtrip)/$gset
 set staticv = "$&static"
 
 * PULSE TRIP
-* bisection between 10 e below and 160 e above the static trip; the upper end must hit
+* bisection between 80 e below and 160 e above the static trip; the upper end must hit. The lower
+* end reaches below the static trip, because a pulse can trip there when SHO is loaded less at
+* the trip than where the gain is measured.
 alterparam ramp=0
 alterparam vth0=$vtset
-let lo = floor($staticv) - 10
+let lo = floor($staticv) - 80
 let hi = floor($staticv) + 160
 set lov = "$&lo"
 set hiv = "$&hi"

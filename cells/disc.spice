@@ -20,7 +20,7 @@ XMP2 TRIMN VTH TAIL VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u p
 * tail half-follows SHO). XCN couples SHO to TRIMN, which moves with SHO at ~1.4x when balanced,
 * so its charge cancels the extra gate charge there; XCP is its twin on the VTH side for
 * symmetry. Capacitors carry no DC, so offset and hysteresis stay as they are.
-XCN SHO TRIMN cap_cmim w=1.8u l=1.8u $ ~5 fF, the pair's balanced-minus-steered load over 1.4
+XCN SHO TRIMN cap_cmim w=1.8u l=1.8u $ ~5 fF: the pair's extra ~6 fF at balance over TRIMN's gain of ~1.4, a little over for ff_hot
 XCP VTH TRIMP cap_cmim w=1.8u l=1.8u $ twin of XCN, so both load nodes carry the same capacitance
 
 * FIRST-STAGE LOAD

@@ -1,16 +1,17 @@
 * disc_tb: discriminator (disc) with its trim DAC (trimdac), one corner a run
 *
-* Corner: edit the three lines below (MOS section, supply, temperature).
-*   tt:      mos_tt  vddv=1.20  .temp 27
-*   ss_cold: mos_ss  vddv=1.14  .temp -20
-*   ff_hot:  mos_ff  vddv=1.26  .temp 70
-* The two blocks hold no resistor or capacitor, so the passive corner does not act here.
+* Corner: edit the four lines below (MOS and capacitor sections, supply, temperature).
+*   tt:      mos_tt  cap_typ  vddv=1.20  .temp 27
+*   ss_cold: mos_ss  cap_wcs  vddv=1.14  .temp -20
+*   ff_hot:  mos_ff  cap_bcs  vddv=1.26  .temp 70
+* The disc's only passives are its two neutralising capacitors, which carry no DC.
 * Mismatch run (tt only): change the MOS line to mos_tt_mismatch and set nseeds=20 on the
 * .csparam line below it; the deck then runs seeds 1..nseeds (setseed N; mc_source) and
 * prints each seed's offset at code 16 and its trim steps, instead of the corner sweeps.
 * Run from a folder holding the kit's .spiceinit, with PDK=ihp-sg13g2:
 *   ngspice -b benches/blocks/disc_tb.sp   (paths below are relative to the repository root)
 .lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
 .param vddv=1.20
 .temp 27
 .csparam nseeds=0

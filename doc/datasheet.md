@@ -26,7 +26,8 @@ unit device, across Cpz = N Cf, so the shaper receives the charge N Q with no sl
 leakage's N-fold copy goes to the baseline restorer (translinear pole-zero cancellation). The
 shaper is a cascoded integrator with an rhigh Rf and a MIM Cfs, a passive R2C2 pole, and a slow
 OTA restorer that holds SHO at VREF. The discriminator is a PMOS pair with a cross-coupled load
-at half the latch ratio (no hysteresis), a second cross-coupled stage, a current comparator and a
+at half the latch ratio (no hysteresis), input capacitors that offset the pair's extra load on
+SHO near balance, a second cross-coupled stage, a current comparator and a
 starved output inverter, trimmed by a 5-bit binary current DAC.
 
 ## Pins
@@ -100,7 +101,7 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
 | dead time, paralyzable fit | 5.9 keV, threshold 820 e | 474 | 645 | 770 | ns | M |
 | HIT width | 5.9 keV / 22 keV | 366 / 631 | 449 / 776 | 543 / 961 | ns | M |
 | S-curve 50 % point after trim | VTH at 820 e, mean of 100 seeds | 984 | 989 | 1007 | e | M |
-| short-pulse threshold above the static trip | code 16, no noise, charge steps of 50 e; first hit less static trip | 89 | 153 | 188 | e | E, sweep (pulse_threshold) |
+| short-pulse threshold above the static trip | code 16, no noise, bisected to 5 e; first hit less static trip | -47 | -14 | 27 | e | E (pulse_threshold) |
 | core area | preamp 3,512 um2 and shaper 23,385 um2 | | 26,897 | | um2 | drawn core (make layout) |
 
 Notes on the table:
@@ -114,13 +115,13 @@ Notes on the table:
 - A downward step on VDD carries IN with it, and Cdet dV passes through the preamplifier like a
   photon's charge (50 fF x 1 mV = 312 e). 2.3 mV is therefore the budget for supply noise and
   steps faster than the peaking time, at the 820 e threshold.
-- A pulse as short as the shaper's must pass the static trip by 90 to 190 e before the
-  discriminator decides. On the transistors (pulse_threshold bench, no noise, code 16, VTH set for
-  820 e) the first hit came at 950 / 900 / 950 e (tt / ss_cold / ff_hot, 50 e steps) against a
-  static trip at 797 / 811 / 762 e. The model's discriminator (a 250 ns pole with a 4 mV knee,
-  fitted to the calibration's noise statistics) does the same, and its S-curves after trim
-  centre at 984 to 1007 e. A count threshold meant
-  for a charge Q must therefore be set for about Q - 130 e.
+- A pulse as short as the shaper's trips within -47 to +27 e of the static trip. On the
+  transistors (pulse_threshold bench, no noise, code 16, VTH set for 820 e, 5 e steps) the first
+  hit came -14 / -47 / +27 e from the static trip at tt / ss_cold / ff_hot. The disc's input
+  capacitors XCN and XCP offset the pair's extra load on SHO near balance, and overshoot at
+  ss_cold. The model's discriminator (a 250 ns pole with a 4 mV knee) was fitted to
+  the first disc, whose pulses needed 90 to 190 e above the static trip; its S-curves after trim
+  centre at 984 to 1007 e.
 
 ![ENC against leakage](img/enc_leakage.png)
 

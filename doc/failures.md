@@ -339,8 +339,13 @@ ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row s
   ss_cold / ff_hot: the balanced pair still loaded SHO ~6 fF more than the steered one (14.5
   against 8.7 fF, tt, from an .ac at SHO), and the chain's latency near the trip (~150 ns for a
   1 mV step, OUT slewing to XMNK's threshold) took the rest. Fix: a ~5 fF MIM capacitor from SHO
-  to TRIMN (XCN, twin XCP from VTH to TRIMP). TRIMN follows SHO at ~1.4x when the pair is
-  balanced, so the capacitor's charge cancels the pair's extra gate charge there and the shaped
-  pulse keeps the height at the trip that it has where the gain is measured; the same coupling
-  gives the first stage a small lead over its own pole. The excess is now -6 / -5 / 25 e. At
-  1.6 um a side (~4 fF) it was -1 / -5 / 31 e and ff_hot missed; 1.8 um is kept.
+  to TRIMN (XCN, twin XCP from VTH to TRIMP). TRIMN moves with SHO once the pair leaves the
+  steered state, so the capacitor's charge offsets the pair's extra gate charge there, and the
+  shaped pulse keeps at the trip the height it has where the gain is measured.
+- **The neutralisation overshoots at ss_cold.** TRIMN's gain from SHO is not flat: it peaks at ~4
+  some 40 mV before balance (tt), where XCN then takes load off SHO; ss_cold moves most (not isolated). Excess with XCN at 1.6 / 1.7 / 1.8 um a side: tt -1 / - / -14 e, ss_cold -28
+  / - / -47 e, ff_hot 31 / 28 / 25 to 27 e. ff_hot needs 1.7 um or more; 1.8 um is kept for margin, so
+  a short pulse now trips up to 47 e below the static trip at ss_cold. The bench's bisection
+  started 10 e below the static trip and printed -6 / -5 e for tt / ss_cold; it now starts 80 e
+  below. Not fixed: a neutraliser that tracks the pair's own tail following (Cgs (1 - dTAIL/dSHO))
+  instead of TRIMN's gain would flatten it, and the latency (~150 ns near the trip) is untouched.
