@@ -343,9 +343,10 @@ ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row s
   steered state, so the capacitor's charge offsets the pair's extra gate charge there, and the
   shaped pulse keeps at the trip the height it has where the gain is measured.
 - **The neutralisation overshoots at ss_cold.** TRIMN's gain from SHO is not flat: it peaks at ~4
-  some 40 mV before balance (tt), where XCN then takes load off SHO; ss_cold moves most (not isolated). Excess with XCN at 1.6 / 1.7 / 1.8 um a side: tt -1 / - / -14 e, ss_cold -28
-  / - / -47 e, ff_hot 31 / 28 / 25 to 27 e. ff_hot needs 1.7 um or more; 1.8 um is kept for margin, so
-  a short pulse now trips up to 47 e below the static trip at ss_cold. The bench's bisection
-  started 10 e below the static trip and printed -6 / -5 e for tt / ss_cold; it now starts 80 e
-  below. Not fixed: a neutraliser that tracks the pair's own tail following (Cgs (1 - dTAIL/dSHO))
-  instead of TRIMN's gain would flatten it, and the latency (~150 ns near the trip) is untouched.
+  some 40 mV before balance (tt), where XCN then takes load off SHO; ss_cold moves most (not
+  isolated). Excess with XCN at 1.6 / 1.7 / 1.8 um a side: tt -1 / - / -14 e, ss_cold -28 / - /
+  -47 e, ff_hot 31 / 28 / 25 to 27 e. ff_hot needs 1.7 um or more; 1.8 um is kept for margin, so a
+  short pulse now trips up to 47 e below the static trip at ss_cold. The bench's bisection started
+  10 e below the static trip and printed -6 / -5 e for tt / ss_cold; it now starts 80 e below. Not
+  fixed: a neutraliser that tracks the pair's own tail following (Cgs (1 - dTAIL/dSHO)) instead of
+  TRIMN's gain would flatten it, and the latency (~150 ns near the trip) is untouched.
