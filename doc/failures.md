@@ -336,10 +336,23 @@ ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row s
   altered did not converge at ss_cold; the transient operating point left the bias bank off and
   no trip was found. Fix: the code 0 and 31 trips come from one transient that starts at code 16's
   operating point and ramps SHO at 2 mV/us through each trip, code 16 included.
-- **pulse_threshold still misses.** The bisected excess at tt (extracted core) is 42 e against the
-  30 e budget. What is left is the chain's latency near the trip (~150 ns for 1 mV, mostly OUT's
-  slew from ground to the fourth stage's threshold on a small imbalance current) and ~14 e of the
-  balanced pair's gate load. A stage-3 current of 1.5 to 2 diodes did not move it. Not fixed yet.
+- **pulse_threshold still missed with the VDD bulk.** The excess was 42 / 36.5 / 52 e at tt /
+  ss_cold / ff_hot: the balanced pair still loaded SHO ~6 fF more than the steered one (14.5
+  against 8.7 fF, tt, from an .ac at SHO), and the chain's latency near the trip (~150 ns for a
+  1 mV step, OUT slewing to XMNK's threshold) took the rest. Fix: a ~5 fF MIM capacitor from SHO
+  to TRIMN (XCN, twin XCP from VTH to TRIMP). TRIMN moves with SHO once the pair leaves the
+  steered state, so the capacitor's charge offsets the pair's extra gate charge there, and the
+  shaped pulse keeps at the trip the height it has where the gain is measured.
+- **The neutralisation overshoots at ss_cold.** TRIMN's gain from SHO is not flat: it peaks at ~4
+  some 40 mV before balance (tt), where XCN then takes load off SHO; ss_cold moves most (not
+  isolated). Excess with XCN at 1.6 / 1.7 / 1.8 um a side: tt -1 / - / -14 e, ss_cold -28 / - /
+  -47 e, ff_hot 31 / 28 / 25 to 27 e, with the first-generation front end. The bench's bisection
+  started 10 e below the static trip and printed -6 / -5 e for tt / ss_cold; it now starts 80 e
+  below. Fix: with the second-generation front end (N = 56, two Cf units, the wider integrator
+  cascode) a 1.5 um side gives +1.5 / -24.8 / +27.8 e, inside 30 e either way at every corner;
+  1.6 um gave -5.5 / -35.8 / +24.8 e. The margin is thin at ss_cold and ff_hot. A neutraliser
+  that tracks the pair's own tail following (Cgs (1 - dTAIL/dSHO)) instead of TRIMN's gain would
+  flatten the corners, and the latency (~150 ns near the trip) is untouched.
 
 ## Second generation: gain mismatch
 
