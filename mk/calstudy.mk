@@ -8,11 +8,11 @@ CALSTUDY_SRCS  := $(ROOT)/rtl/study/calstudy_tb.sv $(ROOT)/rtl/calibrator.sv $(R
                   $(ROOT)/rtl/study/calibrator_sar.sv
 
 # DISC
-# The second-generation disc: a 45 ns pole standing for its first stage (14 to 39 ns) and the
-# chain's latency near the trip, which together give the excess of a shaped pulse over the
-# static trip, and a 4 mV knee past which it follows the input. +scurve=N prints its S-curve, N
-# holds a point.
-CALSTUDY_DISC ?= +disc_tau_ns=45 +disc_knee_mv=4 +latency_ns=150
+# The second-generation disc: a 30 ns pole for its first stage (16 to 43 ns over the corners; its
+# neutralised pair keeps a shaped pulse's trip within 30 e of the static trip), a 150 ns decision
+# delay, and a 4 mV knee past which it follows the input. +scurve=N prints its S-curve, N holds a
+# point.
+CALSTUDY_DISC ?= +disc_tau_ns=30 +disc_knee_mv=4 +latency_ns=150
 
 # CASES
 # name : noise at SHO (e rms, .noise at 0 or 1 nA) : untrimmed sigma (e) : trim LSB (e) : series

@@ -27,7 +27,7 @@ module girnel_channel #(
     parameter real NOISE_SERIES_1N_E   = 0.0,
     // DISCRIMINATOR
     parameter real TRIM_LSB_V       = 1.39e-3, // threshold step per code, code 16 = no trim
-    parameter real DISC_TAU_NS      = 45.0,    // first stage and the chain's latency near the trip
+    parameter real DISC_TAU_NS      = 30.0,    // first stage; the neutralised pair keeps a short pulse near the static trip
     parameter real DISC_KNEE_V      = 4.0e-3,  // overdrive past which the pole is bypassed
     parameter real DISC_DELAY_NS    = 150.0,   // decision delay
     // SIMULATION
