@@ -189,9 +189,9 @@ def series_points(sigma, seed):
 def calibration_body(vth_set, sigma_i, sigma_v, seed, vdd, vddd):
     """The calibration and hit test in one transient from the operating point."""
     series_pwl = series_points(sigma_v, seed)
-    so = ROOT / "build" / "cosim" / "calibrator_cosim.so"
-    if not so.exists():
-        raise SimulationError(f"{so} is missing: build it first (make cosim)")
+    library = ROOT / "build" / "cosim" / "calibrator_cosim.so"
+    if not library.exists():
+        raise SimulationError(f"{library} is missing: build it first (make cosim)")
     q1, q2 = 1640 * QE, 6100 * QE
     return params(None, VREF) + f"""
 * VTH: at VREF during the search, then stepped (100 ns edge) to VREF + 820 e x G(corner).
@@ -218,7 +218,7 @@ rrst rst_src rstn 50
 crst rstn 0 50f
 .model to_logic adc_bridge(in_low={vddd * 0.5} in_high={vddd * 0.5} rise_delay=1n fall_delay=1n)
 .model to_level dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=2n t_fall=2n)
-.model calmod d_cosim simulation="{so}" delay=1n
+.model calmod d_cosim simulation="{library}" delay=1n
 ain [clk rstn HIT] [clk_d rst_d dec_d] to_logic
 acal [clk_d rst_d dec_d] [t0_d t1_d t2_d t3_d t4_d done_d vote_d] calmod
 * VOTE stays a digital node, written to a VCD file: an analog copy cost 12 % of the transient's CPU.
@@ -255,14 +255,14 @@ def main():
 
     # 1, 2: gains (V/C) of the corner and of this sample
     log = run(folder, "gain_corner", deck("gain of the corner", nominal, netlist, pulse_body(16)))
-    g = figures(log, ["base", "height", "tpk"], "gain_corner")
-    gain_corner = g["height"] / (1640 * QE)
+    corner_pulse = figures(log, ["base", "height", "tpk"], "gain_corner")
+    gain_corner = corner_pulse["height"] / (1640 * QE)
     if seeded:
         log = run(folder, "gain_sample", deck("gain of the sample", header, netlist, pulse_body(16)))
-        s = figures(log, ["base", "height", "tpk"], "gain_sample")
+        sample_pulse = figures(log, ["base", "height", "tpk"], "gain_sample")
     else:
-        s = g
-    gain_sample = s["height"] / (1640 * QE)
+        sample_pulse = corner_pulse
+    gain_sample = sample_pulse["height"] / (1640 * QE)
     if gain_corner <= 0 or gain_sample <= 0:
         raise SimulationError("the channel gives no positive pulse at SHO")
 
@@ -270,20 +270,20 @@ def main():
     log = run(folder, "noise", deck("noise at zero leakage", header, netlist, noise_body(16)))
     vn = figures(log, ["vn"], "noise")["vn"]
     f, (density,) = read_wrdata(folder / "noise_density.txt", 1)
-    fz, (zmag,) = read_wrdata(folder / "noise_z.txt", 1)
-    if len(f) != len(fz) or any(abs(x - y) > 1e-6 * x for x, y in zip(f, fz)):
+    f_z, (zmag,) = read_wrdata(folder / "noise_z.txt", 1)
+    if len(f) != len(f_z) or any(abs(x - y) > 1e-6 * x for x, y in zip(f, f_z)):
         raise SimulationError("noise: the .noise and .ac frequency grids differ")
     s_out = [d * d for d in density]
     z2 = [z * z for z in zmag]
-    par, ser = noise.fit_parts(f, s_out, z2, FIT_FROM)
-    s_par, s_ser = noise.part_spectra(f, z2, par, ser)
-    sigma_i = noise.held_sigma(par, NOISE_STEP)
-    sigma_v = noise.held_sigma(ser / C_SERIES ** 2, NOISE_STEP)
+    parallel, series = noise.fit_parts(f, s_out, z2, FIT_FROM)
+    s_parallel, s_series = noise.part_spectra(f, z2, parallel, series)
+    sigma_i = noise.held_sigma(parallel, NOISE_STEP)
+    sigma_v = noise.held_sigma(series / C_SERIES ** 2, NOISE_STEP)
     lag_s = [k * CLOCK_NS * 1e-9 for k in LAGS]
     acf_noise = noise.autocorrelation(f, s_out, lag_s)
-    vn_par = noise.integral(f, s_par) ** 0.5
-    vn_ser = noise.integral(f, s_ser) ** 0.5
-    vn_rest = max(vn * vn - vn_par ** 2 - vn_ser ** 2, 0.0) ** 0.5
+    vn_parallel = noise.integral(f, s_parallel) ** 0.5
+    vn_series = noise.integral(f, s_series) ** 0.5
+    vn_rest = max(vn * vn - vn_parallel ** 2 - vn_series ** 2, 0.0) ** 0.5
 
     # 4: calibration and hit test
     vth_set = VREF + THRESHOLD_E * QE * gain_corner
@@ -339,9 +339,9 @@ def main():
         "hits_5p9": hits_5p9, "false_hits": false_hits, "hits_22": hits_22,
         "trim_code": code, "votes": len(votes),
         "gain_corner_vfc": gain_corner * 1e-15, "gain_sample_vfc": gain_sample * 1e-15,
-        "tpeak_ns": s["tpk"], "baseline_v": s["base"], "vth_set_v": vth_set,
+        "tpeak_ns": sample_pulse["tpk"], "baseline_v": sample_pulse["base"], "vth_set_v": vth_set,
         "trip_final_v": trip_final, "trip_final_coarse_v": rough["final"],
-        "noise_rms_mv": vn * 1e3, "noise_parallel_mv": vn_par * 1e3, "noise_series_mv": vn_ser * 1e3,
+        "noise_rms_mv": vn * 1e3, "noise_parallel_mv": vn_parallel * 1e3, "noise_series_mv": vn_series * 1e3,
         "noise_unfitted_mv": vn_rest * 1e3, "noise_tran_rms_mv": noise_tran * 1e3,
         "inject_current_pa": sigma_i * 1e12, "inject_voltage_mv": sigma_v * 1e3,
         "cpu_s": cpu.ru_utime + cpu.ru_stime, "wall_s": time.time() - start,

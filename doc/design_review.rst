@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before the first circuit and again after the first cut,
-each time by reviewers who had no part in it and worked concrete cases through it. Their findings
-are R1 to R13; a second reading of the plan found cases 1 to 3. Each row gives the failing case,
+The plan was reviewed three times by reading: before the first circuit, after the first cut, and
+before the second generation (the threshold for photons, the column, the pixel tile), each time
+by reviewers who had no part in it and worked concrete cases through it. Their findings are R1 to
+R18; a second reading of the first plan found cases 1 to 3. Each row gives the failing case,
 its severity, the fix (or the reason for none) and the test or run that covers it, with what that
 run shows now. Figures are on the extracted core unless marked schematic, and come from the
 sign-off run named in README's table of results unless another run is named. An item still open
@@ -106,6 +107,51 @@ also stands in signoff/pending.
        PWL voltage and a held current (an RC-filtered source tripled the transient's CPU)
      - ``cpu_s`` per seed and the whole CI time in README: 191 s per seed on average, 2066 s for the
        whole run with the model, rtl and flow benches and three planted faults
+   * - R14
+     - Bias sent up a 256-pixel column as gate voltages leaves the far pixels 23 to 32 % short of
+       current: ~1.4 mA in a 20 um rail drops ~13 mV over 25.6 mm
+     - high
+     - the column's bank sends currents into diodes in each pixel or group; rails sized or fed
+       from both ends for <= ~3.5 mV
+     - closed by the column step, not this one: the four-pixel transistor column at the column's
+       far end prints its stage currents against a pixel at the foot, at three corners
+   * - R15
+     - Flattening the gain against leakage with more Cpz clips X: ~63 units for +-3 %, G(0 nA)
+       26 to 36 % higher, X at 1.05 to 1.11 V for 6100 e at ss_cold against 0.94 V
+     - high
+     - the cause cured instead: the CSA left ~13 % of the charge on IN at the peak at 0 nA, which
+       Mf returns inside the shaping only at 1 nA; Cf of two units halves it, and 38 balance units
+       of Mf's device give OUT's own capacitance a conductance in Mf's ratio; N = 56, C2 33 fF
+       (Second generation: gain against leakage, in the failures note)
+     - ``gain_leakage_change`` (own row, +-3 %) at 3 corners: -0.59 / -0.11 / -1.26 %;
+       ``gain_change_mismatch`` over 20 seeds at tt within +-3 %; G(0 nA) 0.371 / 0.431 / 0.301
+       V/fC; X's headroom for 6100 e at ss_cold 0.18 V (undershoot bench)
+   * - R16
+     - A 100 um tile is tight once the logic is counted: ~43 flops and the tables' arithmetic
+       give 3,800 to 5,800 um2 of logic, 9,200 to 10,200 um2 before column lines and bump
+     - medium
+     - an area budget per block; the hit counter also counts the votes; followpin rails only
+     - closed by the column step, not this one: the stock flow on the pixel logic prints its die
+       area; the placed tile's DRC, LVS and size
+   * - R17
+     - A 40 ns disc made fast with current breaks the power row: 1.0 to 1.6 uA more at r = 0.8
+       on 0.1 pF, 9.1 to 10.2 uW at tt
+     - high
+     - cross/diode ratio 0.5 on long first-stage loads, the gain in a second cross-coupled stage
+       and a current comparator, no systematic offset, neutralising capacitors for the pair's
+       state-dependent load on SHO; the trim DAC's LSB rescaled (13 diode units)
+     - ``disc_time_constant`` (own row, <= 60 ns) at 3 corners from the disc bench, which also
+       prints the disc's current (734 / 681 / 802 nA); ``pulse_excess`` (own row, within 30 e):
+       +1.5 / -24.8 / +27.8 e; ``analog_power_budget`` 8.59 uW at tt against 8.5 uW (pending; the
+       9 uW row is met)
+   * - R18
+     - A test pulse's fast return edge lifts OUT ~75 mV above IN, cuts Mf and Mpz off, and only
+       IPA clears it in 50 to 100 us, with the baseline 32 to 64 e low
+     - medium
+     - the photon's polarity on the fast edge, the return on a ramp of >= 0.7 ms, counting
+       gated off meanwhile
+     - closed by the column step, not this one: a test-pulse bench at 0 nA with a pulse train at
+       its intended rate prints OUT - IN and the baseline before each rising edge
    * - case 1
      - After a supply ramp IN charges from picoamps; a test of SHO alone passes with a dead
        preamplifier
@@ -123,38 +169,3 @@ also stands in signoff/pending.
      - medium
      - the restorer carries all of Rf's DC current
      - loops bench at 0 and 1 nA, the worse printed: 64.8 / 62.8 / 69.2 deg, extracted; 56.9 deg at the crossing ff 1.26 V -20 C (pending)
-   * - R14
-     - Bias sent up a 256-pixel column as gate voltages leaves the far pixels 23 to 32 % short of
-       current: ~1.4 mA in a 20 um rail drops ~13 mV over 25.6 mm
-     - high
-     - the column's bank sends currents into diodes in each pixel or group; rails sized or fed
-       from both ends for <= ~3.5 mV
-     - closed by the column step, not this one: the four-pixel transistor column at the column's
-       far end prints its stage currents against a pixel at the foot, at three corners
-   * - R15
-     - Flattening the gain against leakage with more Cpz clips X: ~63 units for +-3 %, G(0 nA)
-       26 to 36 % higher, X at 1.05 to 1.11 V for 6100 e at ss_cold against 0.94 V
-     - high
-     - PZ_FIX
-     - PZ_RUN
-   * - R16
-     - A 100 um tile is tight once the logic is counted: ~43 flops and the tables' arithmetic
-       give 3,800 to 5,800 um2 of logic, 9,200 to 10,200 um2 before column lines and bump
-     - medium
-     - an area budget per block; the hit counter also counts the votes; followpin rails only
-     - closed by the column step, not this one: the stock flow on the pixel logic prints its die
-       area; the placed tile's DRC, LVS and size
-   * - R17
-     - A 40 ns disc made fast with current breaks the power row: 1.0 to 1.6 uA more at r = 0.8
-       on 0.1 pF, 9.1 to 10.2 uW at tt
-     - high
-     - DISC_FIX
-     - DISC_RUN
-   * - R18
-     - A test pulse's fast return edge lifts OUT ~75 mV above IN, cuts Mf and Mpz off, and only
-       IPA clears it in 50 to 100 us, with the baseline 32 to 64 e low
-     - medium
-     - the photon's polarity on the fast edge, the return on a ramp of >= 0.7 ms, counting
-       gated off meanwhile
-     - closed by the column step, not this one: a test-pulse bench at 0 nA with a pulse train at
-       its intended rate prints OUT - IN and the baseline before each rising edge

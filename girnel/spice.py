@@ -64,7 +64,25 @@ def run(folder, name, text, minutes=30):
     if done.returncode != 0 or bad:
         first = bad[0] if bad else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({first}); see {path.with_suffix('.log')}")
+    check_initial_solutions(log, name)
     return log
+
+
+def check_initial_solutions(log, name):
+    """Every transient must start from a powered operating point. Where Newton, gmin and source
+    stepping all fail, ngspice can report the transient fallback as finished and still start the
+    transient from zero, with no error: VDD then reads 0 in the initial solution's table."""
+    tables = log.split("Initial Transient Solution")[1:]
+    for number, table in enumerate(tables, 1):
+        row = re.search(r"^vdd\s+(\S+)\s*$", table.split("No. of Data Rows")[0], re.M | re.I)
+        if not row:
+            raise SimulationError(f"{name}: initial solution {number} has no vdd row")
+        try:
+            vdd = float(row.group(1))
+        except ValueError:
+            raise SimulationError(f"{name}: initial solution {number}: vdd = {row.group(1)!r}") from None
+        if abs(vdd) < 0.1:
+            raise SimulationError(f"{name}: the operating point failed, transient {number} starts from vdd = {vdd:g} V")
 
 
 # The startup deck's solver settings, for a second try of a deck that ngspice could not solve.

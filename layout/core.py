@@ -1,10 +1,6 @@
-# Girnel drawn core: preamp (CSA with the translinear pole-zero block) and shaper, IHP SG13G2.
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
-# Writes build/layout/preamp.gds, build/layout/shaper.gds and build/layout/well.inc (Rf's n-well).
-# Devices are the kit's PCells (nmos, pmos, cmim, rhigh, ntap1, ptap1), one instance per schematic
-# unit; wiring is straight straps: M1 to the S/D strips, M2 along each column of units, M3 tracks
-# in a channel, M4 drops from a column's end to its track. Units that share a gate are stacked in a
-# column, their gate polys overlap into one sheet, contacted at one end.
+# Straight straps only: M1 to the S/D strips, M2 along each column of units, M3 tracks in a
+# channel, M4 drops from a column's end to its track. Units that share a gate are stacked in a
+# column, their gate polys overlapping into one sheet contacted at one end.
 import os
 import pya
 

@@ -2,7 +2,7 @@
 # Outside CI; the table lands in build/crossings/spec/table.md.
 
 CROSSINGS_CONFIG  := crossings/crossings.toml
-CROSSINGS_BENCHES := pulse undershoot baseline loops power startup
+CROSSINGS_BENCHES := pulse undershoot baseline loops power startup pulse_threshold disc
 CROSSINGS_CORNERS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_cold_high,ss_hot_low,ff_cold_high
 CROSSINGS_JOBS    ?= 2
 

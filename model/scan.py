@@ -111,9 +111,11 @@ def main():
         before, after = scan.mean_sigma(found[corner]["before"]), scan.mean_sigma(found[corner]["after"])
         lines.append(f"| {corner} | {len(found[corner]['after'])} | {before[0]:.0f} | {before[1]:.1f} | "
                      f"{after[0]:.0f} | {after[1]:.1f} |")
+    offsets = [scan.mean_sigma(found[c]["after"])[0] - 820.0 for c in CORNERS]
     lines += ["",
-              "The mean lies above 820 e because the model's discriminator needs overdrive for a short pulse",
-              "(its 250 ns pole and 4 mV knee); the static trip that the channel bench measures has none.",
+              f"After trim the mean lies {min(offsets):+.0f} to {max(offsets):+.0f} e from the 820 e set: the model's",
+              "discriminator (a 30 ns pole, a 4 mV knee and a 150 ns delay) needs a little overdrive for a",
+              "short pulse, which the static trip that the channel bench measures does not.",
               "",
               "## S-curves",
               "",

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from girnel.spice import RERUN_OPTIONS, SimulationError, run_with_rerun  # noqa: E402
+from girnel.spice import RERUN_OPTIONS, SimulationError, check_initial_solutions, run_with_rerun  # noqa: E402
 
 
 class Runner:
@@ -53,3 +53,32 @@ def test_noise_deck_is_not_rerun():
     with pytest.raises(SimulationError):
         run_with_rerun("f", "noise", deck, runner=runner)
     assert len(runner.calls) == 1
+
+
+TABLE = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       {vdd}
+vss                                          0
+ibias                                    1.024
+
+No. of Data Rows : 11623
+"""
+
+
+def test_powered_initial_solutions_pass():
+    check_initial_solutions("Circuit: x\n" + TABLE.format(vdd="1.14") + TABLE.format(vdd="1.26"), "trip")
+    check_initial_solutions("a log with no transient", "noise")
+
+
+@pytest.mark.parametrize("log, says", [
+    (TABLE.format(vdd="1.14") + TABLE.format(vdd="0"), "transient 2 starts from vdd = 0"),
+    (TABLE.format(vdd="0") + TABLE.format(vdd="1.14"), "transient 1 starts from vdd = 0"),
+    (TABLE.replace("vdd ", "vcc ").format(vdd="1.2"), "no vdd row"),
+    (TABLE.format(vdd="one"), "vdd = 'one'"),
+])
+def test_unpowered_or_garbled_initial_solution_fails(log, says):
+    with pytest.raises(SimulationError, match=says):
+        check_initial_solutions(log, "calibration")

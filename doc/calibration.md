@@ -2,50 +2,31 @@
 
 The calibrator trims each pixel's discriminator at power-up, at zero leakage, with VTH at VREF.
 It finds the trim code at which the disc's effective threshold meets the baseline. The baseline
-noise at SHO is ~2 mV rms (30 to 43 e, about 2 trim LSB), but the disc does not see all of it: its
-first stage averages the fast series-type part away, and near its trip it sees ~1.2 mV, about
-1.1 LSB. A count at one code then resolves only ~2 LSB each way before it saturates, so the code
-must reach the count within that. We search three coarse bits with one look each, count once
-with a wide table to land within ~1 LSB, and count again with a fine table.
+noise at SHO is ~2.1 mV rms (30 to 43 e, 1.3 to 1.6 trim LSB). The second-generation disc has a
+first stage of 16 to 43 ns, so it sees nearly all of that noise, and a count at one code resolves
+only ~2 LSB each way before it saturates. We search three coarse bits with one look each, count
+once with a wide table to land within ~1 LSB, and count again with a fine table.
 
 ## Discriminator model
 
-Fitted to the whole channel on transistors (schematic, tt, noise matching the .noise spectrum
-at SHO: 2.0 mV rms, 72 % of its power series-type, autocorrelation 0.58 / 0.20 / -0.05 at 1 / 2
-/ 4 clocks). Two facts set it:
+The disc is a PMOS pair with a cross-coupled load at half the latch ratio, a second cross-coupled
+stage, a current comparator and a starved output inverter. Its first-stage pole is 29 / 16 / 43
+ns at tt / ss_cold / ff_hot, its decision takes ~150 ns for a 1 mV step past the trip and ~65 ns
+for 10 mV, and it has no hysteresis (disc bench). Neutralising capacitors keep a shaped pulse's
+trip within 30 e of the static trip (pulse_threshold bench), so the model needs no slow pole to
+stand for a short pulse's excess, as the first disc's did.
 
-- Its S-curve is narrow. With VTH held at trip + offset for 5 us and HIT sampled each clock after
-  1 us, P(HIT) falls from 1 to 0 over -3 to +3 mV with a sigma of ~1.2 mV, 0.6 of the noise at
-  SHO. The first stage's load (~170 ns) and its current-starved output average the series noise.
-- Large, brief excursions still pass as short HIT pulses. A look 4 LSB above the trip caught a
-  +4 mV excursion of SHO's noise, two clocks of HIT.
+The model (`rtl/study/calstudy_tb.sv`, and the disc of `model/channel.sv`):
 
-The model (`rtl/study/calstudy_tb.sv`):
-
-    f(t) = f + (x - f) (1 - exp(-dt / tau))     first stage, tau = disc_tau_ns = 250 ns
+    f(t) = f + (x - f) (1 - exp(-dt / tau))     first stage, tau = disc_tau_ns = 30 ns
     y    = x if |x - f| > knee, else f           overdriven pair follows the input, knee = 4 mV
-    HIT  = y(t - latency) > 0                    latency 200 ns, no hysteresis
+    HIT  = y(t - latency) > 0                    latency 150 ns, no hysteresis
 
-x is the overdrive plus the noise. The single pole stands for the first stage and the slow output
-together, so it is longer than the load's 170 ns. The knee lets a 2-sigma excursion through.
-Both are plusargs (`+disc_tau_ns`, `+disc_knee_mv`, `+latency_ns`). `+lsb_mv` converts mV at SHO to
-electrons. `make calstudy-scurve` prints the model's S-curve the way the transistors were
-measured (400 holds a point, tt):
-
-| offset (mV) | -3 | -2 | -1 | -0.5 | 0 | +0.5 | +1 | +2 | +3 |
-|---|---|---|---|---|---|---|---|---|---|
-| P(HIT), transistors, 40 samples | 1.0 | 0.9 | 0.825 | 0.675 | 0.425 | 0.55 | 0.125 | 0 | 0 |
-| P(HIT), model | 0.987 | 0.950 | 0.789 | 0.659 | 0.483 | 0.331 | 0.215 | 0.056 | 0.013 |
-| toggles of 40, transistors | 0 | 4 | 3 | 8 | 9 | 9 | 4 | 0 | 0 |
-| toggles of 40, model | 0.7 | 1.8 | 4.6 | 6.1 | 6.5 | 5.9 | 4.6 | 1.9 | 0.6 |
-
-A probit fit gives 1.24 mV, 0.61 of the noise at SHO. The same fit of the transistors' 40 samples
-gives ~1.35 mV. Their samples are correlated, so each point carries ~0.1 of noise. With the
-previous counted scheme (three looks, 56 votes, a +-4 table) the model saturates 32 % of the counts
-and leaves 18.1 e at tt, or 22.6 e with the 1.2 mV LSB that the channel shows at its trip. The
-transistors saturated 7 of 15 counts and gave 29.7 e over 9 seeds. A pure 250 ns pole with no
-knee fits them more closely (44 % saturated, 24.6 e at 1.2 mV). But it cannot pass the seed that
-erred at 4 LSB, so the knee stays.
+x is the overdrive plus the noise. All three are plusargs (`+disc_tau_ns`, `+disc_knee_mv`,
+`+latency_ns`); `+lsb_mv` converts mV at SHO to electrons. With a 30 ns pole the model's S-curve
+(`make calstudy-scurve`, tt noise, 400 holds a point) has a probit sigma of 1.82 mV, 0.97 of the
+noise at SHO, against 0.61 for the first disc's 250 ns pole. The S-curve of the transistors on
+noisy baseline was not measured for the second-generation disc.
 
 ## Scheme
 
@@ -91,8 +72,27 @@ fine pass's reach.
 ## Tables of counts
 
 Each bound is the share of votes that the disc's own distribution gives at a half-LSB offset,
-Phi((k + 1/2) / 1.1), with sigma_eff ~1.1 LSB. The RTL holds the bounds per mille (`TABLE1`,
+Phi((k + 1/2) / sigma_eff), with sigma_eff ~1.1 LSB. The RTL holds the bounds per mille (`TABLE1`,
 `TABLE2`). A step is taken when hits x 1000 >= votes x bound.
+
+With the second-generation disc the S-curve is wider in mV (1.82 mV) but the LSB is coarser too
+(1.29 to 1.59 mV), so sigma_eff lies near 1.3 LSB. We refitted the tables by running the study
+with each candidate in its TABLE1 and TABLE2 (3000 seeds per case; disc 30 ns, latency 150 ns,
+knee 4 mV; noise 35.7 / 30.4 / 43 e, untrimmed sigma 85 / 80 / 100 e, LSB 26.3 / 27.0 / 29.3 e
+at tt / ss_cold / ff_hot, 0 nA):
+
+| tables from sigma_eff (LSB) | sigma after trim, tt / ss_cold / ff_hot (e) |
+|---|---|
+| 0.7 | 16.1 / 15.2 / 18.7 |
+| 0.9 | 13.8 / 13.6 / 15.6 |
+| 1.0 | 13.0 / 13.5 / 14.6 |
+| **1.1 (kept)** | **12.8 / 13.8 / 14.3** |
+| 1.2 | 13.0 / 14.2 / 14.3 |
+| 1.31 | 13.9 / 15.5 / 14.9 |
+| 1.5 | 14.8 / 16.7 / 15.6 |
+
+Between 1.0 and 1.2 LSB the tables differ by less than the study's own scatter (~0.2 e at 3000
+seeds), and the counts round to nearly the same steps, so the bounds stay as they were.
 
 Wide pass, 16 votes (bounds 1, 12, 87, 325, 675, 913, 988, 999 per mille). With 16 votes the
 +-3 steps are never reached:
@@ -120,36 +120,37 @@ previous counted scheme (`rtl/study/calibrator_count.sv`) and the former SAR (vo
 - Disc. As above.
 - Offsets. 10,000 seeds from each corner's untrimmed spread, and 200 more at the ends of the trim
   range, 31.8 and -0.8 exactly and then evenly over 29 to 31.8 and -0.8 to 2.
-- LSB. Each corner's DAC LSB (1.037 / 1.078 / 1.047 mV) over its gain gives 18.3 / 17.2 / 22.2 e.
-  `tt_0na_lsb1p2` takes 1.2 mV (21.2 e), as the channel shows at the trip.
+- LSB. Each corner's DAC LSB (1.389 / 1.586 / 1.291 mV, disc bench) over its gain (0.371 /
+  0.431 / 0.301 V/fC, pulse bench) gives 23.4 / 23.0 / 26.8 e.
+- Untrimmed spread. 78 / 70 / 96 e: the first disc's spread in mV with the second disc's larger
+  offset (4.06 against 3.56 mV), over the new gain. The channel bench measures it over 20 seeds.
 
 Every seed has its own random stream, so a seed can be rerun alone (`+first=N +seeds=N+1`). The
 whole study takes ~75 s on one core.
 
 ## Results
 
-Made with `make calstudy` (10,000 seeds per case, seed base 1). Sigma is over all seeds, including
-those whose offset lies beyond the trim range. "In range" leaves those out. The worst seed is
-given as e (seed index).
+Made with `make calstudy` (10,000 seeds per case, seed base 1), on the cases above. Sigma is over
+all seeds; with the second-generation LSB no seed's offset lies beyond the trim range, so every
+seed is in range. The worst seed is given as e (seed index).
 
-| case | noise (e) | sigma (e) | in range (e) | worst (e) | worst in range (e) | clamps | previous scheme sigma (e) | previous worst (e) | previous counts saturated | former SAR sigma (e) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 0 nA | 35.7 | 12.4 | 12.1 | 114.5 (582) | 55.3 | 114 | 18.1 | 114.5 (582) | 32 % | 30.0 |
-| ss_cold, 0 nA | 30.4 | 12.0 | 11.5 | 117.4 (582) | 48.5 | 139 | 18.2 | 117.4 (582) | 36 % | 27.1 |
-| ff_hot, 0 nA | 43.0 | 14.6 | 14.3 | 125.5 (582) | 63.9 | 90 | 21.7 | 125.5 (582) | 32 % | 36.0 |
-| tt, 1 nA | 69.8 | 29.2 | 29.1 | 146.9 (9782) | 146.9 | 64 | 36.9 | 183.5 (9782) | 10 % | 51.0 |
-| ss_cold, 1 nA | 73.7 | 32.2 | 32.1 | 138.1 (9782) | 138.1 | 69 | 40.4 | 172.5 (9782) | 8 % | 52.1 |
-| ff_hot, 1 nA | 68.7 | 26.6 | 26.5 | 125.5 (582) | 110.6 | 63 | 32.8 | 155.0 (9399) | 14 % | 52.7 |
-| tt, 0 nA, LSB 1.2 mV | 35.7 | 13.9 | 13.8 | 68.1 (582) | 56.4 | 25 | 22.6 | 90.1 (497) | 34 % | 30.6 |
-| tt, 0 nA, parallel only | 35.7 | 17.6 | 17.4 | 114.5 (582) | 73.9 | 117 | 20.4 | 114.5 (582) | 36 % | 34.6 |
-| ss_cold, 0 nA, parallel only | 30.4 | 15.8 | 15.5 | 117.4 (582) | 64.6 | 149 | 19.1 | 117.4 (582) | 38 % | 30.5 |
-| ff_hot, 0 nA, parallel only | 43.0 | 21.1 | 20.9 | 125.5 (582) | 92.0 | 96 | 24.8 | 125.5 (582) | 35 % | 41.9 |
+| case | noise (e) | sigma (e) | worst (e) | clamps | previous scheme sigma (e) | previous worst (e) | previous counts saturated | former SAR sigma (e) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0 nA | 35.6 | 12.4 | 50.3 (8418) | 0 | 13.4 | 65.6 (2322) | 11 % | 24.4 |
+| ss_cold, 0 nA | 30.5 | 12.0 | 47.1 (4672) | 0 | 15.2 | 69.9 (3954) | 12 % | 21.2 |
+| ff_hot, 0 nA | 42.5 | 14.4 | 52.9 (7613) | 0 | 15.0 | 77.5 (3591) | 10 % | 28.9 |
+| tt, 1 nA | 77.9 | 32.1 | 135.2 (9979) | 0 | 39.3 | 172.3 (8629) | 7 % | 53.4 |
+| ss_cold, 1 nA | 81.6 | 34.5 | 143.6 (1817) | 0 | 42.2 | 191.6 (8629) | 7 % | 56.2 |
+| ff_hot, 1 nA | 75.9 | 29.5 | 144.5 (8629) | 0 | 35.1 | 171.3 (8629) | 7 % | 52.2 |
+| tt, 0 nA, parallel only | 35.6 | 18.3 | 76.8 (6168) | 0 | 18.8 | 86.7 (1118) | 17 % | 25.9 |
+| ss_cold, 0 nA, parallel only | 30.5 | 17.2 | 77.0 (6168) | 0 | 20.3 | 81.8 (1118) | 19 % | 22.4 |
+| ff_hot, 0 nA, parallel only | 42.5 | 21.1 | 86.6 (6168) | 0 | 21.3 | 102.7 (1118) | 16 % | 30.5 |
 
-The worst seed at 0 nA (582) needs a code beyond 31, so its residual belongs to the trim range.
-The calibrator's own worst is the in-range column. In every case DONE rose on clock 80 for every
-seed and the code held until reset. No counter disagreed with its shadow count, the seed needing
-31.8 ended at 31 and no end-of-range seed wrapped (worst 1.6 LSB from the nearest end). The mean
-residual is within 0.2 e of zero.
+In every case DONE rose on clock 80 for every seed and the code held until reset. No counter
+disagreed with its shadow count, the seed needing 31.8 ended at 31 and no end-of-range seed
+wrapped (worst 3.7 LSB from the nearest end, at 1 nA). The mean residual is within 0.5 e of zero.
+The threshold is calibrated at 0 nA; the 1 nA rows are the spread that a pixel calibrated with
+the 1 nA noise would keep.
 
 ## Logic bench
 
@@ -177,25 +178,29 @@ things, two at a time.
 - The study above, at 10,000 seeds, for the six 0 and 1 nA cases. Its trimmed sigma is printed as
   `sigma_<case>_e`.
 
-The bound of 4 LSB comes from the study. The worst residual in range at 0 nA is 3.0 LSB with the
-measured noise (55.3 e over 18.3 e, tt) and 4.1 LSB with parallel-only noise (92.0 e over 22.2 e,
-ff_hot). Rounding the ideal adds at most half an LSB, so a calibrator that works as the study
-found ends no more than 4 codes from the ideal.
+The bound of 4 LSB comes from the study. With the first disc the worst residual in range at
+0 nA was 3.0 LSB with the measured noise and 4.1 LSB with parallel-only noise; with the second
+disc it is 2.3 and 3.3 LSB (52.9 e over 23.4 e at tt to 86.6 e over 26.8 e at ff_hot). Rounding
+the ideal adds at most half an LSB, so a calibrator that works as the study found ends no more
+than 4 codes from the ideal. The bench keeps the first disc's untrimmed spread of 111 e, wider
+than the second disc's, so the ends of the range are well exercised.
 
-Made with `signoff sim signoff/girnel.toml rtl --corner tt` (10,000 seeds, 92 s from a clean
-tree):
+Made with `make rtl-bench` on the second-generation model (model/params refitted by
+`make model-params`, trim LSB 1.39 mV, disc pole 30 ns, delay 150 ns; 10,000 seeds, 108 s of CPU
+for the bench):
 
 | figure | value |
 |---|---|
 | failures (late / hold / code / end / reset) | 0 (0 / 0 / 0 / 0 / 0) |
-| seeds, reset mid-search, ideal beyond the range | 10,000, 3333, 36 |
+| seeds, reset mid-search, ideal beyond the range | 10,000, 3333, 4 |
 | cycles, worst of all calibrations | 80 |
-| worst code - ideal (LSB) | 3 |
+| worst code - ideal (LSB) | 2 |
 | reset_x | 0 |
-| sigma at tt / ss_cold / ff_hot, 0 nA (e) | 12.4 / 12.0 / 14.6 |
-| sigma at tt / ss_cold / ff_hot, 1 nA (e) | 29.2 / 32.2 / 26.6 |
+| sigma at tt / ss_cold / ff_hot, 0 nA (e) | 12.4 / 12.0 / 14.4 |
+| sigma at tt / ss_cold / ff_hot, 1 nA (e) | 32.1 / 34.5 / 29.5 |
 
-The codes lie 0 / 1 / 2 / 3 LSB from the ideal in 5597 / 4146 / 252 / 5 seeds. A first version
+With the first disc's model (trim LSB 1.04 mV, 250 ns pole) the same bench placed the codes 0 /
+1 / 2 / 3 LSB from the ideal in 5597 / 4146 / 252 / 5 seeds. A first version
 of the end check held every seed whose rounded ideal lay beyond the range, and seed 3710 failed
 it: it needs -0.61, so its ideal was code 0, but it ended at code 1. The 32 votes at code 0 caught
 25 hits, so the fine pass stepped +1; over those 3.2 us the noise at SHO averaged about +0.4 mV,
@@ -204,7 +209,8 @@ so the end check now holds seeds a whole LSB or more past the end, and seeds nea
 4 LSB bound like the rest (seed 3710 is 1.6 LSB from its ideal).
 
 A planted fault (the counted passes step the code against the count, tests/faults/step_sign.patch)
-gave 1985 failures at 3000 seeds: 1973 codes beyond the bound and 12 ends.
+gave 1985 failures at 3000 seeds with the first disc's model: 1973 codes beyond the bound and 12
+ends. The sign-off's fault run on the second-generation model is in README's results.
 
 ## Gain mismatch
 
@@ -270,17 +276,13 @@ series-parallel array of four units (still 5 fF) would halve its share.
 
 ## Open points
 
-- Decision noise at the worst corner is 14.6 e (ff_hot, 0 nA), above the 12 e line of the
-  budget; tt and ss_cold are at 12.4 and 12.0 e. The 20 e bar holds in the study only as far as
-  the fitted disc holds, and the transistors have yet to confirm it.
-- The model's disc toggles less than the transistors at the trip (6.5 against 9 of 40), so its
-  output is somewhat slower than the real one. With a pure 250 ns pole (`+disc_knee_mv=100`,
-  3000 seeds) this scheme gives 12.6 / 12.3 / 14.6 e, and 13.9 e at the 1.2 mV LSB. The previous
-  scheme gives 19.3 / 18.9 / 23.1 e with 43 to 47 % of its counts saturated, so the choice of
-  scheme holds under either model.
+- Decision noise at the worst corner is 14.4 e (ff_hot, 0 nA), above the 12 e line of the
+  budget. The faster disc sees nearly all of the baseline noise, and the LSB that the trim range
+  needs (15 LSB >= 4 sigma of the untrimmed spread) is coarser than the first disc's, so the two
+  nearly cancel: 12.5 / 12.0 / 14.4 e against 12.4 / 12.0 / 14.6 e before.
 - The tables are the disc's inverse distribution, not fitted to the offsets that the passes
   actually leave (`+fit_table=1` for the fine pass, `+fit_table=2` for the wide one).
-- Parallel-only noise, as a white current at IN gives, costs 3 to 6 e. The bench's injected
+- Parallel-only noise, as a white current at IN gives, costs 5 to 7 e. The bench's injected
   spectrum decides which row applies; today it is the series-type one.
 - The count needs the noise as its dither. With no noise every count is 0 or full, so the
   wide pass steps 4 LSB and the fine pass 2 LSB.

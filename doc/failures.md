@@ -46,6 +46,16 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   (1.6 LSB from its ideal) and failed. A count at the end of the range resolves no better than
   elsewhere. Fix: the end check holds seeds a whole LSB or more past the range; the rest meet the
   4 LSB bound (Calibration of the discriminator threshold, Logic bench).
+- **An analog copy of a strobe slowed the calibration transient.** The calibrator's VOTE strobe
+  went through a dac_bridge into 20 fF only so that the bench could count the votes; its two
+  edges a clock added breakpoints and Newton iterations, 12 % of the transient's CPU (tt, first
+  9 us of calibration, 104.5 s against 91.7 s). Fix: VOTE stays a digital node, written by
+  ngspice's eprvcd and read by girnel/vcd.py, with tests.
+- **A mismatch sample of ss_cold with no operating point.** With the first-generation channel,
+  the baseline deck's .dc sweep of sample 2 stopped before 1 nA and its noise deck printed 3.4 e.
+  With the second-generation front end both samples converge (shift 0.14 mV, ENC at 0 nA 30.3
+  and 30.6 e; `signoff sim signoff/girnel.toml baseline noise --corner ss_cold --samples 2`); the
+  cause was not isolated before the circuit changed.
 
 ## Blocks (first cut)
 
