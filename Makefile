@@ -95,12 +95,12 @@ model-params: layout
 
 # SCANS
 # Untrimmed spread of each corner, sigma of pretrim_e over 20 seeds (channel bench, extracted core,
-# clean-clone CI run of commit 6e8b5b1).
+# clean-clone CI run of commit cefd404).
 SCAN_SEEDS  ?= 100
 SCAN_TRIALS ?= 10
-scan_spread_tt      := 80
-scan_spread_ss_cold := 74
-scan_spread_ff_hot  := 97
+scan_spread_tt      := 98
+scan_spread_ss_cold := 95
+scan_spread_ff_hot  := 111
 
 # the binaries are kept between scans
 .SECONDARY: $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/Vscan_tb)

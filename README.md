@@ -18,10 +18,12 @@ discriminator so that every pixel counts 5.9 keV photons (1640 e) at one global 
           | Cpz=N*Cf  OUT->SHI  |--->|                                        |
           +---------------------+    +----------------------------------------+
                                               SHO |  VTH (global)
-                                          +-------v----v------+
-                 TRIM[4:0] --> [trimdac]->| disc: PMOS pair,  |--> HIT
-                    ^                     | cross-coupled load|
-                    |                     +-------------------+
+                                          +-------v----v-------+
+                 TRIM[4:0] --> [trimdac]->| disc: PMOS pair,   |--> HIT
+                    ^                     | loads at half the  |
+                    |                     | latch ratio, second|
+                    |                     | stage, comparator  |
+                    |                     +--------------------+
               [calibrator, SV] <-- HIT (2-flop synchroniser); CLK 10 MHz, RST_N, DONE
 ```
 
@@ -32,154 +34,115 @@ the leakage's N-fold DC copy is absorbed by the baseline restorer.
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make check`: `signoff run` on
-signoff/core.toml, then on signoff/girnel.toml) on a clean clone of commit eea8250, with an empty
-HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives),
-ff_hot (ff, 1.26 V, 70 C, bcs passives). Every channel bench simulates the preamp and shaper from
-their extraction (Magic, capacitance only) and the bias bank, discriminator and trim DAC from
-their schematics with junction areas and estimated wire loads. Noise is a .noise estimate. The
-datasheet (Girnel pixel channel) gives the same figures with their minimum, typical and maximum.
+The figures below come from one run of `.ci/run` (`make check`: the project's tests, then
+`signoff run` on signoff/core.toml and on signoff/girnel.toml) on a clean clone of commit
+cefd404, with an empty HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V,
+-20 C, wcs passives), ff_hot (ff, 1.26 V, 70 C, bcs passives). Every channel bench simulates the
+preamp and shaper from their extraction (Magic, capacitance only) and the bias bank,
+discriminator and trim DAC from their schematics with junction areas and estimated wire loads.
+Noise is a .noise estimate. The datasheet (Girnel pixel channel) gives every other figure, with
+its minimum, typical and maximum, and the model beside the transistors.
 
-### The drawn core (signoff/core.toml, extracted preamp and shaper): SIGNOFF PASS
+### The drawn core (signoff/core.toml): SIGNOFF PASS
 
-DRC zero and an LVS match on both cells; preamp 6,039 um2, shaper 23,307 um2. Run:
-`signoff run signoff/core.toml -j 1` on the circuits of commit 59cc23c (the first run of eea8250
-gave 0.330 / 0.371 / 0.272 V/fC before the gain was made flat against leakage).
+DRC zero and an LVS match on both cells; preamp 6,039 um2, shaper 24,690 um2.
 
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| core gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.350 | 0.399 | 0.288 |
-| core peaking time (150 to 450 ns) | 281 | 326 | 231 |
-| the same gain with Rf's n-well on X (design review R10, own row) | 0.344 | 0.396 | 0.281 |
-| the same peaking time with the n-well | 321 | 371 | 266 |
+| core gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.367 | 0.425 | 0.298 |
+| core peaking time (150 to 450 ns) | 291 | 336 | 241 |
+| the same gain with Rf's n-well on X (design review R10, own row) | 0.363 | 0.423 | 0.293 |
+| the same peaking time with the n-well | 326 | 376 | 271 |
 
-### The channel (signoff/girnel.toml)
+### The channel (signoff/girnel.toml): SIGNOFF OPEN
 
 The source column says what was simulated: the extracted core (E), the calibrator's RTL in logic
 simulation (RTL), the routed calibrator (flow), or the real-number model against E (M vs E).
+Rows marked "own" hold the second generation's budgets; the rest are locked.
 
-| row (locked limit) | tt | ss_cold | ff_hot | source | bench |
+| row (limit) | tt | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|
-| gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.330 | 0.371 | 0.272 | E | pulse |
-| peaking time (150 to 450 ns) | 266 | 311 | 221 | E | pulse |
-| undershoot after 6100 e, 0 nA (< 5 %) | 0.59 | 0.63 | 0.68 | E | undershoot |
-| undershoot after 6100 e, 1 nA (< 5 %) | 1.24 | 0.67 | 3.04 | E | undershoot |
-| integrator output X: headroom to VDD - 0.2 V, 6100 e at 0 / 1 nA (design review R2) | 0.36 / 0.25 V | 0.22 / 0.09 V | 0.50 / 0.42 V | E | undershoot |
-| baseline shift, 0 to 1 nA (< 20 mV) | 0.14 | 0.13 | 0.18 | E | baseline |
-| CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 86.4 | 86.8 | 83.9 | E | loops |
-| integrator phase margin (>= 60 deg) | 100.6 | 101.0 | 98.5 | E | loops |
-| restorer phase margin (>= 60 deg) | 64.8 | 62.8 | 69.2 | E | loops |
-| start-up: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 264 | 258 | 165 | E | startup |
-| analog power at idle (< 9 uW, tt) | 7.65 uW | | | E | power |
+| gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.367 | 0.425 | 0.298 | E | pulse |
+| peaking time (150 to 450 ns) | 291 | 336 | 241 | E | pulse |
+| gain change, 0 to 1 nA (own, +-3 %) | -0.51 % | -0.02 % | -1.15 % | E | pulse |
+| gain change over 20 mismatch seeds (own, +-3 %) | -2.18 to +2.03 % | | | E | pulse |
+| undershoot after 6100 e, 0 nA (< 5 %) | 0.79 | 0.63 | 0.60 | E | undershoot |
+| undershoot after 6100 e, 1 nA (< 5 %) | 1.25 | 0.91 | 1.03 | E | undershoot |
+| baseline shift, 0 to 1 nA (< 20 mV) | 0.15 | 0.15 | 0.20 | E | baseline |
+| CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 111.0 | 110.6 | 107.4 | E | loops |
+| integrator phase margin (>= 60 deg) | 104.1 | 107.3 | 98.8 | E | loops |
+| restorer phase margin (>= 60 deg) | 63.3 | 61.1 | 67.6 | E | loops |
+| start-up: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 272 | 266 | 202 | E | startup |
+| analog power at idle (< 9 uW, tt) | 8.58 uW | | | E | power |
+| the same against the budget (own, <= 8.5 uW) | 8.58 uW: **not met** | | | E | power |
+| disc first-stage time constant (own, <= 60 ns) | 28.3 | 15.8 | 41.6 | E | disc |
+| short pulse's first hit less the static trip (own, within 30 e) | +1.5 e | -24.8 e | +27.8 e | E | pulse_threshold |
 | calibration cycles, every seed (<= 80) | 80 | 80 | 80 | E | channel |
-| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 15.8 e | 17.7 e | 20.7 e: **not met** | E | channel |
-| threshold spread before trim, sigma of 20 seeds (printed) | 80 e | 74 e | 97 e | E | channel |
+| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 16.9 e | 16.4 e | 21.6 e: **not met** | E | channel |
+| the same with margin (own, <= 15 e) | 16.9 e: **not met** | 16.4 e: **not met** | 21.6 e: **not met** | E | channel |
+| gain mismatch, sigma/mean of 20 seeds (own, <= 0.8 %) | 1.21 %: **not met** | 1.19 %: **not met** | 1.43 %: **not met** | E | channel |
+| threshold spread before trim, sigma of 20 seeds (printed) | 98 e | 95 e | 111 e | E | channel |
 | hits for one 1640 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
 | hits in 5 us of baseline, every seed (0) | 0 | 0 | 0 | E | channel |
 | hits for one 6100 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
-| ENC at 0 nA, a .noise estimate | 35.1 e | 30.0 e | 42.1 e | E | noise |
-| ENC at 1 nA, a .noise estimate (stretch: < 100 e) | 71.0 e | 74.6 e | 69.6 e | E | noise |
-| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %, own row, design review R5) | 1.37 | | | E | ratio |
-| Mpz : N x Mf current ratio error, sigma of those seeds (printed) | 3.5 % | | | E | ratio |
-| model peak error at 1000, 3000, 5000 e, 0 and 1 nA, worst (< 5 %) | 0.86 % | 0.94 % | 1.47 % | M vs E | model |
+| ENC at 1 nA, a .noise estimate (stretch: < 100 e) | 78.2 e | 82.1 e | 76.0 e | E | noise |
+| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %, own row, design review R5) | 2.18 | | | E | ratio |
+| model peak error at 1000, 3000, 5000 e, 0 and 1 nA, worst (< 5 %) | 0.43 % | 0.37 % | 0.39 % | M vs E | model |
 | calibrator bench failures, 10,000 seeds, a third reset mid-search (0) | 0 | | | RTL | rtl |
 | unknown outputs after reset, Icarus (0) | 0 | | | RTL | rtl |
 | detailed-route violations (0) | 0 | | | flow | flow |
 | worst slack at 10 MHz, 5 % derate, slow / fast Liberty (>= 0 ns) | 0.568 / 0.176 ns | | | flow | flow |
 
-### Gain against leakage (second generation)
+The planted faults are caught: on the core, a layout slip that straps a third unit of the
+Mf/Mpz array to FB (LVS); on the channel, Cpz of 2N units of Cf (gain row), Rf's n-well tied to
+VSS (undershoot row; the model's gain and shape move with it) and a calibrator whose counted passes
+step against the count (calibrator bench). The three channel faults took 208 s.
 
-The pole-zero block was changed so that the gain no longer rises with the sensor's leakage: Cf is
-two MIM units (10 fF) and Cpz is N of them with N = 56, 38 balance units of Mf's device sit on
-OUT with their drains on VDD, and C2 is 33 fF (doc/failures.md, Second generation: gain against
-leakage, gives the mechanism). The figures below are for the circuits of commit 59cc23c, from
-`signoff sim signoff/girnel.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 1` on the
-extracted preamp and shaper; the rest of this section's tables still hold the run of eea8250.
+What failed stands in signoff/pending with its reason and best figure: the trimmed spread at
+ff_hot (21.6 e against 20 e; its gain term alone is 11.8 e), the gain mismatch, the same spread
+held to 15 e, and the power budget of the faster disc. The list also holds the trim range, which
+covers 3.1 to 3.3 sigma of the untrimmed spread above the mean code instead of 4, the CI time,
+the restorer's margin at one crossing, the n-well capacitance that no extraction carries (a
+`tool:` row, with the core's own rows standing in), and the parts of the column and the pixel
+tile that are not built yet.
 
-| figure | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|
-| gain, 1640 e, 0 nA (V/fC) | 0.350 | 0.399 | 0.288 | pulse |
-| gain, 1640 e, 1 nA (V/fC) | 0.350 | 0.401 | 0.285 | pulse |
-| gain change, 0 to 1 nA (+-3 %) | -0.13 % | +0.46 % | -1.08 % | pulse |
-| gain change over 20 mismatch seeds | -2.0 to +2.3 % (sigma 1.16 %) | | | pulse, `--samples 20` |
-| peaking time, 0 / 1 nA (ns) | 281 / 301 | 326 / 351 | 231 / 251 | pulse |
-| undershoot after 6100 e, 0 / 1 nA (%) | 0.62 / 0.66 | 0.65 / 0.77 | 0.61 / 0.62 | undershoot |
-| X's headroom to VDD - 0.2 V, 6100 e, 0 / 1 nA (V) | 0.351 / 0.349 | 0.217 / 0.212 | 0.487 / 0.489 | undershoot |
-| baseline shift, 0 to 1 nA (mV) | 0.15 | 0.14 | 0.20 | baseline |
-| phase margin, CSA / integrator / restorer (deg) | 110.8 / 109.0 / 64.5 | 110.0 / 114.3 / 62.3 | 108.2 / 103.0 / 69.0 | loops |
-| start-up (us) | 264 | 258 | 165 | startup |
-| analog power (uW) | 7.65 | 7.00 | 8.66 | power |
-| ENC at 0 / 1 nA, a .noise estimate (e) | 35.8 / 78.5 | 30.6 / 82.7 | 42.9 / 76.2 | noise |
-| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %) | 0.89 % | | | ratio, `--samples 20 -j 2` |
-| Mpz : N x Mf current ratio error, sigma of those seeds | 4.7 % | | | ratio |
-
-`make strays` prints the extracted capacitances that set the ratio: Cf 9.40 fF drawn with 0.39 fF
-of IN and FB wiring to OUT beside it, Cpz 526.3 fF drawn with 14.05 fF of OUT to SHI wiring, so
-Cpz/Cf is 56 drawn and 55.2 extracted against Mpz/Mf = 56. The preamp grew from 3,512 to
-6,039 um2. ENC at 1 nA rose from ~71 to ~79 e, and the model's parameters (model/params) and the
-channel bench's figures (spread, threshold at 1 nA) are not rerun on these circuits yet.
-The planted fault of the gain row now draws Cpz as 2N Cf (224 units); on a copy of the project
-with it applied, the pulse bench gives 0.511 / 0.606 / 0.405 V/fC (tt / ss_cold / ff_hot), so the
-gain row catches it at two corners (pulse runs, not the sign-off's own fault run). The full
-`signoff run signoff/girnel.toml` was not run on these circuits.
-
-The model beside the extracted core. In the E columns, gain and peaking time at 1 nA come from
-the model bench's transistor runs (`make model-params` at commit cb2ed01, the same fit the
-sign-off makes), and the rest from the run above. The M columns come from the fitted model in
-Icarus (model, not transistors):
-
-| figure | tt E | tt M | ss_cold E | ss_cold M | ff_hot E | ff_hot M |
-|---|---|---|---|---|---|---|
-| gain, 1640 e, 0 nA (V/fC) | 0.330 | 0.329 | 0.371 | 0.370 | 0.272 | 0.272 |
-| gain, 1640 e, 1 nA (V/fC) | 0.392 | 0.390 | 0.441 | 0.440 | 0.320 | 0.316 |
-| peaking time, 0 nA (ns) | 266 | 268 | 311 | 310 | 221 | 222 |
-| peaking time, 1 nA (ns) | 291 | 268 | 326 | 310 | 251 | 220 |
-| undershoot after 6100 e, 0 / 1 nA (%) | 0.59 / 1.24 | 0.56 / 1.37 | 0.63 / 0.67 | 0.60 / 0.75 | 0.68 / 3.04 | 0.64 / 3.10 |
-| ENC at 0 / 1 nA (e) | 35.1 / 71.0 | 34.3 / 70.7 | 30.0 / 74.6 | 29.4 / 74.5 | 42.1 / 69.6 | 41.0 / 69.1 |
-
-The model keeps the zero-leakage pulse shape at 1 nA, and its noise leaves out what .noise finds
-below 30 kHz (the restorer's own band), so its ENC reads ~2 % low.
-
-Both configurations' planted faults are caught: on the core, a layout slip that straps a third
-unit of the Mf/Mpz array to FB (LVS); on the channel, Cpz of 2N units of Cf (gain row), Rf's n-well tied to VSS (undershoot
-row; the model's gain and shape move with it) and a calibrator whose counted passes step against
-the count (calibrator bench, 6616 failures).
-
-The run ends SIGNOFF PASS on core.toml and SIGNOFF OPEN on girnel.toml: every item that failed
-stands in signoff/pending, and the only row that failed is the trimmed spread at ff_hot (20.7 e
-against 20 e, after six recorded attempts). The list also holds the restorer's phase margin at one
-crossing (56.9 deg at ff 1.26 V -20 C; Corner crossings), a baseline and a noise run of one
-ss_cold mismatch sample outside CI, and the n-well capacitance that no extraction carries (a
-`tool:` row, with the core's own rows above standing in).
-
-The calibrator's statistics over 10,000 seeds per case, from the study on the RTL (printed by the
-rtl bench), are in Calibration of the discriminator threshold: 12.4 / 12.0 / 14.6 e at 0 nA and
-29.2 / 32.2 / 26.6 e at 1 nA (tt / ss_cold / ff_hot).
-
-CPU time: one channel seed (two gain runs, .noise, the 22 us calibration transient with d_cosim,
-two coarse ramps and an 8-step bisection) took 191 s of CPU on average in that run (195 / 207 /
-175 s at tt / ss_cold / ff_hot, 284 s at most), with all 8 cores busy. The channel's spec checks,
-with the model, rtl and flow benches beside them, took 1873 s, the three planted faults 142 s,
-and the whole CI run 2066 s (34 minutes) on 8 cores.
+CPU time: one channel seed (two gain runs, .noise, the 21 us calibration transient with d_cosim,
+two coarse ramps and a 5-step bisection) took 188 s of CPU on average (192 / 203 / 170 s at tt /
+ss_cold / ff_hot, 324 s at most, a seed whose calibration ran twice), with all 8 cores busy. The
+channel's spec checks, with the model, rtl and flow benches beside them, took 1910 s, the three
+planted faults 208 s, and the whole CI run 2199 s (37 minutes) on 8 cores,
+against the 30 minutes aimed at; a machine half as fast needs about twice that, inside the
+120 minutes allowed.
 
 ## Commands
 
     make sim CORNER=ss TEMP=-20   # the main job: the whole channel on transistors, calibrator in
-                                  # d_cosim; prints gain, peaking time, baseline, trim code, hits
+                                  # d_cosim; ends with a table of gain, peaking time, baseline,
+                                  # trim code, cycles and hits, and the netlists it simulated
     make check                    # the tests: the project's own tests, then the whole sign-off
                                   # run (what CI runs; `make test` alone runs the quick part)
 
-Also `make noise` (ENC from .noise, an estimate), `make mc SEEDS=20 CORNER=tt` (thresholds over
-mismatch seeds, before and after trim), `make layout drc lvs pex` (the drawn core: GDS from the
-kit's PCells under build/layout, then the sign-off's DRC, LVS and extraction), `make calstudy`
-(the calibrator RTL against a noisy discriminator model, 10,000 seeds per case), `make rtl-bench`
-(the calibrator's self-checking bench on the channel model, its reset test in Icarus and the
-study's figures), `make flow` (the calibrator through the kit's stock OpenROAD flow at 10 MHz,
-timed at the slow and fast corners), `make model-params` (the real-number model fitted at the
-three corners, kept in model/params), `make scan` (S-curves and count rate through the model,
-written to Scans of the channel model), `make datasheet-plots` (pulse shapes, ENC against
-leakage and the supply step) and `make crossings` (the short benches at the crossings of the
-ranges). The last four run outside CI, and their results are recorded in doc/.
+Every target that simulates the channel builds what it needs first (the drawn core's GDS, and the
+calibrator's d_cosim library). Also `make noise` (ENC from .noise, an estimate), `make mc SEEDS=20
+CORNER=tt` (each seed's threshold before and after trim, its gain term and the code's residual,
+the mean code and the range left on each side), `make layout drc lvs pex` (the drawn core: GDS
+from the kit's PCells under build/layout, then the sign-off's DRC, LVS and extraction),
+`make strays` (the extracted Cf and Cpz beside their wiring strays and the ratio they set),
+`make mismatch-groups` (the gain's mismatch with one group of devices varying at a time),
+`make calstudy` (the calibrator RTL against a noisy discriminator model, 10,000 seeds per case),
+`make rtl-bench` (the calibrator's self-checking bench on the channel model, its reset test in
+Icarus and the study's figures), `make flow` (the calibrator through the kit's stock OpenROAD flow
+at 10 MHz, timed at the slow and fast corners), `make model-params` (the real-number model fitted
+at the three corners, kept in model/params), `make scan` (S-curves and count rate through the
+model, written to Scans of the channel model), `make datasheet-plots` (ENC against leakage, the
+supply step and the short-pulse threshold on transistors, and the datasheet's plots) and
+`make crossings` (the short benches at the crossings of the ranges). The last four run outside
+CI, and their results are recorded in doc/.
+
+CPU measured with all 8 cores busy in the run above (seconds of CPU per run): the channel bench
+188 per seed; pulse about 19 per corner, pulse_threshold about 100, disc 48. Outside CI, `make sim` takes about 3.5 minutes, `make mc SEEDS=20` about 10 minutes on 8
+cores, `make model-params` 6 minutes, `make calstudy` 75 s and `make crossings` about 20 minutes
+on two cores.
 
 The project needs `signoff`, the sign-off tool installed on this machine (with ngspice 45 with
 d_cosim, Verilator and the IHP SG13G2 kit under $PDK_ROOT). `make check` ends with its verdict:
@@ -188,7 +151,7 @@ list of open items, signoff/pending, which the run prints.
 
 ## Layout of the project
 
-- `cells/`: one block a file, hand-written SPICE with the reason for each size beside the device
+- `cells/`: one block per file, hand-written SPICE with the reason for each size beside the device
   (`bias`, `preamp`, `shaper`, `disc`, `trimdac`), and `channel.spice`, the level above.
 - `layout/`: `core.py`, the KLayout script that draws `preamp` and `shaper` from the kit's
   PCells, and `png.py`, which renders doc/img/preamp.png and doc/img/shaper.png.
@@ -201,15 +164,18 @@ list of open items, signoff/pending, which the run prints.
 - `flow/`: `calibrator.sh`, the calibrator through the stock OpenROAD flow, with its
   configuration and SDC.
 - `benches/`: plain ngspice decks (pulse, undershoot, baseline, loops, startup, power, noise,
-  ratio, core, and the datasheet's enc_leakage and supply_step), the bench fixture, `channel.py`,
-  the calibration bench, and `model.py`, the model's fit and its agreement; `benches/blocks/`:
-  each block's own deck.
+  ratio, core, disc, pulse_threshold, and the datasheet's enc_leakage and supply_step), the bench
+  fixture, `channel.py`,
+  the calibration bench, `model.py`, the model's fit and its agreement, and `mismatch_groups.py`;
+  `benches/blocks/`: each block's own deck.
 - `girnel/`: the measurements the benches make (hits, trip points, cycles, the noise split and
   autocorrelations, the model's fits, the scans' thresholds and dead time), with tests in
-  `tests/`.
+  `tests/`; `girnel/sim_table.py` prints make sim's table, `girnel/mc_table.py` make mc's list.
+- `mk/`: the make fragments of the cosim library, the calibrator's study and logic benches and
+  the crossings.
 - `signoff/`: the configurations (`girnel.toml`, `core.toml`), the locked limits (unchanged
   copies) and `pending`, the open items. `crossings/`: the crossings' configuration.
-- `doc/`: `datasheet.md`, `design_review.rst` (the review table, R1 to R13 and cases 1 to 3),
+- `doc/`: `datasheet.md`, `design_review.rst` (the review table, R1 to R18 and cases 1 to 3),
   `calibration.md`, `crossings.md`, `scan.md` (written by `make scan`), `failures.md` (design
   failures met, with cause and fix, and the attempts on the trimmed spread), and the plots.
 - `tests/`: the project's own tests; `tests/cases/` holds inputs written here, `tests/faults/` the
