@@ -26,37 +26,43 @@ also stands in signoff/pending.
      - calibration at zero leakage; a coarse SAR with one look per bit, then two counted passes,
        16 votes with a +-4 table and 32 with +-2 (Calibration of the discriminator threshold)
      - ``trimmed_spread`` at 3 corners x 20 seeds; the channel bench prints ``votes`` and
-       ``vote_gap_clk``; sigma after trim 15.8 / 17.7 / 20.7 e (ff_hot misses, pending); 51 votes, counted ones one clock apart; at 1 nA the threshold set for 820 e lies at 690 to 697 e and the study's trimmed sigma with the 1 nA noise is 26.6 to 32.2 e (Girnel pixel channel, Electrical characteristics)
+       ``vote_gap_clk``; sigma after trim 16.9 / 16.4 / 21.6 e (ff_hot misses, pending); 51 votes, counted ones one
+       clock apart; with the gain flat against leakage a threshold set at 0 nA holds at 1 nA within
+       10 e, and the study's trimmed sigma with the 1 nA noise is 29.4 to 34.4 e
    * - R2
      - X, not SHO, limits the swing: 6100 e at ss_cold clips X near VDD - 0.2 V
      - medium
      - X in the swing plan, VREF 0.27 V
      - undershoot bench prints ``x_headroom_v`` and ``x_headroom_1n_v`` at every corner and at
-       the crossings; the ``function`` row; X keeps at least 0.09 V at ss_cold with 1 nA on the extraction and 0.19 V at every crossing (Corner crossings); one hit for 6100 e at every corner
+       the crossings; the ``function`` row; X keeps at least 0.18 V at ss_cold at 0 and 1 nA on
+       the extraction (Corner crossings for the crossings); one hit for 6100 e at every corner
    * - R3
      - Gain and peaking time computed for three equal poles put ff_hot near the 150 ns floor
      - medium
      - tau1 ~ tau2 with the CSA's pole counted
      - ``gain`` and ``peaking_time`` rows (pulse bench) and ``core_gain``,
-       ``core_peaking_time`` (core bench), on the extracted core; extracted core 0.330 / 0.371 / 0.272 V/fC and 266 / 311 / 221 ns (tt / ss_cold / ff_hot); the channel's rows in Girnel, Results
+       ``core_peaking_time`` (core bench), on the extracted core; 0.367 / 0.425 / 0.298 V/fC and
+       291 / 336 / 241 ns (tt / ss_cold / ff_hot); the channel's rows in Girnel, Results
    * - R4
      - Start-up can't settle in 500 us without help (restorer slew, kHz loop, VGF behind pA)
      - high
      - buffered VGF, IPA boost and a fast restorer while FAST is high, ended by a timer
-     - ``startup`` row at every corner (264 / 258 / 165 us) and at the six crossings
+     - ``startup`` row at every corner (272 / 266 / 202 us) and at the six crossings
        (Corner crossings)
    * - R5
      - Mf:Mpz mismatch of ~10 % for small devices moves the gain at 1 nA and the undershoot
      - medium
-     - Mf 10 um2 in two units, Mpz 100 such units in common centroid, dummies at the ends
+     - Mf 10 um2 in two units, Mpz 2N = 112 such units in common centroid, dummies at the ends
      - row ``undershoot_1n_mismatch`` (bench ``ratio``, 20 seeds at tt, every seed under 5 %) with
-       ``ratio_err_pct`` printed per seed; every seed under 5 % (worst 1.37 %), ratio sigma 3.5 %
+       ``ratio_err_pct`` printed per seed; every seed under 5 % (worst 2.18 %), ratio error from
+       -7.2 to +9.9 %
    * - R6
      - The disc's hysteresis and its mismatch are never trimmed
      - medium
-     - no hysteresis (cross/diode ratio 0.8); trip points approached from above
-     - disc block deck, 0 mV DC hysteresis at 3 corners; ``thr_e`` from VTH falling (coarse ramp,
-       then bisection)
+     - no hysteresis (cross/diode ratio 0.5 in both cross-coupled stages); trip points
+       approached from above
+     - disc bench, ``hyst_mv`` 0 at 3 corners; ``thr_e`` from VTH falling (coarse ramp, then
+       bisection)
    * - R7
      - The bench leakage is noiseless in .noise, so ENC at 1 nA reads ~25 % low
      - medium
@@ -67,8 +73,9 @@ also stands in signoff/pending.
      - medium
      - each seed from its operating point; clock and noise only in the run's window; trip by a
        coarse ramp and a bisection
-     - ``cpu_s`` per seed and the whole CI time in README: 191 s per seed on average, 2066 s for the
-       whole run with the model, rtl and flow benches and three planted faults
+     - ``cpu_s`` per seed and the whole CI time in README: 188 s per seed on average, 2199 s for the
+       whole run with the model, rtl and flow benches and three planted faults (above the 30
+       minutes aimed at; pending ``ci-time``)
    * - R9
      - Counted votes are correlated, so the window, not the count, sets the accuracy; the
        bench's white current made the noise look more correlated than it is
@@ -77,9 +84,9 @@ also stands in signoff/pending.
        current into IN) and a series part (seeded voltage through 2 fF into IN); votes one a
        clock over the longest window
      - channel bench prints the autocorrelation at 1, 2, 4 clocks from .noise and from the
-       transient (tt, mean of 20 seeds: 0.64 / 0.26 / -0.03 and 0.64 / 0.24 / -0.14); ``make calstudy``, 10,000
-       seeds, with the measured series share and a disc model fitted to its S-curve under that
-       noise: 12.4 / 12.0 / 14.6 e at 0 nA
+       transient (tt, mean of 20 seeds: 0.67 / 0.31 / -0.05 and 0.74 / 0.23 / -0.11); ``make
+       calstudy``, 10,000 seeds, with the measured series share and the second-generation disc's
+       model: 12.3 / 11.8 / 14.3 e at 0 nA
    * - R10
      - Rf's n-well (~126 fF drawn) loads X and no extraction sees it
      - high
@@ -90,8 +97,9 @@ also stands in signoff/pending.
      - 0.1 fF from IN to OUT is 2 % of gain, and Cpz/Cf no longer equals Mpz/Mf
      - medium
      - Cf at the edge of the Cpz array, FB leaving it directly, shielded from OUT
-     - extracted FB-OUT capacitance; ``gain`` and ``undershoot_1n`` on the extracted core;
-       FB-OUT 0.20 fF extracted (about 4 % of gain; 0.18 fF is Cf's own top-plate exit)
+     - ``make strays``: Cf 9.40 fF drawn with 0.39 fF of IN and FB wiring to OUT, Cpz 526.3 fF
+       with 14.05 fF of OUT to SHI wiring, so Cpz/Cf is 56 drawn and 55.2 extracted against
+       Mpz/Mf = 56; ``gain`` and ``undershoot_1n`` on the extracted core
    * - R12
      - The counted step and the counters run out of range (a seed needing 31.8 wraps to 0;
        4-bit counters hold 23 votes as 7)
@@ -105,8 +113,8 @@ also stands in signoff/pending.
      - medium
      - trip points by a short bisection, ``pretrim_e`` from the coarse ramp alone; noise as a
        PWL voltage and a held current (an RC-filtered source tripled the transient's CPU)
-     - ``cpu_s`` per seed and the whole CI time in README: 191 s per seed on average, 2066 s for the
-       whole run with the model, rtl and flow benches and three planted faults
+     - ``cpu_s`` per seed and the whole CI time in README: 188 s per seed, 2199 s for the whole
+       run (pending ``ci-time``); VOTE read from a VCD file, a shorter hit test and bisection
    * - R14
      - Bias sent up a 256-pixel column as gate voltages leaves the far pixels 23 to 32 % short of
        current: ~1.4 mA in a 20 um rail drops ~13 mV over 25.6 mm
@@ -123,9 +131,9 @@ also stands in signoff/pending.
        Mf returns inside the shaping only at 1 nA; Cf of two units halves it, and 38 balance units
        of Mf's device give OUT's own capacitance a conductance in Mf's ratio; N = 56, C2 33 fF
        (Second generation: gain against leakage, in the failures note)
-     - ``gain_leakage_change`` (own row, +-3 %) at 3 corners: -0.59 / -0.11 / -1.26 %;
-       ``gain_change_mismatch`` over 20 seeds at tt within +-3 %; G(0 nA) 0.371 / 0.431 / 0.301
-       V/fC; X's headroom for 6100 e at ss_cold 0.18 V (undershoot bench)
+     - ``gain_leakage_change`` (own row, +-3 %) at 3 corners: -0.51 / -0.02 / -1.15 %;
+       ``gain_change_mismatch`` over 20 seeds at tt: -2.18 to +2.03 %; G(0 nA) 0.367 / 0.425 /
+       0.298 V/fC; X's headroom for 6100 e at ss_cold 0.18 V (undershoot bench)
    * - R16
      - A 100 um tile is tight once the logic is counted: ~43 flops and the tables' arithmetic
        give 3,800 to 5,800 um2 of logic, 9,200 to 10,200 um2 before column lines and bump
@@ -140,10 +148,10 @@ also stands in signoff/pending.
      - cross/diode ratio 0.5 on long first-stage loads, the gain in a second cross-coupled stage
        and a current comparator, no systematic offset, neutralising capacitors for the pair's
        state-dependent load on SHO; the trim DAC's LSB rescaled (13 diode units)
-     - ``disc_time_constant`` (own row, <= 60 ns) at 3 corners from the disc bench, which also
-       prints the disc's current (734 / 681 / 802 nA); ``pulse_excess`` (own row, within 30 e):
-       +1.5 / -24.8 / +27.8 e; ``analog_power_budget`` 8.59 uW at tt against 8.5 uW (pending; the
-       9 uW row is met)
+     - ``disc_time_constant`` (own row, <= 60 ns): 28.3 / 15.8 / 41.6 ns from the disc bench,
+       which also prints the disc's current (734 / 681 / 802 nA); ``pulse_excess`` (own row,
+       within 30 e): +1.5 / -24.8 / +27.8 e; ``analog_power_budget`` 8.58 uW at tt against 8.5 uW
+       (pending; the 9 uW row is met)
    * - R18
      - A test pulse's fast return edge lifts OUT ~75 mV above IN, cuts Mf and Mpz off, and only
        IPA clears it in 50 to 100 us, with the baseline 32 to 64 e low

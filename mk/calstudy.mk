@@ -21,19 +21,18 @@ CALSTUDY_DISC ?= +disc_tau_ns=30 +disc_knee_mv=4 +latency_ns=150
 # corner's gain (0.371 / 0.431 / 0.301 V/fC, pulse bench), series share of the power at 0 nA
 # from the channel bench's fit of the .noise density at SHO (0.69 / 0.66 / 0.71), and at 1 nA the
 # same series part over the 1 nA noise; all on the extracted core, nominal runs at each corner.
-# The untrimmed sigma is the first disc's spread in mV with the new disc's larger offset (4.06
-# against 3.56 mV), over the new gain; the channel bench measures it over 20 seeds. The
-# parallel-only cases show what the series share is worth.
+# The untrimmed sigma is the channel bench's over 20 seeds (clean-clone CI run of commit cefd404).
+# The parallel-only cases show what the series share is worth.
 CALSTUDY_CASES := \
-  tt_0na:35.6:78:23.4:0.69:1.389 \
-  ss_cold_0na:30.5:70:23.0:0.66:1.586 \
-  ff_hot_0na:42.5:96:26.8:0.71:1.291 \
-  tt_1na:77.9:78:23.4:0.15:1.389 \
-  ss_cold_1na:81.6:70:23.0:0.09:1.586 \
-  ff_hot_1na:75.9:96:26.8:0.22:1.291 \
-  tt_0na_parallel_only:35.6:78:23.4:0:1.389 \
-  ss_cold_0na_parallel_only:30.5:70:23.0:0:1.586 \
-  ff_hot_0na_parallel_only:42.5:96:26.8:0:1.291
+  tt_0na:35.6:98:23.4:0.69:1.389 \
+  ss_cold_0na:30.5:95:23.0:0.66:1.586 \
+  ff_hot_0na:42.5:111:26.8:0.71:1.291 \
+  tt_1na:77.9:98:23.4:0.15:1.389 \
+  ss_cold_1na:81.6:95:23.0:0.09:1.586 \
+  ff_hot_1na:75.9:111:26.8:0.22:1.291 \
+  tt_0na_parallel_only:35.6:98:23.4:0:1.389 \
+  ss_cold_0na_parallel_only:30.5:95:23.0:0:1.586 \
+  ff_hot_0na_parallel_only:42.5:111:26.8:0:1.291
 
 .PHONY: calstudy calstudy-build calstudy-scurve
 calstudy-build: $(CALSTUDY_BIN)
@@ -54,5 +53,5 @@ calstudy: $(CALSTUDY_BIN)
 	done
 
 calstudy-scurve: $(CALSTUDY_BIN)
-	@$(CALSTUDY_BIN) +case=tt_0na_scurve +noise_e=35.6 +spread_e=78 +lsb_e=23.4 +series=0.69 +lsb_mv=1.389 \
+	@$(CALSTUDY_BIN) +case=tt_0na_scurve +noise_e=35.6 +spread_e=98 +lsb_e=23.4 +series=0.69 +lsb_mv=1.389 \
 	  $(CALSTUDY_DISC) +seeds=2 +ends=0 +scurve=400 | grep -E '^(case|scurve|disc|noise|rho)'

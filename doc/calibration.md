@@ -122,8 +122,8 @@ previous counted scheme (`rtl/study/calibrator_count.sv`) and the former SAR (vo
   range, 31.8 and -0.8 exactly and then evenly over 29 to 31.8 and -0.8 to 2.
 - LSB. Each corner's DAC LSB (1.389 / 1.586 / 1.291 mV, disc bench) over its gain (0.371 /
   0.431 / 0.301 V/fC, pulse bench) gives 23.4 / 23.0 / 26.8 e.
-- Untrimmed spread. 78 / 70 / 96 e: the first disc's spread in mV with the second disc's larger
-  offset (4.06 against 3.56 mV), over the new gain. The channel bench measures it over 20 seeds.
+- Untrimmed spread. 98 / 95 / 111 e, the channel bench's over 20 seeds (clean-clone CI run of
+  commit cefd404).
 
 Every seed has its own random stream, so a seed can be rerun alone (`+first=N +seeds=N+1`). The
 whole study takes ~75 s on one core.
@@ -136,15 +136,15 @@ seed is in range. The worst seed is given as e (seed index).
 
 | case | noise (e) | sigma (e) | worst (e) | clamps | previous scheme sigma (e) | previous worst (e) | previous counts saturated | former SAR sigma (e) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 nA | 35.6 | 12.4 | 50.3 (8418) | 0 | 13.4 | 65.6 (2322) | 11 % | 24.4 |
-| ss_cold, 0 nA | 30.5 | 12.0 | 47.1 (4672) | 0 | 15.2 | 69.9 (3954) | 12 % | 21.2 |
-| ff_hot, 0 nA | 42.5 | 14.4 | 52.9 (7613) | 0 | 15.0 | 77.5 (3591) | 10 % | 28.9 |
-| tt, 1 nA | 77.9 | 32.1 | 135.2 (9979) | 0 | 39.3 | 172.3 (8629) | 7 % | 53.4 |
-| ss_cold, 1 nA | 81.6 | 34.5 | 143.6 (1817) | 0 | 42.2 | 191.6 (8629) | 7 % | 56.2 |
-| ff_hot, 1 nA | 75.9 | 29.5 | 144.5 (8629) | 0 | 35.1 | 171.3 (8629) | 7 % | 52.2 |
-| tt, 0 nA, parallel only | 35.6 | 18.3 | 76.8 (6168) | 0 | 18.8 | 86.7 (1118) | 17 % | 25.9 |
-| ss_cold, 0 nA, parallel only | 30.5 | 17.2 | 77.0 (6168) | 0 | 20.3 | 81.8 (1118) | 19 % | 22.4 |
-| ff_hot, 0 nA, parallel only | 42.5 | 21.1 | 86.6 (6168) | 0 | 21.3 | 102.7 (1118) | 16 % | 30.5 |
+| tt, 0 nA | 35.6 | 12.3 | 51.1 (8987) | 0 | 13.6 | 70.4 (2322) | 11 % | 24.1 |
+| ss_cold, 0 nA | 30.5 | 11.8 | 44.2 (5610) | 0 | 15.6 | 68.8 (2322) | 14 % | 20.9 |
+| ff_hot, 0 nA | 42.5 | 14.3 | 59.4 (8987) | 0 | 15.1 | 80.3 (2322) | 10 % | 28.7 |
+| tt, 1 nA | 77.9 | 31.9 | 133.8 (9979) | 0 | 39.3 | 180.5 (1817) | 7 % | 53.4 |
+| ss_cold, 1 nA | 81.6 | 34.4 | 160.5 (3824) | 0 | 42.3 | 194.4 (8629) | 7 % | 55.9 |
+| ff_hot, 1 nA | 75.9 | 29.4 | 146.1 (8629) | 0 | 35.1 | 172.9 (8629) | 7 % | 52.7 |
+| tt, 0 nA, parallel only | 35.6 | 18.3 | 73.4 (2745) | 0 | 18.9 | 79.8 (7371) | 16 % | 25.7 |
+| ss_cold, 0 nA, parallel only | 30.5 | 17.1 | 72.8 (2745) | 0 | 20.4 | 82.1 (195) | 19 % | 22.4 |
+| ff_hot, 0 nA, parallel only | 42.5 | 21.3 | 84.7 (2745) | 0 | 21.4 | 89.7 (7371) | 15 % | 30.4 |
 
 In every case DONE rose on clock 80 for every seed and the code held until reset. No counter
 disagreed with its shadow count, the seed needing 31.8 ended at 31 and no end-of-range seed
@@ -180,7 +180,7 @@ things, two at a time.
 
 The bound of 4 LSB comes from the study. With the first disc the worst residual in range at
 0 nA was 3.0 LSB with the measured noise and 4.1 LSB with parallel-only noise; with the second
-disc it is 2.3 and 3.3 LSB (52.9 e over 23.4 e at tt to 86.6 e over 26.8 e at ff_hot). Rounding
+disc it is 2.2 and 3.2 LSB (59.4 e over 26.8 e at ff_hot; 72.8 e over 23.0 e at ss_cold). Rounding
 the ideal adds at most half an LSB, so a calibrator that works as the study found ends no more
 than 4 codes from the ideal. The bench keeps the first disc's untrimmed spread of 111 e, wider
 than the second disc's, so the ends of the range are well exercised.
@@ -196,8 +196,8 @@ for the bench):
 | cycles, worst of all calibrations | 80 |
 | worst code - ideal (LSB) | 2 |
 | reset_x | 0 |
-| sigma at tt / ss_cold / ff_hot, 0 nA (e) | 12.4 / 12.0 / 14.4 |
-| sigma at tt / ss_cold / ff_hot, 1 nA (e) | 32.1 / 34.5 / 29.5 |
+| sigma at tt / ss_cold / ff_hot, 0 nA (e) | 12.3 / 11.8 / 14.3 |
+| sigma at tt / ss_cold / ff_hot, 1 nA (e) | 31.9 / 34.4 / 29.4 |
 
 With the first disc's model (trim LSB 1.04 mV, 250 ns pole) the same bench placed the codes 0 /
 1 / 2 / 3 LSB from the ideal in 5597 / 4146 / 252 / 5 seeds. A first version
@@ -274,12 +274,20 @@ The cure helps little at ff_hot, where the sink already had more VDS. The target
 stacked master shifts every copy's current, so it is left for the next cut. Cf as a
 series-parallel array of four units (still 5 fF) would halve its share.
 
+On the extracted second-generation channel (N = 56, two Cf units, the faster disc) the channel
+bench's 20 seeds give sigma(G)/G = 1.21 / 1.19 / 1.43 % at tt / ss_cold / ff_hot (clean-clone CI
+run of commit cefd404), so the cure above did not carry over whole. The group runs were made
+before the pole-zero change and were not repeated on it. The NMOS master is the next lever: a
+master with more area at its unit density needs more bench current, and the gain's 0.29 % per 1 %
+of bias current could be cut where it comes from, the CSA's rise and the integrator's finite
+gain. It stands in signoff/pending.
+
 ## Open points
 
-- Decision noise at the worst corner is 14.4 e (ff_hot, 0 nA), above the 12 e line of the
+- Decision noise at the worst corner is 14.3 e (ff_hot, 0 nA), above the 12 e line of the
   budget. The faster disc sees nearly all of the baseline noise, and the LSB that the trim range
   needs (15 LSB >= 4 sigma of the untrimmed spread) is coarser than the first disc's, so the two
-  nearly cancel: 12.5 / 12.0 / 14.4 e against 12.4 / 12.0 / 14.6 e before.
+  nearly cancel: 12.3 / 11.8 / 14.3 e against 12.4 / 12.0 / 14.6 e before.
 - The tables are the disc's inverse distribution, not fitted to the offsets that the passes
   actually leave (`+fit_table=1` for the fine pass, `+fit_table=2` for the wide one).
 - Parallel-only noise, as a white current at IN gives, costs 5 to 7 e. The bench's injected

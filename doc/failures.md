@@ -311,6 +311,7 @@ corner, with noise injected at IN from the corner's 0 nA .noise.
 | 6 | disc model fitted to the S-curve; two counted passes, 16 votes (+-4) then 32 (+-2) | 14.4 e | 15.1 e (17 seeds) | 17.1 e | `signoff run signoff/girnel.toml` on commit 0cfc5a1, extracted core; at ss_cold 3 seeds found no valid operating point (listed as girnel-extracted) |
 | 6, schematic | the same calibrator, channel on the schematic | 14.4 e | 23.1 e (19 seeds) | 26.8 e | `make check` on a clean clone of commit dbc7d00 |
 | 6, extracted channel | the same calibrator; restorer with Cint 3 pF and its risers beside the transistors | 15.8 e | 17.7 e | 20.7 e | `.ci/run` on a clean clone of commit 6e8b5b1 |
+| 7 | second generation: the faster disc with a coarser LSB (1.29 to 1.59 mV), the gain flat with leakage, the integrator's cascode at the master's density | 16.9 e | 16.4 e | 21.6 e | `.ci/run` on a clean clone of commit cefd404 |
 
 Attempts 1 to 4 were limited by the calibrator's use of its cycles: one look a bit errs whenever a
 seed lies within ~2 LSB of an upper decision level. Attempt 5 showed that a count saturates
@@ -318,6 +319,12 @@ beyond ~2 LSB because the disc averages the fast series noise. Attempt 6 meets t
 extracted core, but on the schematic a few seeds at ss_cold and ff_hot end 45 to 60 e above the
 others. With every channel bench on the extraction and the restorer's new Cint it misses at
 ff_hot only (20.7 e; its seeds lie from 781 to 862 e, no outlier), and the row stays open there.
+Attempt 7 splits each seed's threshold into the gain term, 820 e x (G_corner / G_seed - 1), and the
+code's residual: 10.0 / 9.7 / 11.8 e and 12.2 / 11.1 / 13.7 e at tt / ss_cold / ff_hot. The
+residual is close to the study's 12.3 / 11.8 / 14.3 e, so the calibrator does what the study
+predicts, and the miss at ff_hot is the gain mismatch (1.43 % there on the extracted channel).
+The next lever is the bias bank's NMOS master (Gain mismatch, in Calibration of the discriminator
+threshold).
 
 ## Second generation: discriminator
 
