@@ -113,9 +113,10 @@ def main():
                      f"{after[0]:.0f} | {after[1]:.1f} |")
     offsets = [scan.mean_sigma(found[c]["after"])[0] - 820.0 for c in CORNERS]
     lines += ["",
-              f"After trim the mean lies {min(offsets):+.0f} to {max(offsets):+.0f} e from the 820 e set: the model's",
-              "discriminator (a 30 ns pole, a 4 mV knee and a 150 ns delay) needs a little overdrive for a",
-              "short pulse, which the static trip that the channel bench measures does not.",
+              f"After trim the mean lies {min(offsets):+.0f} to {max(offsets):+.0f} e from the 820 e set. On the",
+              "transistors a short pulse trips within 30 e of the static trip (pulse_threshold bench), so the",
+              "model does not reproduce the channel here. A 5 ns disc pole in place of 30 ns leaves the mean",
+              "where it is (tt, 20 seeds), so the cause lies elsewhere in the model and is not isolated yet.",
               "",
               "## S-curves",
               "",

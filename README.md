@@ -147,7 +147,8 @@ on two cores.
 The project needs `signoff`, the sign-off tool installed on this machine (with ngspice 45 with
 d_cosim, Verilator and the IHP SG13G2 kit under $PDK_ROOT). `make check` ends with its verdict:
 only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means every item that failed is on the
-list of open items, signoff/pending, which the run prints.
+list of open items, signoff/pending, which the run prints. The tests need pytest and NumPy
+(.ci/run installs them); `make datasheet-plots` and `make scan` also need Matplotlib.
 
 ## Layout of the project
 

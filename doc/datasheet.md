@@ -103,8 +103,9 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
 | hits | one 1640 e or one 6100 e photon; 5 us of baseline | 1; 0 | 1; 0 | 1; 0 | hits | E, every seed |
 | largest supply step with no false hit | 10 ns edge, downward (worst) | 2.29 | 2.30 | 2.32 | mV | E, sweep |
 | supply step response | downward / upward, per mV | 353 / 17.6 | 356 / 21.1 | 357 / 23.0 | e | E, sweep |
-| dead time, paralyzable fit | 5.9 keV, threshold 820 e | @DT@ | ns | M |
-| S-curve 50 % point after trim | VTH at 820 e, mean of 100 seeds | @SC@ | e | M |
+| dead time, paralyzable fit | 5.9 keV, threshold 820 e | 499 | 685 | 791 | ns | M |
+| HIT width | 5.9 keV / 22 keV | 386 / 666 | 461 / 805 | 561 / 970 | ns | M |
+| S-curve 50 % point after trim | VTH at 820 e, mean of 100 seeds | 907 | 919 | 933 | e | M (the model misses the transistors here; see the notes) |
 | core area | preamp 6,039 um2 and shaper 24,690 um2 | | 30,729 | | um2 | drawn core (make layout) |
 
 Notes on the table:
@@ -118,6 +119,9 @@ Notes on the table:
 - A pulse as short as the shaper's trips within 30 e of the static trip. The disc's input
   capacitors XCN and XCP offset the pair's extra load on SHO near balance; the margin is thin at
   ss_cold and ff_hot.
+- The model's S-curves after trim centre 87 to 113 e above the 820 e set, while on the
+  transistors a short pulse trips within 30 e of the static trip. The model does not reproduce
+  the channel there yet (Scans of the channel model; an open item).
 - The trim range covers 3.1 to 3.3 sigma of the untrimmed spread above the mean code (16.7 to
   17.5) and 3.9 to 4.1 below it, short of the 4 sigma planned (an open item).
 
@@ -155,8 +159,8 @@ Counted share at the trimmed code and the 820 e threshold (model, Poisson arriva
 
 | photon rate (1/s) | 1e5 | 3e5 | 1e6 | 3e6 | 1e7 |
 |---|---|---|---|---|---|
-| 5.9 keV, tt | 0.954 | 0.881 | 0.446 | 0.192 | 0.053 |
-| 22 keV, tt | 0.935 | 0.801 | 0.596 | 0.230 | 0.057 |
+| 5.9 keV, tt | 0.954 | 0.873 | 0.422 | 0.181 | 0.052 |
+| 22 keV, tt | 0.931 | 0.799 | 0.582 | 0.220 | 0.054 |
 
 The full table at the three corners is in Scans of the channel model.
 
