@@ -12,10 +12,11 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rhigh"}
 # DEVICE GROUPS
 # Each is a list of (subcircuit, instance) patterns; together they cover every kit device once.
 GROUPS = {
-    "Cf": [("preamp", r"XCF")],
+    "Cf": [("preamp", r"XCF\d*")],
     "Cpz": [("preamp", r"XCPZ\d+")],
     "Mf": [("preamp", r"XMF\d+")],
     "Mpz and dummies": [("preamp", r"XMPZ\d+|XMD\d+")],
+    "balance units": [("preamp", r"XMB\d+")],
     "CSA input and cascodes": [("preamp", r"XMIN\d+|XMCP\d+|XMCN\d+")],
     "CSA sink": [("preamp", r"XMSN\d+")],
     "integrator amplifier": [("shaper_amp", r".*")],
