@@ -176,4 +176,5 @@ also stands in signoff/pending.
      - The restorer's phase margin had no leakage condition
      - medium
      - the restorer carries all of Rf's DC current
-     - loops bench at 0 and 1 nA, the worse printed: 64.8 / 62.8 / 69.2 deg, extracted; 56.9 deg at the crossing ff 1.26 V -20 C (pending)
+     - loops bench at 0 and 1 nA, the worse printed: 63.3 / 61.1 / 67.6 deg, extracted; 55.4 and
+       58.7 deg at the crossings ff and ss, 1.26 V, -20 C (pending)

@@ -25,26 +25,33 @@ at the six corners, two simulations at a time, and leaves its table in
 `build/crossings/spec/table.md`. It takes about 19 minutes on two cores, most of it in the
 six 2 ms start-up transients.
 
-## Results with the drawn core
+## Results of the second generation
 
-This is the configuration as it stands, with the preamp and shaper simulated from their
-extraction (restorer risers beside the transistor rows, Cint 3 pF, the operating point's
-fallback a 500 us power-up transient; `make crossings` on the working tree after commit 8de5ed2,
-with one simulation at a time). Phase margins are the worse of 0 and 1 nA.
+The second-generation channel (N = 56 with two Cf units and balance units, the integrator's
+cascode at the master's density, the faster neutralised disc), preamp and shaper simulated from
+their extraction: `make crossings CROSSINGS_JOBS=4` on the circuits of commit cefd404. Phase
+margins are the worse of 0 and 1 nA.
 
 | figure (bar) | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ss_cold_high | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|---|---|
-| gain, V/fC (0.25 to 0.5) | 0.271 | 0.318 | 0.333 | 0.377 | 0.319 | 0.335 |
-| peaking time, ns (150 to 450) | 221 | 226 | 301 | 311 | 306 | 226 |
-| undershoot 0 nA, % (< 5) | 0.55 | 0.49 | 0.76 | 0.70 | 0.45 | 0.90 |
-| undershoot 1 nA, % (< 5) | 3.09 | 1.70 | 1.07 | 0.72 | 1.07 | 1.68 |
-| X headroom 0 / 1 nA, V (>= 0) | 0.38 / 0.30 | 0.32 / 0.19 | 0.41 / 0.32 | 0.33 / 0.20 | 0.31 / 0.22 | 0.40 / 0.30 |
-| baseline shift, mV (< 20) | 0.19 | 0.11 | 0.19 | 0.11 | 0.18 | 0.09 |
-| CSA phase margin, deg (>= 60) | 84.1 | 82.5 | 89.6 | 86.3 | 90.3 | 81.6 |
-| integrator phase margin, deg (>= 60) | 97.7 | 97.9 | 102.9 | 100.8 | 104.0 | 97.0 |
-| restorer phase margin, deg (>= 60) | 70.4 | 66.2 | 65.1 | 60.5 | 70.4 | **56.9** |
-| start-up, us (<= 500) | 172 | 201 | 215 | 268 | 330 | 177 |
-| analog power, uW (printed) | 7.67 | 7.13 | 8.34 | 7.85 | 7.13 | 8.28 |
+| gain, V/fC (0.25 to 0.5) | 0.299 | 0.363 | 0.364 | 0.427 | 0.358 | 0.368 |
+| gain change 0 to 1 nA, % (+-3) | -0.87 | +0.17 | -0.70 | -0.32 | -0.90 | +0.02 |
+| peaking time, ns (150 to 450) | 241 | 246 | 331 | 336 | 336 | 241 |
+| undershoot 0 nA, % (< 5) | 0.55 | 0.50 | 0.87 | 0.71 | 1.30 | 0.84 |
+| undershoot 1 nA, % (< 5) | 1.09 | 1.49 | 1.12 | 0.86 | 1.08 | 1.43 |
+| X headroom 0 / 1 nA, V (>= 0) | 0.36 / 0.36 | 0.28 / 0.27 | 0.39 / 0.39 | 0.30 / 0.30 | 0.28 / 0.28 | 0.40 / 0.39 |
+| baseline shift, mV (< 20) | 0.22 | 0.12 | 0.21 | 0.12 | 0.21 | 0.10 |
+| CSA phase margin, deg (>= 60) | 107.2 | 106.4 | 113.8 | 110.7 | 113.6 | 106.9 |
+| integrator phase margin, deg (>= 60) | 97.8 | 99.7 | 107.5 | 107.9 | 105.3 | 101.3 |
+| restorer phase margin, deg (>= 60) | 69.0 | 64.7 | 63.7 | **58.7** | 69.0 | **55.4** |
+| start-up, us (<= 500) | 171 | 242 | 220 | 272 | 327 | 178 |
+| short pulse less static trip, e (+-30) | +27.3 | +1.7 | +9.3 | -24.4 | +5.8 | +1.9 |
+| disc first-stage time constant, ns (<= 60) | 47.9 | 15.4 | 41.1 | 18.5 | 25.6 | 24.6 |
+| analog power, uW (printed) | 8.60 | 7.96 | 9.39 | 8.79 | 7.95 | 9.34 |
+
+Every row but the restorer's margin holds at every crossing. The restorer's margin falls to
+55.4 deg at ff_cold_high and 58.7 deg at ss_cold_high (56.9 and 60.5 deg with the first
+generation): the cold, high-supply crossings give the restorer its largest loop gain.
 
 ## Results on the schematic
 
@@ -70,10 +77,8 @@ The locked ss_cold (1.14 V with wcs passives) stays the tighter case, at 0.06 V.
 
 ## What misses
 
-- The restorer's phase margin at ff_cold_high: 56.9 deg at 1 nA and 59.4 deg at 0 nA with the
-  drawn core, where the loop crosses over at 8.5 kHz against 4.1 to 4.8 kHz at the locked corners:
-  fast and cold gives the restorer its largest loop gain. On the schematic with the former 2 pF
-  Cint it was 55.3 deg there. Open (signoff/pending, crossings-restorer-margin).
+- The restorer's phase margin at ff_cold_high (55.4 deg) and ss_cold_high (58.7 deg) with the
+  second-generation channel, against 60 deg. Open (signoff/pending, crossings-restorer-margin).
 
 The earlier misses of the drawn core are gone in this run: every crossing finds its operating
 point (ss_cold_high gave none before, while gmin and source stepping failed and the short
