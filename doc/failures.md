@@ -51,6 +51,13 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   edges a clock added breakpoints and Newton iterations, 12 % of the transient's CPU (tt, first
   9 us of calibration, 104.5 s against 91.7 s). Fix: VOTE stays a digital node, written by
   ngspice's eprvcd and read by girnel/vcd.py, with tests.
+- **A calibration that started from an unpowered channel.** In a clean-clone run of commit 83acdd9,
+  ss_cold seed 9 ended at code 0 with no hit for 1640 e: Newton, gmin and source stepping failed,
+  ngspice reported its transient fallback as finished, and still began the transient from zero
+  (VDD 0 V in the initial solution), so the calibrator trimmed a baseline that was still rising.
+  No error was printed. Fix: girnel/spice.py fails any run whose initial transient solution shows
+  VDD near 0 (with tests), and the channel bench's rerun with KLU then finds the operating point
+  (seed 9: code 24, 826.9 e, one hit).
 - **A mismatch sample of ss_cold with no operating point.** With the first-generation channel,
   the baseline deck's .dc sweep of sample 2 stopped before 1 nA and its noise deck printed 3.4 e.
   With the second-generation front end both samples converge (shift 0.14 mV, ENC at 0 nA 30.3
