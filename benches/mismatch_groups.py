@@ -30,7 +30,7 @@ GROUPS = {
 # finer groups inside one group, run with --split
 SPLITS = {
     "bias bank": {
-        "NMOS master": [("bias", r"XMNM\d|XMNC\d")],
+        "NMOS master": [("bias", r"XMNM\d+[abc]|XMNC\d")],
         "VCN generator": [("bias", r"XMNS1|XMPS\d|XMNG\d")],
         "VBP master": [("bias", r"XMNB\d|XMPB[12]")],
         "VCP generator": [("bias", r"XMNV\d|XMPV\d")],
@@ -122,7 +122,10 @@ def simulate(folder, group, patterns, corner, samples, jobs):
                "--samples", str(samples), "-j", str(jobs), "--out", f"build/{corner}"]
     done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     (copy.parent / f"{corner}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    # signoff exits 1 when a row of the bench is missed (at ff_hot on the schematic the gain
+    # change is); the gains are still read from every seed's log, and any other exit fails
+    missed_only = done.returncode == 1 and re.search(r"^row \S+, missed", done.stdout, re.M)
+    if done.returncode != 0 and not missed_only:
         raise RuntimeError(f"{group} at {corner}: signoff exited {done.returncode}, see {copy.parent}/{corner}.log")
     return varying, gains(copy / "build" / corner, corner, samples)
 
