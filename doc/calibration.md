@@ -269,18 +269,57 @@ the peaking time falls 5 ns at tt. The drawn core passes its sign-off
 | before (%) | 1.216 | 1.691 | 1.233 |
 | after (%) | 0.890 | 1.024 | 1.193 |
 
-The cure helps little at ff_hot, where the sink already had more VDS. The target of 0.8 % is not met yet. What remains is the NMOS master (~0.9 % of the bias bank's
-0.93 %) and Cf (0.32 %). The master cannot grow at its unit density without more IBIAS, and a
-stacked master shifts every copy's current, so it is left for the next cut. Cf as a
-series-parallel array of four units (still 5 fF) would halve its share.
+The cure helps little at ff_hot, where the sink already had more VDS. What remained was the NMOS
+master and Cf.
 
 On the extracted second-generation channel (N = 56, two Cf units, the faster disc) the channel
-bench's 20 seeds give sigma(G)/G = 1.21 / 1.19 / 1.43 % at tt / ss_cold / ff_hot (clean-clone CI
-run of commit cefd404), so the cure above did not carry over whole. The group runs were made
-before the pole-zero change and were not repeated on it. The NMOS master is the next lever: a
-master with more area at its unit density needs more bench current, and the gain's 0.29 % per 1 %
-of bias current could be cut where it comes from, the CSA's rise and the integrator's finite
-gain. It stands in signoff/pending.
+bench's 20 seeds gave sigma(G)/G = 1.21 / 1.19 / 1.43 % at tt / ss_cold / ff_hot (clean-clone CI
+run of commit cefd404). The group runs at ff_hot on that channel (`python3
+benches/mismatch_groups.py --corner ff_hot`, schematic, 20 seeds, circuits of commit 3c45879)
+put 91 % of the variance in the bias bank:
+
+| group varying (ff_hot) | sigma(G)/G (%) |
+|---|---|
+| bias bank | 1.282 |
+| integrator amplifier | 0.318 |
+| CSA sink | 0.220 |
+| Cf | 0.175 |
+| Rf | 0.164 |
+| restorer | 0.159 |
+| every other group | <= 0.048 |
+| every device | 1.343 |
+
+The NMOS master is now 16 strings of three 1u/2u units in series, 96 um2 of gate against the
+five single units' 10 um2. Stacked l=2u units keep the copies' short-channel threshold: units of
+w=2u l=4u, tried first, cut G by 16 % (pulse bench, tt, schematic), while the stack moves every
+copy ~4 % down (G -1.3 %, peaking time +5 ns at tt) and saves 0.28 uW. With it the bias bank's
+groups at ff_hot give (`--split "bias bank"`, same settings):
+
+| bias group varying (ff_hot) | sigma(G)/G (%) |
+|---|---|
+| NMOS master | 0.365 |
+| VCN generator | 0.174 |
+| VCP generator, VSF replica | 0.056, 0.058 |
+| every other part | <= 0.012 |
+
+A copy of the project with the master alone varying at tt gave 1.008 % with five units, 0.640 %
+with ten strings of two and 0.358 % with fifteen strings of three (20 seeds each).
+
+The channel bench on the extracted core with the stacked master (`signoff sim signoff/girnel.toml
+channel --samples 20`, circuits of commit 4cc22bd, the sign-off's default draw):
+
+| corner | sigma(G)/G | gain term | residual | thr_e (sigma) | untrimmed | mean code, sigma |
+|---|---|---|---|---|---|---|
+| tt | 0.51 % | 4.1 e | 14.9 e | 15.3 e | 73.7 e | 18.6, 3.5 |
+| ss_cold | 0.71 % | 5.8 e | 14.7 e | 14.9 e | 73.6 e | 18.1, 3.3 |
+| ff_hot | 0.52 % | 4.3 e | 20.2 e | 19.3 e | 80.2 e | 19.5, 3.2 |
+
+A second draw at ff_hot (`--seed 2`) gave 16.2 e with a gain term of 4.8 e, a residual of
+16.4 e and codes from 8 to 31. The gain term is now a third of what it was; the residual at
+ff_hot is the larger part, above the study's 14.3 e, and the margin row (15 e) is missed at tt
+and ff_hot. The mean code lies 2 to 3.5 codes above 16: SHO's baseline over the seeds sits 1.3
+to 3.1 mV above VREF (0.1 to 1.0 mV in the CI run of cefd404), so the range above the mean is
+short of 4 sigma (signoff/pending, trim-range).
 
 ## Open points
 
