@@ -1,0 +1,89 @@
+* column_bias: the column's operating point. Every stage current of pixel 256, at the far end of a
+* 256-pixel column, against pixel 1 at its foot, printed as 100 x (I(256) / I(1) - 1) (design
+* review R14). The column is fed from its foot only (both = 0), the worst case, whose far-end
+* drop is four times the middle's with both ends fed; the rails' drops at pixel 256 are printed
+* (--at feed=1 runs the column fed from both ends). The same currents of the single channel,
+* with its whole bias bank on its own bench current, give the pixel at the foot against today's
+* channel as 100 x (I(pixel 1) / I(channel) - 1).
+.param ileak=0 vref0=0.27 vth0=0.6 ibias0=500n feed=0
+.param b0=0 b1=0 b2=0 b3=0 b4=1
+.include fixture.inc
+.include trimbits.inc
+vthsrc vth_src 0 {vth0}
+rthsrc vth_src VTH 10k
+cthpad VTH 0 1p
+* logic supply and its return, apart from VDD and VSS
+vdddsrc VDDD 0 {vddd}
+vssdsrc VSSD 0 0
+* test pulse at rest, every TPEN low
+vtpsrc tp_src 0 0
+rtpsrc tp_src TP 10k
+vtpen TPEN 0 0
+* the far pixels' sensors; pixel 1 has the fixture's on IN
+cdet253 IN253 0 50f
+cdet254 IN254 0 50f
+cdet255 IN255 0 50f
+cdet256 IN256 0 50f
+chit253 HIT253 0 20f
+chit254 HIT254 0 20f
+chit255 HIT255 0 20f
+chit256 HIT256 0 20f
+xcol VDD VSS VDDD VSSD IBIAS VREF VTH TP T0 T1 T2 T3 T4
++ IN TPEN HIT IN253 TPEN HIT253 IN254 TPEN HIT254 IN255 TPEN HIT255 IN256 TPEN HIT256
++ column both={feed}
+.include ../cells/column.spice
+* the single channel beside it, on a bench current and a sensor of its own
+ibch VDD IBIASCH DC {ibias0}
+rbch VDD IBIASCH 200Meg
+cbch IBIASCH 0 10p
+cdetch INCH 0 50f
+chitch HITCH 0 20f
+xch VDD VSS IBIASCH INCH VREF VTH T0 T1 T2 T3 T4 HITCH channel
+.include ../cells/channel.spice
+.include ../cells/pixel.spice
+* KLU: the default sparse solver took ~200 s of CPU on this operating point
+.options klu
+.control
+set num_threads=1
+optran 1 1 1 100n 500u 10u
+op
+* stage currents: one unit of each stage, and each bias diode of the pixel (the disc's output
+* stage is left out: at idle it carries only leakage)
+set stages = ( pre_in pre_sink mf sh_sink blr_tail blr_out blr_copy disc_tail disc_load dac_ref ipa master vcn_diode vbp_diode vcp_diode vbnd_diode vbpd_diode ipa_diode )
+set devices = ( xpre.xmin1.nsg13_lv_pmos xpre.xmsn1.nsg13_lv_nmos xpre.xmf1.nsg13_lv_nmos xsh.xa.xm4a.nsg13_lv_nmos xsh.xb.xmts.nsg13_lv_pmos xsh.xb.xmr.nsg13_lv_pmos xsh.xb.xmrc.nsg13_lv_pmos xdisc.xmpt1.nsg13_lv_pmos xdisc.xmnda.nsg13_lv_nmos xdac.xmnr0.nsg13_lv_nmos xbias.xmpo.nsg13_lv_pmos xbias.xmnm1c.nsg13_lv_nmos xbias.xmng2.nsg13_lv_nmos xbias.xmpb1.nsg13_lv_pmos xbias.xmpv2.nsg13_lv_pmos xbias.xmdn1.nsg13_lv_nmos xbias.xmdp3.nsg13_lv_pmos xbias.xmpa1.nsg13_lv_pmos )
+let worst = 0
+let worstch = 0
+let k = 1
+foreach s $stages
+  set d = $devices[$&k]
+  let ich = abs(@n.xch.xcore.{$d}[ids])
+  let ifoot = abs(@n.xcol.xpix1.{$d}[ids])
+  let ifar = abs(@n.xcol.xpix256.{$d}[ids])
+  let pct = 100*(ifar/ifoot - 1)
+  let pctch = 100*(ifoot/ich - 1)
+  let footna = ifoot*1e9
+  let chna = ich*1e9
+  echo "$s: channel $&chna nA, foot $&footna nA"
+  echo "{$s}_pct = $&pct"
+  echo "{$s}_channel_pct = $&pctch"
+  if abs(pct) > worst
+    let worst = abs(pct)
+  end
+  if abs(pctch) > worstch
+    let worstch = abs(pctch)
+  end
+  let k = k + 1
+end
+echo "worst_channel_pct = $&worstch"
+echo "worst_pct = $&worst"
+let dvdd = (v(VDD) - v(xcol.vd256))*1000
+let dvss = (v(xcol.vs256) - v(VSS))*1000
+echo "vdd_drop_far_mv = $&dvdd"
+echo "vss_drop_far_mv = $&dvss"
+* pixel 256's own currents from its rail segments (exact with the foot feed only)
+let ipixd = abs(@r.xcol.rd_256[i])*1e6
+let ipixs = abs(@r.xcol.rs_256[i])*1e6
+echo "pixel_vdd_ua = $&ipixd"
+echo "pixel_vss_ua = $&ipixs"
+.endc
+.end
