@@ -1,6 +1,7 @@
-* One pixel's line currents, placed beside the column's bias bank (column_bias): copies of the bank's devices that fed each
-* line's diode in the single channel, so that a pixel's diodes carry today's currents. Every
-* output is cascoded or long, so that the line's far-end level moves its current little.
+* One pixel's line currents, placed at the column's foot beside its bias bank (column_bias):
+* copies of the bank's devices that fed each line's diode in the single channel, so that a pixel's
+* diodes carry today's currents. Every output is cascoded or long, so that the line's far-end
+* level moves its current little.
 .subckt column_output VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy IBN ICN IBP ICP IBND IBPD IPAREF
 * IBN: five units 1:1 with the master copy's diode, 500 nA into the pixel's master
 XMOB1 ob1 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
