@@ -186,3 +186,25 @@ balance and 8 dummy units of Mf's device and 114 MIM units of Cf and Cpz.
 
 ![Preamplifier](img/preamp.png)
 ![Shaper](img/shaper.png)
+
+## The column (first cut, not yet signed off)
+
+A column shares one bias bank (`column_bias`) at its foot. Each pixel takes seven line currents
+from its own output devices beside the bank (`column_output`) into diodes of its own
+(`pixel_bias`), so that every gate voltage is made against the pixel's own rails. `pixel` wires
+the pixel's bias, the channel's blocks and the test pulse (`testpulse`); `column` places pixel 1
+at the foot and pixels 253 to 256 at the far end of a 256-pixel column, with the 251 between as
+lumped loads on the rails. Figures on the schematic (preamp and shaper from their schematics),
+one run each:
+
+| quantity | tt | ff_hot | bench |
+|---|---|---|---|
+| stage currents, pixel 256 against pixel 1, worst, feed from the foot only | 1.43 % | 1.16 % | column_bias |
+| rail drop at pixel 256, feed from the foot only: VDD / VSS | 8.0 / 11.9 mV | 8.0 / 11.9 mV | column_bias |
+| pixel's NMOS stages against the single channel | +3.25 % | +5.41 % | column_bias |
+| pixel's own supply current, VDD / VSS | 6.21 / 6.63 uA | 6.82 / 7.24 uA | column_bias |
+
+Test pulse (testpulse bench, tt, the preamp and shaper extracted): Ctest is one cap_cmim unit,
+30.96 e per mV of TP (1625 e for 52.5 mV); in a 4 kHz train of 1640 e pulses with a 0.19 ms
+return ramp, OUT stays 132 mV or more below IN and SHO's baseline before each rising edge lies
+within 0.08 mV (~1.4 e) of its level before the train; with TPEN low a TP step injects -0.10 e.

@@ -433,3 +433,18 @@ threshold).
 - **`signoff sim` takes every core by default.** A pulse run at ff_hot with samples started eight
   ngspice processes. Fix: every run names its cores (`-j 1` or `-j 2`) and `--samples 0` where no
   mismatch is wanted.
+
+## The column: bias bank split, test pulse
+
+- **A helper subcircuit after the listed cell was dropped.** The pixel's output devices, written
+  as a second subcircuit after `column_bias` in its file, were missing from the sign-off's
+  netlist ("unknown subckt"): a listed cell takes only the subcircuits it instantiates. Fix: the
+  output devices are a listed leaf cell of their own, `column_output`.
+- **The pixels' master current 3.2 % high.** Each pixel's IBN line copies the bench current
+  through a copy of the master, whose cascodes' drains sit on a PMOS diode at ~0.65 V, not at
+  the master's own ~0.45 V; the l=0.5u cascodes pass that as +3.2 % in every NMOS stage of the
+  pixel (pre_in_channel_pct +3.25 at tt, column_bias bench). Not fixed in the first cut: the
+  copy's drain is to be held at the master's level (a second cascode level or a diode in the
+  copy's place).
+- **The column's operating point took 200 s of CPU.** Six channels' operating point through
+  dynamic gmin stepping with the default sparse solver. Fix: KLU (`.options klu`), 71 s at tt.
