@@ -21,11 +21,16 @@
 
 * BANK AND THE TRANSISTOR PIXELS' OUTPUTS, at the foot
 xbank VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy VGF FAST BG BSTB N1B column_bias
-xout1 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy ibn1f icn1f ibp1f icp1f ibnd1f ibpd1f iparef1f column_output
-xout253 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy ibn253f icn253f ibp253f icp253f ibnd253f ibpd253f iparef253f column_output
-xout254 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy ibn254f icn254f ibp254f icp254f ibnd254f ibpd254f iparef254f column_output
-xout255 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy ibn255f icn255f ibp255f icp255f ibnd255f ibpd255f iparef255f column_output
-xout256 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy ibn256f icn256f ibp256f icp256f ibnd256f ibpd256f iparef256f column_output
+xout1 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
++ ibn1f icn1f ibp1f icp1f ibnd1f ibpd1f iparef1f column_output
+xout253 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
++ ibn253f icn253f ibp253f icp253f ibnd253f ibpd253f iparef253f column_output
+xout254 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
++ ibn254f icn254f ibp254f icp254f ibnd254f ibpd254f iparef254f column_output
+xout255 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
++ ibn255f icn255f ibp255f icp255f ibnd255f ibpd255f iparef255f column_output
+xout256 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
++ ibn256f icn256f ibp256f icp256f ibnd256f ibpd256f iparef256f column_output
 
 * SHARED LINES: the route (~2.6 pF) and 251 pixels' gates (VGF ~1.5 pF a pixel, others ~2 to 5 fF)
 cl_vgf VGF VSS {2.6p + 251*cvgf}
