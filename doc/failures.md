@@ -448,3 +448,7 @@ threshold).
   copy's place).
 - **The column's operating point took 200 s of CPU.** Six channels' operating point through
   dynamic gmin stepping with the default sparse solver. Fix: KLU (`.options klu`), 71 s at tt.
+- **The column's operating point at ss_cold does not converge.** Newton, gmin and source stepping
+  all fail on six channels at 1.14 V, -20 C, and the 500 us transient fallback had run 15 min of
+  CPU unfinished when it was stopped. Open: a .nodeset from the single channel's operating point
+  or a shorter start-up transient for this bench.
