@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rhigh"}
+# the cells of the single channel that the pulse bench simulates; the column's cells are not in it
+CHANNEL_CELLS = ("bias", "preamp", "shaper", "disc", "trimdac")
 
 # DEVICE GROUPS
 # Each is a list of (subcircuit, instance) patterns; together they cover every kit device once.
@@ -86,7 +88,7 @@ def freeze(cells, patterns):
 def check_cover(groups, within):
     """Every kit device inside the patterns within must fall in exactly one group."""
     bad = []
-    for path in sorted((ROOT / "cells").glob("*.spice")):
+    for path in [ROOT / "cells" / f"{cell}.spice" for cell in CHANNEL_CELLS]:
         for _, subckt, instance in kit_instances(path.read_text()):
             if not in_group(within, subckt, instance):
                 continue
