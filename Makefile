@@ -105,7 +105,7 @@ scan_spread_ff_hot  := 111
 # the binaries are kept between scans
 .SECONDARY: $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/Vscan_tb)
 
-build/scan/%/Vscan_tb: model/params/%.svh rtl/calibrator.sv model/channel.sv model/scan_tb.sv
+build/scan/%/Vscan_tb: model/params/%.svh rtl/pixel.sv rtl/calibrator.sv model/channel.sv model/scan_tb.sv
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -j 2 --top-module scan_tb -Mdir $(dir $@)obj \
 	  -o ../Vscan_tb $^ > $(dir $@)verilator.log 2>&1 || { tail -20 $(dir $@)verilator.log; exit 1; }

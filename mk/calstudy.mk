@@ -4,7 +4,7 @@ CALSTUDY_SEEDS ?= 10000
 CALSTUDY_GAP   ?= 1
 CALSTUDY_DIR   := $(ROOT)/build/calstudy
 CALSTUDY_BIN   := $(CALSTUDY_DIR)/gap$(CALSTUDY_GAP)/Vcalstudy_tb
-CALSTUDY_SRCS  := $(ROOT)/rtl/study/calstudy_tb.sv $(ROOT)/rtl/calibrator.sv $(ROOT)/rtl/study/calibrator_count.sv \
+CALSTUDY_SRCS  := $(ROOT)/rtl/study/calstudy_tb.sv $(ROOT)/rtl/pixel.sv $(ROOT)/rtl/calibrator.sv $(ROOT)/rtl/study/calibrator_count.sv \
                   $(ROOT)/rtl/study/calibrator_sar.sv
 
 # DISC

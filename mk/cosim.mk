@@ -6,7 +6,7 @@
 ROOT        ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 COSIM_DIR   := $(ROOT)/build/cosim
 COSIM_LIB   := $(COSIM_DIR)/calibrator_cosim.so
-COSIM_SRCS  := $(ROOT)/rtl/calibrator_cosim.sv $(ROOT)/rtl/calibrator.sv
+COSIM_SRCS  := $(ROOT)/rtl/calibrator_cosim.sv $(ROOT)/rtl/pixel.sv $(ROOT)/rtl/calibrator.sv
 VERILATOR_OPTS ?= --top-module calibrator_cosim -Wall
 
 .PHONY: cosim cosim-clean

@@ -7,11 +7,13 @@ RTL_SEEDS         ?= 10000
 RTL_STUDY_SEEDS   ?= 10000
 RTL_PARAMS        ?= $(ROOT)/model/params
 RTL_CALIBRATOR    ?= $(ROOT)/rtl/calibrator.sv
+RTL_PIXEL         ?= $(ROOT)/rtl/pixel.sv
+RTL_LOGIC         := $(RTL_PIXEL) $(RTL_CALIBRATOR)
 RTL_DIR           ?= $(ROOT)/build/rtl
 RTL_OUT           := $(RTL_DIR)/out
 RTL_TB_BIN        := $(RTL_DIR)/tb/Vcalibrator_tb
 RTL_RESET_VVP     := $(RTL_DIR)/reset/reset_tb.vvp
-RTL_TB_SRCS       := $(ROOT)/rtl/tb/model.vlt $(ROOT)/rtl/tb/calibrator_tb.sv $(RTL_CALIBRATOR) \
+RTL_TB_SRCS       := $(ROOT)/rtl/tb/model.vlt $(ROOT)/rtl/tb/calibrator_tb.sv $(RTL_LOGIC) \
                      $(ROOT)/model/channel.sv
 RTL_STUDY_CASES   := tt_0na ss_cold_0na ff_hot_0na tt_1na ss_cold_1na ff_hot_1na
 RTL_OUTPUTS       := $(RTL_OUT)/bench.txt $(RTL_OUT)/reset.txt $(RTL_STUDY_CASES:%=$(RTL_OUT)/study_%.txt)
@@ -27,9 +29,9 @@ $(RTL_TB_BIN): $(RTL_TB_SRCS) $(RTL_PARAMS)/tt.svh $(ROOT)/mk/rtl-bench.mk
 	  -I$(RTL_PARAMS) -Mdir $(dir $@) -o Vcalibrator_tb $(RTL_TB_SRCS) > $(dir $@)verilator.log 2>&1 \
 	  || { tail -20 $(dir $@)verilator.log >&2; exit 1; }
 
-$(RTL_RESET_VVP): $(ROOT)/rtl/tb/reset_tb.sv $(RTL_CALIBRATOR) $(ROOT)/mk/rtl-bench.mk
+$(RTL_RESET_VVP): $(ROOT)/rtl/tb/reset_tb.sv $(RTL_LOGIC) $(ROOT)/mk/rtl-bench.mk
 	@mkdir -p $(dir $@)
-	@iverilog -g2012 -o $@ $(ROOT)/rtl/tb/reset_tb.sv $(RTL_CALIBRATOR) > $(dir $@)iverilog.log 2>&1 \
+	@iverilog -g2012 -o $@ $(ROOT)/rtl/tb/reset_tb.sv $(RTL_LOGIC) > $(dir $@)iverilog.log 2>&1 \
 	  || { rm -f $@; cat $(dir $@)iverilog.log >&2; exit 1; }
 
 $(RTL_PARAMS)/tt.svh:

@@ -24,7 +24,7 @@ module scan_tb;
 
   always #(CLOCK_NS / 2) clk = ~clk;
 
-  calibrator u_calibrator (.clk, .rst_n, .dec(hit), .trim(code), .done, .vote);
+  pixel u_pixel (.clk, .rst_n, .hit, .shutter(1'b0), .read(1'b0), .din(1'b0), .dout(), .trim(code), .done, .vote);
   assign trim = use_trim ? code : 5'd16;
   girnel_channel #(`GIRNEL_MODEL_PARAMS) u_channel (.ileak_na, .vth_v, .trim, .sho_v, .hit);
 

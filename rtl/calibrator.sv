@@ -17,14 +17,19 @@ module calibrator #(
     parameter int unsigned STEPS1 = 8,
     parameter logic [79:0] TABLE1 = {10'd999, 10'd988, 10'd913, 10'd675, 10'd325, 10'd87, 10'd12, 10'd1},
     parameter int unsigned STEPS2 = 4,
-    parameter logic [79:0] TABLE2 = {10'd0, 10'd0, 10'd0, 10'd0, 10'd913, 10'd675, 10'd325, 10'd87}
+    parameter logic [79:0] TABLE2 = {10'd0, 10'd0, 10'd0, 10'd0, 10'd913, 10'd675, 10'd325, 10'd87},
+    parameter int unsigned TALLY_W = 6  // width of each half of the shared counter
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       dec,
-    output logic [4:0] trim,
-    output logic       done,
-    output logic       vote
+    input  logic               clk,
+    input  logic               rst_n,        // released synchronously
+    input  logic               dec,          // synchronised
+    input  logic [TALLY_W-1:0] votes_taken,  // this pass, from the shared counter
+    input  logic [TALLY_W-1:0] hits_next,    // votes above, this clock's included
+    output logic               tally,        // count this vote
+    output logic               tally_clear,
+    output logic [4:0]         trim,
+    output logic               done,
+    output logic               vote
 );
 
   // CYCLE PLAN
@@ -52,83 +57,73 @@ module calibrator #(
   localparam int unsigned TIMER_W = (LONGEST > 2) ? $clog2(LONGEST) : 1;
 
   if (COARSE_BITS < 1 || COARSE_BITS > 5 || COARSE_VOTES % 2 == 0 || STEPS1 > 8 || STEPS2 > 8
-      || STEPS1 % 2 != 0 || STEPS2 % 2 != 0 || LAST_START + VOTE_GAP > CYCLES + 1) begin : gen_check
+      || STEPS1 % 2 != 0 || STEPS2 % 2 != 0 || LAST_START + VOTE_GAP > CYCLES + 1
+      || VOTE_W > TALLY_W || HIT_W > TALLY_W) begin : gen_check
     $error("calibrator: parameters out of range");
   end
 
-  // RESET SYNCHRONISER
-  // Asynchronous assertion, synchronous release.
-  logic [1:0] rst_sync;
-  logic       rst_i_n;
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) rst_sync <= 2'b00;
-    else rst_sync <= {rst_sync[0], 1'b1};
-  end
-  assign rst_i_n = rst_sync[1];
-
-  // DECISION SYNCHRONISER
-  // No reset, so the look at bit 4 can follow the release without refilling it. dec = 1 means
-  // the baseline lies above the effective threshold, so a higher code is wanted.
-  logic [1:0] dec_sync;
-  logic       dec_s;
-  always_ff @(posedge clk) dec_sync <= {dec_sync[0], dec};
-  assign dec_s = dec_sync[1];
-
   // STATE
-  logic [2:0]         bit_idx;      // coarse bit under trial
+  // The coarse bit under trial is the lowest set bit of trim: the bits below it are still clear.
+  logic [2:0]         bit_idx;
   logic [CV_W-1:0]    looks;        // looks taken at this bit
   logic [CV_W-1:0]    looks_above;  // of them, above
   logic [CV_W-1:0]    above_next;
   logic               counting;
   logic               pass;         // 0: wide pass, 1: fine pass (or the only one)
   logic [TIMER_W-1:0] timer;        // clocks to the next vote
-  logic [VOTE_W-1:0]  votes_taken;
-  logic [HIT_W-1:0]   hits;         // counted votes above
-  logic [HIT_W-1:0]   hits_next;
   logic [VOTE_W-1:0]  pass_last;    // last vote of this pass
   logic               last_vote;
   logic               last_look;
 
-  assign above_next = looks_above + CV_W'(dec_s);
-  assign last_look  = looks == CV_W'(COARSE_VOTES - 1);
-  assign hits_next  = hits + HIT_W'(dec_s);
-  assign pass_last  = (pass == 1'b1 || PASSES == 1) ? VOTE_W'(VOTES_LAST - 1) : VOTE_W'(VOTES_FIRST - 1);
-  assign last_vote  = counting && timer == '0 && votes_taken == pass_last;
+  always_comb begin
+    bit_idx = 3'd4;
+    for (int k = 3; k >= 0; k--) if (trim[k]) bit_idx = 3'(k);
+  end
+
+  assign above_next  = looks_above + CV_W'(dec);
+  assign last_look   = looks == CV_W'(COARSE_VOTES - 1);
+  assign pass_last   = (pass == 1'b1 || PASSES == 1) ? VOTE_W'(VOTES_LAST - 1) : VOTE_W'(VOTES_FIRST - 1);
+  assign last_vote   = counting && !done && timer == '0 && votes_taken[VOTE_W-1:0] == pass_last;
+  assign tally       = counting && !done && timer == '0 && !last_vote;
+  assign tally_clear = last_vote;
 
   // STEP AND CLAMP
+  // Each bound is the least count that reaches it, ceil(votes x bound / 1000), fixed at elaboration.
+  logic [7:0]        above;
   logic [3:0]        reached;
   logic signed [6:0] target;
   logic [4:0]        code;
-  int unsigned       votes_now, steps_now;
-  logic [79:0]       table_now;
 
-  assign votes_now = (pass == 1'b1 || PASSES == 1) ? VOTES_LAST : VOTES_FIRST;
-  assign steps_now = (pass == 1'b1 || PASSES == 1) ? STEPS2 : STEPS1;
-  assign table_now = (pass == 1'b1 || PASSES == 1) ? TABLE2 : TABLE1;
+  for (genvar j = 0; j < 8; j++) begin : gen_bound
+    localparam int unsigned LEAST1 = (VOTES_FIRST * int'(TABLE1[10*j +: 10]) + 999) / 1000;
+    localparam int unsigned LEAST2 = (VOTES_LAST * int'(TABLE2[10*j +: 10]) + 999) / 1000;
+    if (LEAST1 > VOTES_MAX || LEAST2 > VOTES_MAX) begin : gen_check
+      $error("calibrator: a table's bound lies above its pass's votes");
+    end
+    assign above[j] = (pass == 1'b1 || PASSES == 1) ? (j < STEPS2 && hits_next[HIT_W-1:0] >= HIT_W'(LEAST2))
+                                                    : (j < STEPS1 && hits_next[HIT_W-1:0] >= HIT_W'(LEAST1));
+  end
 
   always_comb begin
     reached = '0;
-    for (int unsigned j = 0; j < 8; j++) begin
-      if (j < steps_now && 32'(hits_next) * 1000 >= votes_now * 32'(table_now[10*j +: 10]))
-        reached = reached + 4'd1;
-    end
+    for (int j = 0; j < 8; j++) reached = reached + 4'(above[j]);
   end
 
-  assign target = $signed({2'b00, trim}) + $signed({3'b000, reached}) - $signed(7'(steps_now / 2));
+  localparam logic signed [6:0] CENTRE1 = 7'(STEPS1 / 2);
+  localparam logic signed [6:0] CENTRE2 = 7'(STEPS2 / 2);
+
+  assign target = $signed({2'b00, trim}) + $signed({3'b000, reached}) - ((pass == 1'b1 || PASSES == 1) ? CENTRE2 : CENTRE1);
   assign code   = (target < 7'sd0) ? 5'd0 : (target > 7'sd31) ? 5'd31 : target[4:0];
 
   // SEARCH
-  always_ff @(posedge clk or negedge rst_i_n) begin
-    if (!rst_i_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       trim        <= 5'b10000;
-      bit_idx     <= 3'd4;
       looks       <= '0;
       looks_above <= '0;
       counting    <= 1'b0;
       pass        <= (PASSES == 1) ? 1'b1 : 1'b0;
       timer       <= TIMER_W'(SETTLE_FIRST - 1);
-      votes_taken <= '0;
-      hits        <= '0;
       done        <= 1'b0;
       vote        <= 1'b0;
     end else begin
@@ -149,7 +144,6 @@ module calibrator #(
               looks_above        <= '0;
               trim[bit_idx]      <= 32'(above_next) * 2 > COARSE_VOTES;
               if (bit_idx != 3'd0) trim[bit_idx-3'd1] <= 1'b1;
-              bit_idx            <= bit_idx - 3'd1;
               if (bit_idx == LAST_COARSE) begin
                 counting <= 1'b1;
                 timer    <= TIMER_W'(SETTLE_COUNT - 1);
@@ -158,9 +152,7 @@ module calibrator #(
               end
             end
           end else if (last_vote) begin
-            trim        <= code;
-            votes_taken <= '0;
-            hits        <= '0;
+            trim <= code;
             if (pass == 1'b1) begin
               done <= 1'b1;
             end else begin
@@ -168,9 +160,7 @@ module calibrator #(
               timer <= TIMER_W'(SETTLE_COUNT - 1);
             end
           end else begin
-            votes_taken <= votes_taken + 1'b1;
-            hits        <= hits_next;
-            timer       <= TIMER_W'(VOTE_GAP - 1);
+            timer <= TIMER_W'(VOTE_GAP - 1);
           end
         end
       end
@@ -178,20 +168,21 @@ module calibrator #(
   end
 
   // COUNTER CHECK
-  // Wide shadow counts catch a vote counter too narrow for its votes.
+  // Wide shadow counts catch a shared counter too narrow for the votes, or one that missed a clear.
 `ifndef SYNTHESIS
-  int unsigned shadow_votes, shadow_hits;
-  always @(posedge clk or negedge rst_i_n) begin
-    if (!rst_i_n) begin
+  int unsigned shadow_votes, shadow_hits, votes_now;
+  assign votes_now = (pass == 1'b1 || PASSES == 1) ? VOTES_LAST : VOTES_FIRST;
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       shadow_votes <= 0;
       shadow_hits  <= 0;
     end else if (counting && !done && timer == '0) begin
-      assert (32'(votes_taken) == shadow_votes && 32'(hits) == shadow_hits && shadow_votes < votes_now
-              && (!last_vote || shadow_votes == votes_now - 1))
-      else $error("calibrator: vote counters out of range (votes %0d of %0d, hits %0d of %0d)",
-                  votes_taken, shadow_votes, hits, shadow_hits);
+      assert (32'(votes_taken) == shadow_votes && 32'(hits_next) == shadow_hits + 32'(dec)
+              && shadow_votes < votes_now && (!last_vote || shadow_votes == votes_now - 1))
+      else $error("calibrator: vote counts out of range (votes %0d of %0d, hits %0d of %0d)",
+                  votes_taken, shadow_votes, hits_next, shadow_hits + 32'(dec));
       shadow_votes <= last_vote ? 0 : shadow_votes + 1;
-      shadow_hits  <= last_vote ? 0 : shadow_hits + 32'(dec_s);
+      shadow_hits  <= last_vote ? 0 : shadow_hits + 32'(dec);
     end
   end
 `endif

@@ -1,5 +1,5 @@
-// calibrator_cosim: the calibrator with one input vector and one output vector, for
-// ngspice's d_cosim (vlnggen reorders named ports; a vector keeps its bit order).
+// calibrator_cosim: the pixel's logic with its shutter and readout idle, one input vector and
+// one output vector, for ngspice's d_cosim (vlnggen reorders named ports; a vector keeps its bit order).
 // d_cosim maps the FIRST node of an instance's bracket to the vector's MSB (the shim
 // scans each port from msb down to lsb), so the vectors are declared in the order of
 // the ngspice instance:
@@ -16,14 +16,21 @@ module calibrator_cosim (
 
   logic [4:0] trim;
   logic       done, vote;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       chain_out;
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  calibrator u_cal (
-      .clk  (din[2]),
-      .rst_n(din[1]),
-      .dec  (din[0]),
-      .trim (trim),
-      .done (done),
-      .vote (vote)
+  pixel u_pixel (
+      .clk    (din[2]),
+      .rst_n  (din[1]),
+      .hit    (din[0]),
+      .shutter(1'b0),
+      .read   (1'b0),
+      .din    (1'b0),
+      .dout   (chain_out),
+      .trim   (trim),
+      .done   (done),
+      .vote   (vote)
   );
 
   assign dout = {trim[0], trim[1], trim[2], trim[3], trim[4], done, vote};

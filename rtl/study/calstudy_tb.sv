@@ -30,13 +30,17 @@ module calstudy_tb #(
   logic [2:0] dec = 3'b000;             // 0: the calibrator, 1: present counted scheme, 2: former SAR
   logic [4:0] trim_new, trim_old, trim_sar;
   logic       done_new, done_old, done_sar, vote_new, vote_old, vote_sar;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       chain_out;
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  calibrator #(
+  pixel #(
       .VOTE_GAP(VOTE_GAP), .COARSE_BITS(COARSE_BITS), .COARSE_VOTES(COARSE_VOTES),
       .COARSE_GAP(COARSE_GAP), .PASS1_VOTES(PASS1_VOTES), .STEPS1(STEPS1), .TABLE1(TABLE1),
       .STEPS2(STEPS2), .TABLE2(TABLE2)
   ) u_new (
-      .clk, .rst_n, .dec(dec[0]), .trim(trim_new), .done(done_new), .vote(vote_new));
+      .clk, .rst_n, .hit(dec[0]), .shutter(1'b0), .read(1'b0), .din(1'b0), .dout(chain_out),
+      .trim(trim_new), .done(done_new), .vote(vote_new));
   calibrator_count u_old (
       .clk, .rst_n, .dec(dec[1]), .trim(trim_old), .done(done_old), .vote(vote_old));
   calibrator_sar u_sar (
@@ -405,17 +409,17 @@ module calstudy_tb #(
 
       if (n % SUBSTEPS == 0) begin
         // what the counted scheme reads at this edge, before it moves
-        if (released && u_new.counting && u_new.timer == '0 && !done_new) begin
-          if (32'(u_new.votes_taken) != tally_votes) overflow++;
+        if (released && u_new.u_calibrator.counting && u_new.u_calibrator.timer == '0 && !done_new) begin
+          if (32'(u_new.u_calibrator.votes_taken) != tally_votes) overflow++;
           tally_votes++;
-          tally_hits += int'(u_new.dec_s);
-          if (32'(u_new.hits_next) != tally_hits) overflow++;
-          if (u_new.last_vote && (fit_table != 2 || !u_new.pass)) begin
+          tally_hits += int'(u_new.u_calibrator.dec);
+          if (32'(u_new.u_calibrator.hits_next) != tally_hits) overflow++;
+          if (u_new.u_calibrator.last_vote && (fit_table != 2 || !u_new.u_calibrator.pass)) begin
             count_final = tally_hits;
             mid_code    = int'(trim_new);
           end
-          if (u_new.last_vote) begin
-            if (u_new.target < 7'sd0 || u_new.target > 7'sd31) clamped = 1;
+          if (u_new.u_calibrator.last_vote) begin
+            if (u_new.u_calibrator.target < 7'sd0 || u_new.u_calibrator.target > 7'sd31) clamped = 1;
             tally_votes = 0;
             tally_hits  = 0;
           end
@@ -567,9 +571,9 @@ module calstudy_tb #(
     end
     $display("seeds = %0d", seeds - first);
     $display("votes = %0d", votes_per_seed);
-    $display("counted_votes = %0d", (u_new.PASSES - 1) * u_new.VOTES_FIRST + u_new.VOTES_LAST);
-    $display("passes = %0d", u_new.PASSES);
-    $display("last_pass_votes = %0d", u_new.VOTES_LAST);
+    $display("counted_votes = %0d", (u_new.u_calibrator.PASSES - 1) * u_new.u_calibrator.VOTES_FIRST + u_new.u_calibrator.VOTES_LAST);
+    $display("passes = %0d", u_new.u_calibrator.PASSES);
+    $display("last_pass_votes = %0d", u_new.u_calibrator.VOTES_LAST);
     $display("vote_gap_clk = %0d", VOTE_GAP);
     $display("cycles = %0d", cycles_max);
     $display("cycles_min = %0d", cycles_min);

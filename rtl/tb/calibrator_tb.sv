@@ -24,11 +24,11 @@ module calibrator_tb;
   real        ileak_na = 0.0;
   real        vth_v;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic       vote;
+  logic       vote, dout;
   real        sho_v;
   /* verilator lint_on UNUSEDSIGNAL */
 
-  calibrator u_calibrator (.clk, .rst_n, .dec(hit), .trim, .done, .vote);
+  pixel u_pixel (.clk, .rst_n, .hit, .shutter(1'b0), .read(1'b0), .din(1'b0), .dout, .trim, .done, .vote);
   girnel_channel #(`GIRNEL_MODEL_PARAMS) u_channel (.ileak_na, .vth_v, .trim, .sho_v, .hit);
 
   // edges on odd nanoseconds

@@ -1,23 +1,30 @@
-// Reset test of the calibrator in four-state logic: no output bit may be unknown after rst_n falls.
+// Reset test of the pixel logic in four-state logic: no output bit may be unknown after rst_n falls.
 `timescale 1ns / 1ps
 
 module reset_tb;
 
   localparam real CLOCK_NS     = 100.0;  // 10 MHz
-  localparam int  RESET_CLOCKS = 6;      // rst_n low, dec known
+  localparam int  RESET_CLOCKS = 6;      // rst_n low, inputs known
   localparam int  RUN_CLOCKS   = 120;    // after the release: a whole calibration and more
-  localparam int  UNITS        = 3;      // dec pseudo-random, always above, always below
+  localparam int  COUNT_CLOCKS = 60;     // shutter open, hits from the pattern
+  localparam int  UNITS        = 3;      // hit pseudo-random, always above, always below
+  localparam int  CHAIN        = 13;     // readout bits a pixel
+  localparam int  WORD         = 8;      // dout, vote, done, trim
 
   // DEVICES UNDER TEST
-  // flops unknown until rst_n first falls
+  // flops unknown until rst_n first falls; the units form one readout chain
   logic             clk = 1'b0;
   logic             rst_n = 1'b1;
-  logic [UNITS-1:0] dec = 'x;
+  logic [UNITS-1:0] hit = 'x;
+  logic             shutter = 1'bx, read = 1'bx, chain_in = 1'bx;
   logic [4:0]       trim [UNITS];
   logic [UNITS-1:0] done, vote;
+  wire  [UNITS:0]   chain;
 
+  assign chain[0] = chain_in;
   for (genvar u = 0; u < UNITS; u++) begin : gen_unit
-    calibrator u_calibrator (.clk, .rst_n, .dec(dec[u]), .trim(trim[u]), .done(done[u]), .vote(vote[u]));
+    pixel u_pixel (.clk, .rst_n, .hit(hit[u]), .shutter, .read, .din(chain[u]), .dout(chain[u+1]),
+                   .trim(trim[u]), .done(done[u]), .vote(vote[u]));
   end
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
@@ -29,9 +36,9 @@ module reset_tb;
 
   // UNKNOWN BITS
   // each bit counted once
-  logic       armed = 1'b0;
-  logic [6:0] ever_unknown [UNITS];
-  int         done_edge [UNITS];
+  logic            armed = 1'b0;
+  logic [WORD-1:0] ever_unknown [UNITS];
+  int              done_edge [UNITS];
 
   initial for (int u = 0; u < UNITS; u++) begin
     ever_unknown[u] = '0;
@@ -41,36 +48,49 @@ module reset_tb;
   // Each bit is compared with 0 and 1: in Icarus 13, $isunknown of an array element's bit
   // selected by loop variables is true even where the bit is known.
   always @(posedge clk or negedge clk) begin
-    logic [6:0] word;
+    logic [WORD-1:0] word;
     #1;
     if (armed) begin
       for (int u = 0; u < UNITS; u++) begin
-        word = {vote[u], done[u], trim[u]};
-        for (int b = 0; b < 7; b++) if (word[b] !== 1'b0 && word[b] !== 1'b1) ever_unknown[u][b] = 1'b1;
+        word = {chain[u+1], vote[u], done[u], trim[u]};
+        for (int b = 0; b < WORD; b++) if (word[b] !== 1'b0 && word[b] !== 1'b1) ever_unknown[u][b] = 1'b1;
       end
     end
   end
 
   // SEQUENCE
+  // calibration, a shutter with hits, then the whole chain read out with new bits shifted in
   initial begin
     int unknown;
     #(2.3 * CLOCK_NS);
-    dec   = '0;
-    rst_n = 1'b0;
-    armed = 1'b1;
+    hit      = '0;
+    shutter  = 1'b0;
+    read     = 1'b0;
+    chain_in = 1'b0;
+    rst_n    = 1'b0;
+    armed    = 1'b1;
     repeat (RESET_CLOCKS / 2) @(posedge clk);
-    dec = '1;
+    hit = '1;
     repeat (RESET_CLOCKS - RESET_CLOCKS / 2) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
     for (int edge_count = 1; edge_count <= RUN_CLOCKS; edge_count++) begin
-      @(negedge clk) dec = {1'b0, 1'b1, lfsr[0]};
+      @(negedge clk) hit = {1'b0, 1'b1, lfsr[0]};
       for (int u = 0; u < UNITS; u++) if (done[u] === 1'b1 && done_edge[u] < 0) done_edge[u] = edge_count;
     end
+    shutter = 1'b1;
+    repeat (COUNT_CLOCKS) @(negedge clk) hit = {lfsr[2], lfsr[1], lfsr[0]};
+    shutter = 1'b0;
+    read    = 1'b1;
+    repeat (UNITS * CHAIN) @(negedge clk) chain_in = lfsr[3];
+    read = 1'b0;
+    repeat (4) @(negedge clk);
+
     unknown = 0;
     for (int u = 0; u < UNITS; u++) begin
       unknown += $countones(ever_unknown[u]);
       if (ever_unknown[u] != '0)
-        $fwrite(32'h8000_0002, "reset_tb: unit %0d: unknown bits %b (vote, done, trim 4..0)\n", u, ever_unknown[u]);
+        $fwrite(32'h8000_0002, "reset_tb: unit %0d: unknown bits %b (dout, vote, done, trim 4..0)\n", u,
+                ever_unknown[u]);
       if (done_edge[u] < 0)
         $fwrite(32'h8000_0002, "reset_tb: unit %0d: done never rose\n", u);
     end

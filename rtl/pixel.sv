@@ -1,0 +1,101 @@
+// Logic of one Girnel pixel: the calibrator and a 12-bit saturating hit counter read out as a chain.
+
+module pixel #(
+    // the calibrator's parameters, passed on unchanged
+    parameter int unsigned COARSE_BITS   = 3,
+    parameter int unsigned COARSE_VOTES  = 1,
+    parameter int unsigned COARSE_GAP    = 2,
+    parameter int unsigned PASS1_VOTES   = 16,
+    parameter int unsigned VOTE_GAP      = 1,
+    parameter int unsigned SETTLE_FIRST  = 2,
+    parameter int unsigned SETTLE_COARSE = 6,
+    parameter int unsigned SETTLE_COUNT  = 9,
+    parameter int unsigned CYCLES        = 80,
+    parameter int unsigned STEPS1 = 8,
+    parameter logic [79:0] TABLE1 = {10'd999, 10'd988, 10'd913, 10'd675, 10'd325, 10'd87, 10'd12, 10'd1},
+    parameter int unsigned STEPS2 = 4,
+    parameter logic [79:0] TABLE2 = {10'd0, 10'd0, 10'd0, 10'd0, 10'd913, 10'd675, 10'd325, 10'd87}
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       hit,
+    input  logic       shutter,
+    input  logic       read,
+    input  logic       din,
+    output logic       dout,
+    output logic [4:0] trim,
+    output logic       done,
+    output logic       vote
+);
+
+  localparam int unsigned HALF = 6;  // votes in the low half, hits in the high half while calibrating
+
+  // RESET SYNCHRONISER
+  // Asynchronous assertion, synchronous release.
+  logic [1:0] rst_sync;
+  logic       rst_i_n;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rst_sync <= 2'b00;
+    else rst_sync <= {rst_sync[0], 1'b1};
+  end
+  assign rst_i_n = rst_sync[1];
+
+  // HIT SYNCHRONISER AND EDGE
+  // No reset, so the calibrator's look at bit 4 can follow the release without refilling it.
+  // hit = 1 during calibration means the baseline lies above the effective threshold.
+  logic [2:0] hit_sync;
+  logic       hit_s, hit_rise;
+  always_ff @(posedge clk) hit_sync <= {hit_sync[1:0], hit};
+  assign hit_s    = hit_sync[1];
+  assign hit_rise = hit_sync[1] && !hit_sync[2];
+
+  // CALIBRATOR
+  logic [HALF-1:0] low, high, low_next, high_next;
+  logic            tally, tally_clear;
+
+  calibrator #(
+      .COARSE_BITS(COARSE_BITS), .COARSE_VOTES(COARSE_VOTES), .COARSE_GAP(COARSE_GAP),
+      .PASS1_VOTES(PASS1_VOTES), .VOTE_GAP(VOTE_GAP), .SETTLE_FIRST(SETTLE_FIRST),
+      .SETTLE_COARSE(SETTLE_COARSE), .SETTLE_COUNT(SETTLE_COUNT), .CYCLES(CYCLES),
+      .STEPS1(STEPS1), .TABLE1(TABLE1), .STEPS2(STEPS2), .TABLE2(TABLE2), .TALLY_W(HALF)
+  ) u_calibrator (
+      .clk, .rst_n(rst_i_n), .dec(hit_s), .votes_taken(low), .hits_next(high_next), .tally, .tally_clear,
+      .trim, .done, .vote);
+
+  // COUNTER
+  // One incrementer serves both uses: while calibrating, the carry into the high half is the
+  // decision, so the halves count votes and votes above; afterwards it is the low half's carry.
+  logic mask;
+  logic full, count_hit, step;
+
+  assign full      = &{high, low};
+  assign count_hit = done && shutter && !mask && hit_rise && !full;
+  assign step      = done ? count_hit : tally;
+  assign low_next  = low + HALF'(1);
+  assign high_next = high + HALF'(done ? &low : hit_s);
+
+  always_ff @(posedge clk or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      low  <= '0;
+      high <= '0;
+      mask <= 1'b0;
+    end else if (!done) begin
+      if (tally_clear) begin
+        low  <= '0;
+        high <= '0;
+      end else if (step) begin
+        low  <= low_next;
+        high <= high_next;
+      end
+    end else if (read) begin
+      // count MSB first, then the mask
+      {high, low, mask} <= {high[HALF-2:0], low, mask, din};
+    end else if (step) begin
+      low  <= low_next;
+      high <= high_next;
+    end
+  end
+
+  assign dout = high[HALF-1];
+
+endmodule
