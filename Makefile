@@ -81,7 +81,7 @@ strays: layout
 
 # The calibrator, RTL to routed block, in build/flow.
 flow:
-	bash flow/calibrator.sh
+	bash flow/pixel.sh
 
 # MODEL
 # model-params keeps each corner's fit for the scans and the calibrator's bench; the model bench

@@ -96,6 +96,9 @@ module pixel #(
     end
   end
 
-  assign dout = high[HALF-1];
+  // CHAIN OUTPUT
+  // A latch open while clk is low moves DOUT half a period after the count's MSB, so the next
+  // pixel's first flop keeps half a period of hold whatever the clock skew between neighbours.
+  always_latch if (!clk) dout = high[HALF-1];
 
 endmodule

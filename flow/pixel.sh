@@ -3,8 +3,8 @@ set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 WORK=$ROOT/build/flow
-RESULTS=$WORK/results/ihp-sg13g2/calibrator/base
-LOGS=$WORK/logs/ihp-sg13g2/calibrator/base
+RESULTS=$WORK/results/ihp-sg13g2/pixel/base
+LOGS=$WORK/logs/ihp-sg13g2/pixel/base
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
@@ -38,7 +38,7 @@ fi
 # detailed_route logs the count after each iteration; the last one stands, and the
 # report of what remains must agree with it.
 route_log=$LOGS/5_2_route.log
-route_report=$WORK/reports/ihp-sg13g2/calibrator/base/5_route_drc.rpt
+route_report=$WORK/reports/ihp-sg13g2/pixel/base/5_route_drc.rpt
 [[ -f $route_log && -f $route_report ]] || fail "no detailed-route log or report"
 violations=$(sed -nE 's/.*Number of violations = ([0-9]+)\..*/\1/p' "$route_log" | tail -n 1)
 [[ $violations =~ ^[0-9]+$ ]] || fail "no violation count in the detailed-route log"
@@ -60,6 +60,24 @@ for corner in slow fast; do
   printf -v "slack_$corner" '%s' "$(awk -v s="$setup" -v h="$hold" 'BEGIN { print (s < h) ? s : h }')"
 done
 
+# AREA
+# standard cells without fill, against the tile's logic budget
+log=$WORK/area.log
+if ! RESULTS=$RESULTS openroad -no_init -no_splash -threads 1 -exit "$ROOT/flow/area.tcl" >"$log" 2>&1; then
+  tail -n 20 "$log" >&2
+  fail "the area report stopped"
+fi
+figure() { sed -nE "s/^$1 = ([0-9.]+)$/\1/p" "$log"; }
+cell_area=$(figure cell_area)
+die_area=$(figure die_area)
+[[ -n $cell_area && -n $die_area ]] || fail "no area in the area log"
+
 echo "violations = $violations"
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
+echo "cell_area_um2 = $cell_area"
+echo "die_area_um2 = $die_area"
+echo "flops = $(figure flops)"
+echo "flop_area_um2 = $(figure flop_area)"
+echo "clock_tree_area_um2 = $(figure clock_tree_area)"
+echo "logic_budget_um2 = 2500"
