@@ -201,7 +201,8 @@ module column_tb;
 
   task automatic frame(input string name, input real lead_us, input real open_us, input bit by_rule,
                        input int next_count [PIXELS], input logic next_mask [PIXELS]);
-    int expected, admitted;
+    int    expected, admitted;
+    string note;
     for (int k = 0; k < PIXELS; k++) begin
       rule_count[k] = 0;
       hit_rises[k] = 0;
@@ -223,10 +224,11 @@ module column_tb;
       if (expected > FULL) expected = FULL;
       if (frame_count[k] + admitted > FULL && !frame_mask[k]) saturated++;
       if (frame_mask[k]) masked++;
+      note = frame_mask[k] ? ", masked" : "";
       if (read_count[k] != expected)
         fail("count", $sformatf("%s frame, pixel %0d: read %0d, expected %0d (loaded %0d, %0d sent, %0d by the rule of %0d hits%s)",
                                 name, k, read_count[k], expected, frame_count[k], sent[k], rule_count[k], hit_rises[k],
-                                frame_mask[k] ? ", masked" : ""));
+                                note));
       if (read_mask[k] !== frame_mask[k])
         fail("mask", $sformatf("%s frame, pixel %0d: mask read %b, loaded %b", name, k, read_mask[k], frame_mask[k]));
       if (!by_rule && hit_rises[k] != sent[k])
