@@ -79,7 +79,7 @@ strays: layout
 	signoff extract signoff/core.toml preamp
 	$(PYTHON) -m girnel.strays build/extracted/preamp.spice
 
-# The calibrator, RTL to routed block, in build/flow.
+# The pixel logic, RTL to routed block, in build/flow.
 flow:
 	bash flow/pixel.sh
 

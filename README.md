@@ -132,9 +132,9 @@ from the kit's PCells under build/layout, then the sign-off's DRC, LVS and extra
 `make strays` (the extracted Cf and Cpz beside their wiring strays and the ratio they set),
 `make mismatch-groups` (the gain's mismatch with one group of devices varying at a time),
 `make calstudy` (the calibrator RTL against a noisy discriminator model, 10,000 seeds per case),
-`make rtl-bench` (the calibrator's self-checking bench on the channel model, its reset test in
-Icarus and the study's figures), `make flow` (the calibrator through the kit's stock OpenROAD flow
-at 10 MHz, timed at the slow and fast corners), `make model-params` (the real-number model fitted
+`make rtl-bench` (the calibrator's self-checking bench on the channel model, the column bench of 16
+pixels read out through the chain, the reset test in Icarus and the study's figures), `make flow` (the pixel logic through the kit's stock OpenROAD flow
+at 10 MHz, timed at the slow and fast corners, with its area), `make model-params` (the real-number model fitted
 at the three corners, kept in model/params), `make scan` (S-curves and count rate through the
 model, written to Scans of the channel model), `make datasheet-plots` (ENC against leakage, the
 supply step and the short-pulse threshold on transistors, and the datasheet's plots) and
@@ -158,14 +158,16 @@ list of open items, signoff/pending, which the run prints. The tests need pytest
   (`bias`, `preamp`, `shaper`, `disc`, `trimdac`), and `channel.spice`, the level above.
 - `layout/`: `core.py`, the KLayout script that draws `preamp` and `shaper` from the kit's
   PCells, and `png.py`, which renders doc/img/preamp.png and doc/img/shaper.png.
-- `rtl/`: `calibrator.sv` (synthesisable) and `calibrator_cosim.sv`, its d_cosim wrapper, built by
-  `make cosim` with ngspice's vlnggen; `rtl/tb/` the calibrator's bench on the model and its
-  reset test; `rtl/study/` the calibrator's statistical study.
+- `rtl/`: `pixel.sv` (the pixel's logic: the calibrator and the hit counter read out as a chain)
+  and `calibrator.sv` (synthesisable), `calibrator_cosim.sv`, the d_cosim wrapper of one pixel's
+  logic, and `column_cosim.sv`, four pixels' logic as one chain, built by `make cosim` with
+  ngspice's vlnggen; `rtl/tb/` the calibrator's bench and the column's bench on the model and
+  the reset test; `rtl/study/` the calibrator's statistical study.
 - `model/`: `channel.sv`, the real-number model of the channel, its parameters at each corner
   (`params/`, written by `make model-params`), and the testbenches and scripts of the scans and
   the datasheet's plots.
-- `flow/`: `calibrator.sh`, the calibrator through the stock OpenROAD flow, with its
-  configuration and SDC.
+- `flow/`: `pixel.sh`, the pixel logic through the stock OpenROAD flow, with its
+  configuration, SDC and power grid.
 - `benches/`: plain ngspice decks (pulse, undershoot, baseline, loops, startup, power, noise,
   ratio, core, disc, pulse_threshold, and the datasheet's enc_leakage and supply_step), the bench
   fixture, `channel.py`,
