@@ -99,6 +99,9 @@ module pixel #(
   // CHAIN OUTPUT
   // A latch open while clk is low moves DOUT half a period after the count's MSB, so the next
   // pixel's first flop keeps half a period of hold whatever the clock skew between neighbours.
+  // Lint misses this latch where the pixels are flattened into a chain (NOLATCH).
+  /* verilator lint_off NOLATCH */
   always_latch if (!clk) dout = high[HALF-1];
+  /* verilator lint_on NOLATCH */
 
 endmodule
