@@ -79,9 +79,9 @@ strays: layout
 	signoff extract signoff/core.toml preamp
 	$(PYTHON) -m girnel.strays build/extracted/preamp.spice
 
-# The calibrator, RTL to routed block, in build/flow.
+# The pixel logic, RTL to routed block, in build/flow.
 flow:
-	bash flow/calibrator.sh
+	bash flow/pixel.sh
 
 # MODEL
 # model-params keeps each corner's fit for the scans and the calibrator's bench; the model bench
@@ -105,7 +105,7 @@ scan_spread_ff_hot  := 111
 # the binaries are kept between scans
 .SECONDARY: $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/Vscan_tb)
 
-build/scan/%/Vscan_tb: model/params/%.svh rtl/calibrator.sv model/channel.sv model/scan_tb.sv
+build/scan/%/Vscan_tb: model/params/%.svh rtl/pixel.sv rtl/calibrator.sv model/channel.sv model/scan_tb.sv
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -j 2 --top-module scan_tb -Mdir $(dir $@)obj \
 	  -o ../Vscan_tb $^ > $(dir $@)verilator.log 2>&1 || { tail -20 $(dir $@)verilator.log; exit 1; }
