@@ -121,8 +121,12 @@ also stands in signoff/pending.
      - high
      - the column's bank sends currents into diodes in each pixel or group; rails sized or fed
        from both ends for <= ~3.5 mV
-     - closed by the column step, not this one: the four-pixel transistor column at the column's
-       far end prints its stage currents against a pixel at the foot, at three corners
+     - first cut of the column step: ``column_bias`` bench (column.spice: pixel 1 at the foot,
+       pixels 253 to 256 on transistors at the far end, schematic, fed from the foot only)
+       gives every stage current of pixel 256 within 1.43 % (tt) and 1.16 % (ff_hot) of pixel
+       1's, with 8.0 / 11.9 mV of drop on VDD / VSS; fed from both ends (``--at feed=1``, tt)
+       within 0.003 %. At ss_cold its operating point is not found (pending ``column-bench``);
+       no row gates it yet
    * - R15
      - Flattening the gain against leakage with more Cpz clips X: ~63 units for +-3 %, G(0 nA)
        26 to 36 % higher, X at 1.05 to 1.11 V for 6100 e at ss_cold against 0.94 V
@@ -139,8 +143,10 @@ also stands in signoff/pending.
        give 3,800 to 5,800 um2 of logic, 9,200 to 10,200 um2 before column lines and bump
      - medium
      - an area budget per block; the hit counter also counts the votes; followpin rails only
-     - closed by the column step, not this one: the stock flow on the pixel logic prints its die
-       area; the placed tile's DRC, LVS and size
+     - the stock flow on the pixel logic (flow/pixel.sh, followpin rails, TopMetal1 straps, no
+       ring) prints 4,093 um2 of standard cells and a die of 7,561 um2 against the budget of
+       2,500 um2 (pending ``pixel-logic-area``); the placed tile is not built (pending
+       ``pixel-tile``)
    * - R17
      - A 40 ns disc made fast with current breaks the power row: 1.0 to 1.6 uA more at r = 0.8
        on 0.1 pF, 9.1 to 10.2 uW at tt
@@ -150,16 +156,20 @@ also stands in signoff/pending.
        state-dependent load on SHO; the trim DAC's LSB rescaled (13 diode units)
      - ``disc_time_constant`` (own row, <= 60 ns): 28.3 / 15.8 / 41.6 ns from the disc bench,
        which also prints the disc's current (734 / 681 / 802 nA); ``pulse_excess`` (own row,
-       within 30 e): +1.5 / -24.8 / +27.8 e; ``analog_power_budget`` 8.58 uW at tt against 8.5 uW
-       (pending; the 9 uW row is met)
+       within 30 e): +1.5 / -24.8 / +27.8 e; ``analog_power_budget`` 8.30 uW at tt against
+       8.5 uW with the stacked bias master (power bench, circuits of commit 4cc22bd)
    * - R18
      - A test pulse's fast return edge lifts OUT ~75 mV above IN, cuts Mf and Mpz off, and only
        IPA clears it in 50 to 100 us, with the baseline 32 to 64 e low
      - medium
      - the photon's polarity on the fast edge, the return on a ramp of >= 0.7 ms, counting
        gated off meanwhile
-     - closed by the column step, not this one: a test-pulse bench at 0 nA with a pulse train at
-       its intended rate prints OUT - IN and the baseline before each rising edge
+     - ``testpulse`` bench at tt, 0 nA, extracted core: a 4 kHz train of 1640 e pulses with a
+       0.19 ms return ramp gives OUT - IN of -134.7 to -134.8 mV before each rising edge and
+       -132.4 mV at its highest, and SHO before each edge within 0.08 mV (~1.4 e) of its level
+       before the train; 30.96 e per mV of TP; -0.10 e with TPEN low. Not run at ss_cold and
+       ff_hot; counting gated off during the ramp is the column's controller's rule, not yet
+       in a bench
    * - case 1
      - After a supply ramp IN charges from picoamps; a test of SHO alone passes with a dead
        preamplifier

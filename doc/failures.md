@@ -392,6 +392,14 @@ threshold).
   FASTB merged, and two M4 and V3 errors). Fix: two units stay in place and the other eight go
   to the end of the NMOS row; `signoff run signoff/core.toml` then passed.
 
+- **Bias master's mismatch shared by every copy.** With the integrator's cascode cured, the NMOS
+  master's five 1u/2u units still gave ~1 % of sigma(G)/G at tt and the bias bank 1.28 % at
+  ff_hot (mismatch groups on the second-generation channel, schematic, 20 seeds): G rises 0.29 %
+  per 1 % of bias current. A master of w=2u l=4u units, tried first, cut G by 16 %, since a long
+  lv NMOS has a lower threshold than the l=2u copies. Fix: 16 strings of three 1u/2u units in
+  series (96 um2), which keep the copies' threshold; the master alone gave 0.36 % at tt and
+  0.37 % at ff_hot, and the channel bench 0.51 / 0.71 / 0.52 % (tt / ss_cold / ff_hot).
+
 ## Second generation: gain against leakage
 
 - **The gain rose with the sensor's leakage.** From 0 to 1 nA the gain rose 14.5 % on the
@@ -452,3 +460,19 @@ threshold).
   all fail on six channels at 1.14 V, -20 C, and the 500 us transient fallback had run 15 min of
   CPU unfinished when it was stopped. Open: a .nodeset from the single channel's operating point
   or a shorter start-up transient for this bench.
+
+## The pixel logic
+
+- **Followpin rails alone failed the flow's power check.** With no ring and no straps the stock
+  flow's power connectivity check stopped on the pixel logic. Fix: TopMetal1 straps over the
+  followpin rails (flow/pdn.tcl).
+- **Hold repair ate 604 um2.** The flow's hold margin of 0.2 ns added 37 hold buffers. Fix: a
+  margin of 0.05 ns, 2 buffers (33 um2), hold slack still positive at both corners.
+- **The column bench's reference was one clock off.** The expected count took HIT one clock
+  earlier than the pixel's synchroniser does, and reported failures on correct logic. Fix: the
+  reference follows the counting rule of Pixel logic (SHUTTER sampled two edges after HIT).
+- **Over the area budget.** The pixel logic routes at 4,093 um2 of standard cells against
+  2,500 um2: 31 flops take 1,519 um2 and the counter's incrementer, shift, clear and saturation
+  ~790 um2. Open (pending `pixel-logic-area`): a pseudo-random counter decoded at the column's
+  foot and a shorter timer.
+
