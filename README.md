@@ -27,6 +27,20 @@ discriminator so that every pixel counts 5.9 keV photons (1640 e) at one global 
               [calibrator, SV] <-- HIT (2-flop synchroniser); CLK 10 MHz, RST_N, DONE
 ```
 
+The column (first cut): one bias bank at the foot sends each pixel its line currents, which the
+pixel's own diodes turn into its bias; each pixel has a test-pulse capacitor on IN and the pixel
+logic (calibrator and 12-bit counter), read out as one chain.
+
+```
+ IBIAS -> [column_bias] -> [column_output] x K --- line currents (IBN ICN IBP ICP IBND IBPD IPAREF)
+                                                    |
+   +-----------------------------------------------v--------------------------------------+
+   | pixel k: [pixel_bias] diodes -> preamp, shaper, disc, trimdac; [testpulse] Ctest on IN |
+   |          <- TP (global), TPEN          HIT -> [pixel logic, SV]: calibrator + counter |
+   +------------------------------------------------------------------------ DIN -> DOUT --+
+                                         SHUTTER, READ, CLK, RST_N (global)    chained k -> k+1
+```
+
 The technique the channel rests on is translinear pole-zero cancellation: Mpz, 2N copies of Mf's
 unit device sharing its gate and source, and Cpz = N*Cf carry N times the CSA's feedback current
 into the shaper, so the shaper sees a clean charge N*Q whatever Mf's nonlinear reset does, and
@@ -155,7 +169,10 @@ list of open items, signoff/pending, which the run prints. The tests need pytest
 ## Layout of the project
 
 - `cells/`: one block per file, hand-written SPICE with the reason for each size beside the device
-  (`bias`, `preamp`, `shaper`, `disc`, `trimdac`), and `channel.spice`, the level above.
+  (`bias`, `preamp`, `shaper`, `disc`, `trimdac`), and `channel.spice`, the level above; the
+  column's cells (`column_bias`, `column_output`, `pixel_bias`, `testpulse`) and its levels
+  (`pixel.spice`, `column.spice`: pixel 1 at the foot and pixels 253 to 256 at the far end of a
+  256-pixel column, the rest as rail and line loads).
 - `layout/`: `core.py`, the KLayout script that draws `preamp` and `shaper` from the kit's
   PCells, and `png.py`, which renders doc/img/preamp.png and doc/img/shaper.png.
 - `rtl/`: `pixel.sv` (the pixel's logic: the calibrator and the hit counter read out as a chain)
@@ -169,7 +186,8 @@ list of open items, signoff/pending, which the run prints. The tests need pytest
 - `flow/`: `pixel.sh`, the pixel logic through the stock OpenROAD flow, with its
   configuration, SDC and power grid.
 - `benches/`: plain ngspice decks (pulse, undershoot, baseline, loops, startup, power, noise,
-  ratio, core, disc, pulse_threshold, and the datasheet's enc_leakage and supply_step), the bench
+  ratio, core, disc, pulse_threshold, the datasheet's enc_leakage and supply_step, and the
+  column's column_bias and testpulse, which no row gates yet), the bench
   fixture, `channel.py`,
   the calibration bench, `model.py`, the model's fit and its agreement, and `mismatch_groups.py`;
   `benches/blocks/`: each block's own deck.

@@ -208,3 +208,13 @@ Test pulse (testpulse bench, tt, the preamp and shaper extracted): Ctest is one 
 30.96 e per mV of TP (1625 e for 52.5 mV); in a 4 kHz train of 1640 e pulses with a 0.19 ms
 return ramp, OUT stays 132 mV or more below IN and SHO's baseline before each rising edge lies
 within 0.08 mV (~1.4 e) of its level before the train; with TPEN low a TP step injects -0.10 e.
+
+Pixel logic (Pixel logic, rtl/pixel.sv; RTL and the stock flow): a 12-bit hit counter that
+saturates at 4095 and also counts the calibrator's votes. Pins beside the channel's: SHUTTER
+(counting window), READ (shift), DIN and DOUT (the readout chain, 13 bits per pixel, count MSB
+first, then the mask bit), all timed from the falling edge of the 10 MHz CLK at the column's
+foot; TP (global test-pulse step) and TPEN (the pixel's enable) on the analog side. A 256-pixel
+column reads out in 3,328 clocks, 332.8 us at 10 MHz. The logic routes at 4,093 um2 of
+standard cells (die 7,561 um2) against the tile's 2,500 um2 (`bash flow/pixel.sh`, commit
+7c1d5ad with a 0.05 ns hold margin), with 0.343 / 0.082 ns of slack at the slow / fast corner.
+The pixel's analog power with its share of the bank is not computed yet.
