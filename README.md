@@ -50,13 +50,11 @@ the leakage's N-fold DC copy is absorbed by the baseline restorer.
 
 The figures below come from one run of `.ci/run` (`make check`: the project's tests, then
 `signoff run` on signoff/core.toml and on signoff/girnel.toml) on a clean clone of commit
-cefd404, with an empty HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V,
+e488a94, with an empty HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V,
 -20 C, wcs passives), ff_hot (ff, 1.26 V, 70 C, bcs passives). Every channel bench simulates the
 preamp and shaper from their extraction (Magic, capacitance only) and the bias bank,
 discriminator and trim DAC from their schematics with junction areas and estimated wire loads.
-Noise is a .noise estimate. A second clean-clone run, of commit f36a57d (later scan inputs,
-study cases and documents), gave the same spec figures and verdicts in 2205 s. The datasheet
-(Girnel pixel channel) gives every other figure, with
+Noise is a .noise estimate. The datasheet (Girnel pixel channel) gives every other figure, with
 its minimum, typical and maximum, and the model beside the transistors.
 
 ### The drawn core (signoff/core.toml): SIGNOFF PASS
@@ -65,70 +63,73 @@ DRC zero and an LVS match on both cells; preamp 6,039 um2, shaper 24,690 um2.
 
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| core gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.367 | 0.425 | 0.298 |
-| core peaking time (150 to 450 ns) | 291 | 336 | 241 |
-| the same gain with Rf's n-well on X (design review R10, own row) | 0.363 | 0.423 | 0.293 |
-| the same peaking time with the n-well | 326 | 376 | 271 |
+| core gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.363 | 0.421 | 0.294 |
+| core peaking time (150 to 450 ns) | 296 | 341 | 241 |
+| the same gain with Rf's n-well on X (design review R10, own row) | 0.358 | 0.418 | 0.288 |
+| the same peaking time with the n-well | 331 | 386 | 276 |
 
 ### The channel (signoff/girnel.toml): SIGNOFF OPEN
 
 The source column says what was simulated: the extracted core (E), the calibrator's RTL in logic
-simulation (RTL), the routed calibrator (flow), or the real-number model against E (M vs E).
+simulation (RTL), the routed pixel logic (flow), or the real-number model against E (M vs E).
 Rows marked "own" hold the second generation's budgets; the rest are locked.
 
 | row (limit) | tt | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|
-| gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.367 | 0.425 | 0.298 | E | pulse |
-| peaking time (150 to 450 ns) | 291 | 336 | 241 | E | pulse |
-| gain change, 0 to 1 nA (own, +-3 %) | -0.51 % | -0.02 % | -1.15 % | E | pulse |
-| gain change over 20 mismatch seeds (own, +-3 %) | -2.18 to +2.03 % | | | E | pulse |
-| undershoot after 6100 e, 0 nA (< 5 %) | 0.79 | 0.63 | 0.60 | E | undershoot |
-| undershoot after 6100 e, 1 nA (< 5 %) | 1.25 | 0.91 | 1.03 | E | undershoot |
-| baseline shift, 0 to 1 nA (< 20 mV) | 0.15 | 0.15 | 0.20 | E | baseline |
-| CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 111.0 | 110.6 | 107.4 | E | loops |
-| integrator phase margin (>= 60 deg) | 104.1 | 107.3 | 98.8 | E | loops |
-| restorer phase margin (>= 60 deg) | 63.3 | 61.1 | 67.6 | E | loops |
-| start-up: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 272 | 266 | 202 | E | startup |
-| analog power at idle (< 9 uW, tt) | 8.58 uW | | | E | power |
-| the same against the budget (own, <= 8.5 uW) | 8.58 uW: **not met** | | | E | power |
-| disc first-stage time constant (own, <= 60 ns) | 28.3 | 15.8 | 41.6 | E | disc |
-| short pulse's first hit less the static trip (own, within 30 e) | +1.5 e | -24.8 e | +27.8 e | E | pulse_threshold |
+| gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.363 | 0.421 | 0.294 | E | pulse |
+| peaking time (150 to 450 ns) | 296 | 341 | 241 | E | pulse |
+| gain change, 0 to 1 nA (own, +-3 %) | -0.50 % | -0.05 % | -1.22 % | E | pulse |
+| gain change over 20 mismatch seeds (own, +-3 %) | -2.04 to +2.06 % | | | E | pulse |
+| undershoot after 6100 e, 0 nA (< 5 %) | 0.81 | 0.62 | 0.59 | E | undershoot |
+| undershoot after 6100 e, 1 nA (< 5 %) | 1.25 | 0.95 | 0.99 | E | undershoot |
+| baseline shift, 0 to 1 nA (< 20 mV) | 0.15 | 0.15 | 0.21 | E | baseline |
+| CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 111.1 | 110.7 | 107.2 | E | loops |
+| integrator phase margin (>= 60 deg) | 103.9 | 107.3 | 98.6 | E | loops |
+| restorer phase margin (>= 60 deg) | 63.6 | 61.4 | 68.0 | E | loops |
+| start-up: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 279 | 272 | 204 | E | startup |
+| analog power at idle (< 9 uW, tt) | 8.30 uW | | | E | power |
+| the same against the budget (own, <= 8.5 uW) | 8.30 uW | | | E | power |
+| disc first-stage time constant (own, <= 60 ns) | 29.1 | 16.2 | 42.7 | E | disc |
+| short pulse's first hit less the static trip (own, within 30 e) | +1.5 e | -25.0 e | +27.6 e | E | pulse_threshold |
 | calibration cycles, every seed (<= 80) | 80 | 80 | 80 | E | channel |
-| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 16.9 e | 16.4 e | 21.6 e: **not met** | E | channel |
-| the same with margin (own, <= 15 e) | 16.9 e: **not met** | 16.4 e: **not met** | 21.6 e: **not met** | E | channel |
-| gain mismatch, sigma/mean of 20 seeds (own, <= 0.8 %) | 1.21 %: **not met** | 1.19 %: **not met** | 1.43 %: **not met** | E | channel |
-| threshold spread before trim, sigma of 20 seeds (printed) | 98 e | 95 e | 111 e | E | channel |
+| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 15.3 e | 14.9 e | 19.3 e | E | channel |
+| the same with margin (own, <= 15 e) | 15.3 e: **not met** | 14.9 e | 19.3 e: **not met** | E | channel |
+| gain mismatch, sigma/mean of 20 seeds (own, <= 0.8 %) | 0.51 % | 0.71 % | 0.52 % | E | channel |
+| threshold spread before trim, sigma of 20 seeds (printed) | 74 e | 74 e | 80 e | E | channel |
 | hits for one 1640 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
 | hits in 5 us of baseline, every seed (0) | 0 | 0 | 0 | E | channel |
 | hits for one 6100 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
-| ENC at 1 nA, a .noise estimate (stretch: < 100 e) | 78.2 e | 82.1 e | 76.0 e | E | noise |
-| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %, own row, design review R5) | 2.18 | | | E | ratio |
-| model peak error at 1000, 3000, 5000 e, 0 and 1 nA, worst (< 5 %) | 0.43 % | 0.37 % | 0.39 % | M vs E | model |
-| calibrator bench failures, 10,000 seeds, a third reset mid-search (0) | 0 | | | RTL | rtl |
+| ENC at 1 nA, a .noise estimate (stretch: < 100 e) | 78.6 e | 82.5 e | 76.4 e | E | noise |
+| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %, own row, design review R5) | 1.90 | | | E | ratio |
+| model peak error at 1000, 3000, 5000 e, 0 and 1 nA, worst (< 5 %) | 0.42 % | 0.37 % | 0.37 % | M vs E | model |
+| calibrator bench failures, 10,000 seeds, a third reset mid-search, and the 16-pixel column bench read out through the chain (0) | 0 | | | RTL | rtl |
 | unknown outputs after reset, Icarus (0) | 0 | | | RTL | rtl |
 | detailed-route violations (0) | 0 | | | flow | flow |
-| worst slack at 10 MHz, 5 % derate, slow / fast Liberty (>= 0 ns) | 0.568 / 0.176 ns | | | flow | flow |
+| worst slack at 10 MHz, 5 % derate, slow / fast Liberty (>= 0 ns) | 0.343 / 0.082 ns | | | flow | flow |
 
 The planted faults are caught: on the core, a layout slip that straps a third unit of the
 Mf/Mpz array to FB (LVS); on the channel, Cpz of 2N units of Cf (gain row), Rf's n-well tied to
-VSS (undershoot row; the model's gain and shape move with it) and a calibrator whose counted passes
-step against the count (calibrator bench). The three channel faults took 208 s.
+VSS (undershoot row; the model's gain and shape move with it), a calibrator whose counted passes
+step against the count, and a hit counter that wraps at 4095 instead of saturating (logic bench).
+The four channel faults took 418 s.
 
-What failed stands in signoff/pending with its reason and best figure: the trimmed spread at
-ff_hot (21.6 e against 20 e; its gain term alone is 11.8 e), the gain mismatch, the same spread
-held to 15 e, and the power budget of the faster disc. The list also holds the trim range, which
-covers 3.1 to 3.3 sigma of the untrimmed spread above the mean code instead of 4, the CI time,
-the restorer's margin at one crossing, the n-well capacitance that no extraction carries (a
-`tool:` row, with the core's own rows standing in), and the parts of the column and the pixel
-tile that are not built yet.
+What failed stands in signoff/pending with its reason and best figure: the trimmed spread held to
+15 e (19.3 e at ff_hot, where the code's residual is 20 e and the gain term 4 e). The list also
+holds the trim range (the mean code sits 2 to 3.5 codes above 16), the CI time, the model's
+S-curve centre, the restorer's margin at two crossings, the n-well capacitance that no extraction
+carries (a `tool:` row, with the core's own rows standing in), and what the column and the pixel
+tile still lack: the column's first cut (bias bank split, test pulse, pixel and column netlists,
+their two benches) and the pixel logic are built, the four-pixel transistor benches, the
+model's 256-pixel scans, the logic's area and the tile are not.
 
 CPU time: one channel seed (two gain runs, .noise, the 21 us calibration transient with d_cosim,
-two coarse ramps and a 5-step bisection) took 188 s of CPU on average (192 / 203 / 170 s at tt /
-ss_cold / ff_hot, 324 s at most, a seed whose calibration ran twice), with all 8 cores busy. The
-channel's spec checks, with the model, rtl and flow benches beside them, took 1910 s, the three
-planted faults 208 s, and the whole CI run 2199 s (37 minutes) on 8 cores,
-against the 30 minutes aimed at; a machine half as fast needs about twice that, inside the
-120 minutes allowed.
+two coarse ramps and a 5-step bisection) took 217 s of CPU on average in this run, against 156 to
+172 s in the runs of the same circuits made here the same day: every bench of this run ran about
+1.3 to 2 times slower than in the run of commit cefd404 (model 1618 against 988 s, startup 805
+against 404 s). The channel's spec checks, with the model, rtl and flow benches beside them, took
+2538 s, the four planted faults 418 s, and the whole CI run 3050 s (51 minutes) on 8 cores,
+against the 30 minutes aimed at; a machine half as fast needs about twice that, inside the 120
+minutes allowed only with little room.
 
 ## Commands
 
@@ -156,7 +157,9 @@ supply step and the short-pulse threshold on transistors, and the datasheet's pl
 CI, and their results are recorded in doc/.
 
 CPU measured with all 8 cores busy in the run above (seconds of CPU per run): the channel bench
-188 per seed; pulse about 19 per corner, pulse_threshold about 100, disc 48. Outside CI, `make sim` takes about 3.5 minutes, `make mc SEEDS=20` about 10 minutes on 8
+217 per seed; pulse about 35 per run, pulse_threshold about 150, disc 90. The column's
+benches, which no row runs yet, took 71 s (column_bias, tt) and 22 s (testpulse, tt, schematic)
+on one core. Outside CI, `make sim` takes about 3.5 minutes, `make mc SEEDS=20` about 10 minutes on 8
 cores, `make model-params` 6 minutes, `make calstudy` 75 s and `make crossings` about 20 minutes
 on two cores.
 
