@@ -67,7 +67,9 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
 
 - **E**: the extracted core (preamp and shaper from Magic, capacitance only) with the bias
   bank, discriminator and trim DAC as schematics with junction areas and wire estimates. Run:
-  `.ci/run` on a clean clone of commit cefd404, unless the row names another.
+  `.ci/run` on a clean clone of commit e488a94 (with the stacked bias master), unless the row
+  names another; rows marked cefd404 come from the clean-clone run of that commit and were not
+  rerun on the stacked master, whose copies run ~4 % lower.
 - **E, sweep**: the same netlists through the enc_leakage and supply_step benches
   (`make datasheet-plots`), run at the three corners on the circuits of that commit.
 - **M**: the real-number model with each corner's fit (`make model-params` on the circuits of that
@@ -75,44 +77,44 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| gain at SHO | 1640 e, 0 nA | 0.298 | 0.367 | 0.425 | V/fC | E |
-| gain change | 1640 e, 0 to 1 nA | -1.15 | -0.51 | -0.02 | % | E; -2.18 to +2.03 % over 20 mismatch seeds at tt |
-| peaking time | 1640 e, 0 nA, from the start of the 10 ns pulse | 241 | 291 | 336 | ns | E |
-| undershoot after 6100 e | 0 nA | 0.60 | 0.79 | 0.79 | % | E |
-| undershoot after 6100 e | 1 nA | 0.91 | 1.25 | 1.25 | % | E |
-| baseline shift | leakage 0 to 1 nA | 0.15 | 0.15 | 0.20 | mV | E |
-| X headroom to VDD - 0.2 V | 6100 e, 0 and 1 nA | 0.18 | 0.33 | 0.48 | V | E |
-| ENC, a .noise estimate | 0 nA | 30.4 | 35.5 | 42.4 | e rms | E |
-| ENC, a .noise estimate | 1 nA, with its shot noise | 76.0 | 78.2 | 82.1 | e rms | E |
-| phase margin, preamplifier loop | 50 fF detector, worst of 0 and 1 nA | 107.4 | 111.0 | 111.0 | deg | E |
-| phase margin, integrator loop | | 98.8 | 104.1 | 107.3 | deg | E |
-| phase margin, restorer loop | worst of 0 and 1 nA | 61.1 | 63.3 | 67.6 | deg | E |
-| analog power | idle, bench current included | | 8.58 | | uW | E (tt only) |
-| start-up | 1 us supply ramp to SHO within 0.5 mV | 202 | 272 | 272 | us | E |
-| discriminator first-stage time constant | small-signal pole | 15.8 | 28.3 | 41.6 | ns | E (disc bench) |
-| discriminator current, trim DAC current | idle | 681, 122 | 734, 140 | 802, 180 | nA | E (disc bench) |
+| gain at SHO | 1640 e, 0 nA | 0.294 | 0.363 | 0.421 | V/fC | E |
+| gain change | 1640 e, 0 to 1 nA | -1.22 | -0.50 | -0.05 | % | E; -2.04 to +2.06 % over 20 mismatch seeds at tt |
+| peaking time | 1640 e, 0 nA, from the start of the 10 ns pulse | 241 | 296 | 341 | ns | E |
+| undershoot after 6100 e | 0 nA | 0.59 | 0.81 | 0.81 | % | E |
+| undershoot after 6100 e | 1 nA | 0.95 | 1.25 | 1.25 | % | E |
+| baseline shift | leakage 0 to 1 nA | 0.15 | 0.15 | 0.21 | mV | E |
+| X headroom to VDD - 0.2 V | 6100 e, 0 and 1 nA | 0.19 | 0.34 | 0.48 | V | E |
+| ENC, a .noise estimate | 0 nA | 30.4 | 35.5 | 42.4 | e rms | E, cefd404 |
+| ENC, a .noise estimate | 1 nA, with its shot noise | 76.4 | 78.6 | 82.5 | e rms | E |
+| phase margin, preamplifier loop | 50 fF detector, worst of 0 and 1 nA | 107.2 | 111.1 | 111.1 | deg | E |
+| phase margin, integrator loop | | 98.6 | 103.9 | 107.3 | deg | E |
+| phase margin, restorer loop | worst of 0 and 1 nA | 61.4 | 63.6 | 68.0 | deg | E |
+| analog power | idle, bench current included | | 8.30 | | uW | E (tt only) |
+| start-up | 1 us supply ramp to SHO within 0.5 mV | 204 | 279 | 279 | us | E |
+| discriminator first-stage time constant | small-signal pole | 16.2 | 29.1 | 42.7 | ns | E (disc bench) |
+| discriminator current, trim DAC current | idle | 654, 118 | 709, 135 | 777, 174 | nA | E (disc bench, circuits of commit 4cc22bd) |
 | trim LSB | at SHO | 1.29 | 1.39 | 1.59 | mV | E (disc bench) |
-| short-pulse trip less the static trip | code 16, no noise, VTH set for 820 e, bisected to 5 e | -24.8 | +1.5 | +27.8 | e | E (pulse_threshold) |
+| short-pulse trip less the static trip | code 16, no noise, VTH set for 820 e, bisected to 5 e | -25.0 | +1.5 | +27.6 | e | E (pulse_threshold) |
 | calibration | release of RST_N to DONE, every seed | 80 | 80 | 80 | cycles | E, 20 seeds per corner |
-| threshold spread before trim | sigma of 20 mismatch seeds, code 16 | 95 | 98 | 111 | e | E |
-| threshold spread after trim | sigma of 20 mismatch seeds | 16.4 | 16.9 | 21.6 | e | E (ff_hot misses the 20 e limit) |
-| of which gain mismatch | sigma of 820 e x (G_corner / G_seed - 1) | 9.7 | 10.0 | 11.8 | e | E |
-| of which the code's residual | sigma of the rest | 11.1 | 12.2 | 13.7 | e | E |
+| threshold spread before trim | sigma of 20 mismatch seeds, code 16 | 74 | 74 | 80 | e | E |
+| threshold spread after trim | sigma of 20 mismatch seeds | 14.9 | 15.3 | 19.3 | e | E (16.2 e at ff_hot on a second draw) |
+| of which gain mismatch | sigma of 820 e x (G_corner / G_seed - 1) | 4.1 | 4.1 | 5.8 | e | E |
+| of which the code's residual | sigma of the rest | 14.7 | 14.9 | 20.2 | e | E |
 | threshold spread after trim | sigma of 10,000 seeds, 0 nA noise | 11.8 | 12.3 | 14.3 | e | calibrator RTL study (make calstudy) |
 | threshold spread after trim | sigma of 10,000 seeds, 1 nA noise | 29.4 | 31.9 | 34.4 | e | calibrator RTL study |
 | hits | one 1640 e or one 6100 e photon; 5 us of baseline | 1; 0 | 1; 0 | 1; 0 | hits | E, every seed |
-| largest supply step with no false hit | 10 ns edge, downward (worst) | 2.29 | 2.30 | 2.32 | mV | E, sweep |
-| supply step response | downward / upward, per mV | 353 / 17.6 | 356 / 21.1 | 357 / 23.0 | e | E, sweep |
-| dead time, paralyzable fit | 5.9 keV, threshold 820 e | 499 | 685 | 791 | ns | M |
-| HIT width | 5.9 keV / 22 keV | 386 / 666 | 461 / 805 | 561 / 970 | ns | M |
-| S-curve 50 % point after trim | VTH at 820 e, mean of 100 seeds | 907 | 919 | 933 | e | M (the model misses the transistors here; see the notes) |
+| largest supply step with no false hit | 10 ns edge, downward (worst) | 2.29 | 2.30 | 2.32 | mV | E, sweep, cefd404 |
+| supply step response | downward / upward, per mV | 353 / 17.6 | 356 / 21.1 | 357 / 23.0 | e | E, sweep, cefd404 |
+| dead time, paralyzable fit | 5.9 keV, threshold 820 e | 499 | 685 | 791 | ns | M, cefd404 |
+| HIT width | 5.9 keV / 22 keV | 386 / 666 | 461 / 805 | 561 / 970 | ns | M, cefd404 |
+| S-curve 50 % point after trim | VTH at 820 e, mean of 100 seeds | 907 | 919 | 933 | e | M, cefd404 (the model misses the transistors here; see the notes) |
 | core area | preamp 6,039 um2 and shaper 24,690 um2 | | 30,729 | | um2 | drawn core (make layout) |
 
 Notes on the table:
 
 - The gain moves by -1.2 to 0 % from 0 to 1 nA of leakage, so a threshold set at 0 nA holds at
   1 nA within 10 e at 820 e. The peaking time still grows by 15 to 25 ns at 1 nA.
-- The start-up time is longest at tt (272 us); ss_cold settles in 266 us and ff_hot in 202 us.
+- The start-up time is longest at tt (279 us); ss_cold settles in 272 us and ff_hot in 204 us.
 - A downward step on VDD carries IN with it, and Cdet dV passes through the preamplifier like a
   photon's charge (50 fF x 1 mV = 312 e), so the largest step with no false hit is the budget
   for supply noise and steps faster than the peaking time, at the 820 e threshold.
@@ -122,8 +124,9 @@ Notes on the table:
 - The model's S-curves after trim centre 87 to 113 e above the 820 e set, while on the
   transistors a short pulse trips within 30 e of the static trip. The model does not reproduce
   the channel there yet (Scans of the channel model; an open item).
-- The trim range covers 3.1 to 3.3 sigma of the untrimmed spread above the mean code (16.7 to
-  17.5) and 3.9 to 4.1 below it, short of the 4 sigma planned (an open item).
+- The trim range covers 3.5 to 3.9 sigma of the code's spread above the mean code (18.1 to 19.5,
+  channel bench on the circuits of commit 4cc22bd) and more than 4 below it, short of the 4 sigma
+  planned (an open item): SHO's baseline sits 1.3 to 3.1 mV above VREF over the seeds.
 
 ![ENC against leakage](img/enc_leakage.png)
 

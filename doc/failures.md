@@ -319,6 +319,7 @@ corner, with noise injected at IN from the corner's 0 nA .noise.
 | 6, schematic | the same calibrator, channel on the schematic | 14.4 e | 23.1 e (19 seeds) | 26.8 e | `make check` on a clean clone of commit dbc7d00 |
 | 6, extracted channel | the same calibrator; restorer with Cint 3 pF and its risers beside the transistors | 15.8 e | 17.7 e | 20.7 e | `.ci/run` on a clean clone of commit 6e8b5b1 |
 | 7 | second generation: the faster disc with a coarser LSB (1.29 to 1.59 mV), the gain flat with leakage, the integrator's cascode at the master's density | 16.9 e | 16.4 e | 21.6 e | `.ci/run` on a clean clone of commit cefd404 |
+| 8 | the bias bank's NMOS master as 16 strings of three l=2u units (96 um2) | 15.3 e | 14.9 e | 19.3 e | `.ci/run` on a clean clone of commit e488a94 |
 
 Attempts 1 to 4 were limited by the calibrator's use of its cycles: one look a bit errs whenever a
 seed lies within ~2 LSB of an upper decision level. Attempt 5 showed that a count saturates
@@ -331,7 +332,10 @@ code's residual: 10.0 / 9.7 / 11.8 e and 12.2 / 11.1 / 13.7 e at tt / ss_cold / 
 residual is close to the study's 12.3 / 11.8 / 14.3 e, so the calibrator does what the study
 predicts, and the miss at ff_hot is the gain mismatch (1.43 % there on the extracted channel).
 The next lever is the bias bank's NMOS master (Gain mismatch, in Calibration of the discriminator
-threshold).
+threshold). Attempt 8 makes it a stacked master of 96 um2: the gain term falls to 4.1 / 5.8 /
+4.3 e and the locked row is met at every corner, but the residual at ff_hot is now 20.2 e on the
+sign-off's draw (16.4 e on a second, `--seed 2`), above the study's 14.3 e, so the 15 e margin is
+missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isolated.
 
 ## Second generation: discriminator
 
