@@ -25,18 +25,18 @@ RTL_OUTPUTS       := $(RTL_OUT)/bench.txt $(RTL_OUT)/column.txt $(RTL_OUT)/reset
 
 # BUILDS
 # -O2 halves the bench's run time against Verilator's default -Os.
-$(RTL_TB_BIN): $(RTL_TB_SRCS) $(RTL_PARAMS)/tt.svh $(ROOT)/mk/rtl-bench.mk
+$(RTL_TB_BIN): $(RTL_TB_SRCS) $(ROOT)/rtl/tb/random.svh $(RTL_PARAMS)/tt.svh $(ROOT)/mk/rtl-bench.mk
 	@rm -rf $(dir $@)
 	@mkdir -p $(dir $@)
 	@verilator --binary --timing --assert -Wall -j 2 -MAKEFLAGS OPT_FAST=-O2 --top-module calibrator_tb \
-	  -I$(RTL_PARAMS) -Mdir $(dir $@) -o Vcalibrator_tb $(RTL_TB_SRCS) > $(dir $@)verilator.log 2>&1 \
+	  -I$(RTL_PARAMS) -I$(ROOT)/rtl/tb -Mdir $(dir $@) -o Vcalibrator_tb $(RTL_TB_SRCS) > $(dir $@)verilator.log 2>&1 \
 	  || { tail -20 $(dir $@)verilator.log >&2; exit 1; }
 
-$(RTL_COLUMN_BIN): $(RTL_COLUMN_SRCS) $(RTL_PARAMS)/tt.svh $(ROOT)/mk/rtl-bench.mk
+$(RTL_COLUMN_BIN): $(RTL_COLUMN_SRCS) $(ROOT)/rtl/tb/random.svh $(RTL_PARAMS)/tt.svh $(ROOT)/mk/rtl-bench.mk
 	@rm -rf $(dir $@)
 	@mkdir -p $(dir $@)
 	@verilator --binary --timing --assert -Wall -j 2 -MAKEFLAGS OPT_FAST=-O2 --top-module column_tb \
-	  -I$(RTL_PARAMS) -Mdir $(dir $@) -o Vcolumn_tb $(RTL_COLUMN_SRCS) > $(dir $@)verilator.log 2>&1 \
+	  -I$(RTL_PARAMS) -I$(ROOT)/rtl/tb -Mdir $(dir $@) -o Vcolumn_tb $(RTL_COLUMN_SRCS) > $(dir $@)verilator.log 2>&1 \
 	  || { tail -20 $(dir $@)verilator.log >&2; exit 1; }
 
 $(RTL_RESET_VVP): $(ROOT)/rtl/tb/reset_tb.sv $(RTL_LOGIC) $(ROOT)/mk/rtl-bench.mk
