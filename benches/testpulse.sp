@@ -7,7 +7,7 @@
 * puts into IN, from SHO's largest excursion after the step.
 .param ileak=0 vref0=0.27 vth0=0.6 ibias0=500n tpen=1
 .param b0=0 b1=0 b2=0 b3=0 b4=1
-* 1640 e at ~31 e a mV; the return ramp at the slope that 6100 e takes in 0.7 ms
+* 1640 e at ~31 e per mV; the return ramp at the slope that 6100 e takes in 0.7 ms
 .param vtp=52.5m tramp=0.19m period=0.25m t1=30u
 .include fixture.inc
 .include trimbits.inc

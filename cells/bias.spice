@@ -225,7 +225,7 @@ XMF2N fastb n2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.
 XMF3P FAST fastb VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMF3N FAST fastb VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * BIAS-LINE FILTERS
-* ~10 Mohm and ~1 pF a line, a ~10 us time constant well inside the start-up
+* ~10 Mohm and ~1 pF per line, a ~10 us time constant well inside the start-up
 * The lines are filtered because every unit copies its line's noise, much of it from the weak
 * devices of the VCN and VCP generators and from the NMOS master. Inside the bank every device
 * takes the unfiltered node, so that its loops and timers see no filter delay.
@@ -253,7 +253,7 @@ XMDN4 VBPD vcni ndd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 * PMOS diode cascoded as the VBP master
 XMDP3 pdx VBPD VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDP4 VBPD vcpi pdx VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ~0.34 pF a line to take the edges' charge
+* ~0.34 pF per line to take the edges' charge
 XCDN VBND VSS cap_cmim w=15u l=15u
 XCDP VBPD VDD cap_cmim w=15u l=15u
 .ends bias

@@ -3,7 +3,7 @@
 * loads on the rails, and each transistor pixel's seven line currents on lines of their own.
 * RAILS
 * VDD on TopMetal2, 30 um wide (11 mohm/sq typical: 9.4 ohm over the column); VSS on TopMetal1,
-* 35 um wide (18 mohm/sq: 13.2 ohm), VSS also returning the lines' ~0.65 uA a pixel. Fed from
+* 35 um wide (18 mohm/sq: 13.2 ohm), VSS also returning the lines' ~0.65 uA per pixel. Fed from
 * both ends (both = 1), the drop at the middle is I R / 8: ~2 mV on VDD and ~3.4 mV on VSS for
 * ~1.8 mA. both = 0 feeds the foot only, I R / 2 at the far end, the worst case. Rails and lines
 * are plain R and C because they model metal routes, not drawn devices.
@@ -32,7 +32,7 @@ xout255 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
 xout256 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
 + ibn256f icn256f ibp256f icp256f ibnd256f ibpd256f iparef256f column_output
 
-* SHARED LINES: the route (~2.6 pF) and 251 pixels' gates (VGF ~1.5 pF a pixel, others ~2 to 5 fF)
+* SHARED LINES: the route (~2.6 pF) and 251 pixels' gates (VGF ~1.5 pF per pixel, others ~2 to 5 fF)
 cl_vgf VGF VSS {2.6p + 251*cvgf}
 cl_fast FAST VSS {2.6p + 251*2f}
 cl_bg BG VSS {2.6p + 251*5f}

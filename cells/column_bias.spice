@@ -149,7 +149,7 @@ XMNKC2 vbpcopy vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.
 XMNKC3 vbpcopy vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNKC4 vbpcopy vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNKC5 vbpcopy vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* PMOS diode: five units of the VBP master's 2u/2u with its cascode, ~100 nA a unit
+* PMOS diode: five units of the VBP master's 2u/2u with its cascode, ~100 nA per unit
 XMPK1 pk1 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPKC1 vbpcopy vcpi pk1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPK2 pk2 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -222,7 +222,7 @@ XMRF20 r VGF VSF VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * ~1.5 pF of the Mf and Mpz gates, which the picoamp node R could not.
 XMFO VDD r VGF VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * follower bias, ~1 uA in twenty units: VGF drives the Mf and Mpz gates of the whole column,
-* ~1.5 pF a pixel, so its pole must stay above the replica loop's crossover with ~0.4 nF
+* ~1.5 pF per pixel, so its pole must stay above the replica loop's crossover with ~0.4 nF
 XMFB1 nfb IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFC1 VGF vcni nfb VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFB2 nfb IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

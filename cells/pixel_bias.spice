@@ -88,7 +88,7 @@ XMDN2 IBND ICN ndx VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * PMOS diode cascoded as the VBP diode, the IBPD line sinking its current
 XMDP3 pdx IBPD VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDP4 IBPD ICP pdx VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ~0.34 pF a line to take the edges' charge
+* ~0.34 pF per line to take the edges' charge
 XCDN IBND VSS cap_cmim w=15u l=15u
 XCDP IBPD VDD cap_cmim w=15u l=15u
 
@@ -114,7 +114,7 @@ XMSI IPA BSTB bi VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 XMDI VSS N1B bi VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * BIAS-LINE FILTERS
-* ~10 Mohm and ~1 pF a line, a ~10 us time constant well inside the start-up, as in the bank:
+* ~10 Mohm and ~1 pF per line, a ~10 us time constant well inside the start-up, as in the bank:
 * every unit copies its line's noise, now also that of the column's output devices.
 XRFN IBN VBN VSS rhigh w=0.5u l=3675u
 XCFN VBN VSS cap_cmim w=26u l=26u

@@ -5,7 +5,7 @@
 * low Ctest's lower plate is held at VSS, so a TP edge moves it only through the off pass's
 * overlap and nets no charge into IN.
 .subckt testpulse VDDD VSSD VSS IN TP TPEN
-* Ctest: one 1.77 um square of cap_cmim, Cf's unit (~5 fF): ~31 e a mV of TP, 1640 e at ~53 mV and
+* Ctest: one 1.77 um square of cap_cmim, Cf's unit (~5 fF): ~31 e per mV of TP, 1640 e at ~53 mV and
 * 6100 e at ~196 mV, inside the NMOS pass's range
 XCT IN ct cap_cmim w=1.77u l=1.77u
 * pass, minimum NMOS: TP stays under ~0.3 V, so its VGS stays >= 0.8 V; small overlap to ct

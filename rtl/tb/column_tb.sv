@@ -143,7 +143,7 @@ module column_tb;
   endtask
 
   // READOUT
-  // READ high for 13 bits a pixel: DOUT is read before each shift and DIN takes the next frame's
+  // READ high for 13 bits per pixel: DOUT is read before each shift and DIN takes the next frame's
   // counts and masks, so the chain reads and loads in one pass. The last pixel comes out first.
   // SHUTTER, READ and DIN change at the falling edge, as the column's foot drives them.
   int   read_count [PIXELS];

@@ -54,7 +54,9 @@ e488a94, with an empty HOME, at the three locked corners: tt (1.20 V, 27 C), ss_
 -20 C, wcs passives), ff_hot (ff, 1.26 V, 70 C, bcs passives). Every channel bench simulates the
 preamp and shaper from their extraction (Magic, capacitance only) and the bias bank,
 discriminator and trim DAC from their schematics with junction areas and estimated wire loads.
-Noise is a .noise estimate. The datasheet (Girnel pixel channel) gives every other figure, with
+Noise is a .noise estimate. The later commits change documents and comments only, apart from
+the logic benches' random numbers moved into one include file, after which `make rtl-bench`
+printed the same figures. The datasheet (Girnel pixel channel) gives every other figure, with
 its minimum, typical and maximum, and the model beside the transistors.
 
 ### The drawn core (signoff/core.toml): SIGNOFF PASS

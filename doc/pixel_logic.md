@@ -17,7 +17,7 @@ a constant count fixed at elaboration, ceil(votes x bound / 1000), so no multipl
 | RST_N | input | asynchronous assertion, release synchronised in two flops; starts the calibration |
 | HIT | input | the discriminator, synchronised in two flops |
 | SHUTTER | input | counting window, driven from the column's foot at the falling edge of CLK |
-| READ | input | shift the chain by one bit a clock, driven at the falling edge of CLK |
+| READ | input | shift the chain by one bit per clock, driven at the falling edge of CLK |
 | DIN | input | chain input, from the previous pixel's DOUT |
 | DOUT | output | chain output, through a latch open while CLK is low |
 | T0 to T4 | output | trim code to the DAC |
