@@ -28,8 +28,10 @@ chit253 HIT253 0 20f
 chit254 HIT254 0 20f
 chit255 HIT255 0 20f
 chit256 HIT256 0 20f
-xcol VDD VSS VDDD VSSD IBIAS VREF VTH TP T0 T1 T2 T3 T4
-+ IN TPEN HIT IN253 TPEN HIT253 IN254 TPEN HIT254 IN255 TPEN HIT255 IN256 TPEN HIT256
+* every pixel's trim bits at the held code
+xcol VDD VSS VDDD VSSD IBIAS VREF VTH TP IN TPEN HIT T0 T1 T2 T3 T4
++ IN253 TPEN HIT253 T0 T1 T2 T3 T4 IN254 TPEN HIT254 T0 T1 T2 T3 T4
++ IN255 TPEN HIT255 T0 T1 T2 T3 T4 IN256 TPEN HIT256 T0 T1 T2 T3 T4
 + column both={feed}
 .include ../cells/column.spice
 * the single channel beside it, on a bench current and a sensor of its own
@@ -85,5 +87,18 @@ let ipixd = abs(@r.xcol.rd_256[i])*1e6
 let ipixs = abs(@r.xcol.rs_256[i])*1e6
 echo "pixel_vdd_ua = $&ipixd"
 echo "pixel_vss_ua = $&ipixs"
+* pixel 1's analog power with its share of the bank (the bank and the bench current over the
+* column's 256 pixels; its line outputs at the foot are its own)
+let ipix = abs(@r.xcol.rm_pix1[i])
+let iout = abs(@r.xcol.rm_out1[i])
+let ibank = abs(@r.xcol.rm_bank[i]) + {ibias0}
+let ppix = v(VDD)*(ipix + iout + ibank/256)*1e6
+let pbank = v(VDD)*ibank*1e6
+let ipixua = ipix*1e6
+let ioutua = iout*1e6
+echo "pixel_own_ua = $&ipixua"
+echo "pixel_outputs_ua = $&ioutua"
+echo "bank_power_uw = $&pbank"
+echo "pixel_power_uw = $&ppix"
 .endc
 .end

@@ -13,15 +13,21 @@
 * wired straight, with the route's and the other pixels' gate loads as one capacitor at the foot.
 * VDDD and VSSD carry no current until the pixel logic joins, so they are wired straight too.
 * ipixel is a pixel's own VDD-to-VSS current, which the lumped pixels draw through rails.
-.subckt column VDD VSS VDDD VSSD IBIAS VREF VTH TP T0 T1 T2 T3 T4
-+ IN1 TPEN1 HIT1 IN253 TPEN253 HIT253 IN254 TPEN254 HIT254 IN255 TPEN255 HIT255 IN256 TPEN256 HIT256
+.subckt column VDD VSS VDDD VSSD IBIAS VREF VTH TP
++ IN1 TPEN1 HIT1 T1_0 T1_1 T1_2 T1_3 T1_4 IN253 TPEN253 HIT253 T253_0 T253_1 T253_2 T253_3 T253_4
++ IN254 TPEN254 HIT254 T254_0 T254_1 T254_2 T254_3 T254_4 IN255 TPEN255 HIT255 T255_0 T255_1
++ T255_2 T255_3 T255_4 IN256 TPEN256 HIT256 T256_0 T256_1 T256_2 T256_3 T256_4
 + inner=0 both=1 ipixel=6.5u cvgf=1.5p
 .param rdd={0.011*100/30} rss={0.018*100/35} rline={0.088*100/0.3} cline=10f
 .param isource=0.65u isink=0.26u
 
 * BANK AND THE TRANSISTOR PIXELS' OUTPUTS, at the foot
-xbank VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy VGF FAST BG BSTB N1B column_bias
-xout1 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
+* 10 mohm straps into the bank's, pixel 1's outputs' and pixel 1's own VDD, whose currents give
+* the pixel's power with its share of the bank
+rm_bank VDD vdd_bank 10m
+rm_out1 VDD vdd_out1 10m
+xbank vdd_bank VSS IBIAS vcni ps vbpi vcpi vbpcopy VGF FAST BG BSTB N1B column_bias
+xout1 vdd_out1 VSS IBIAS vcni ps vbpi vcpi vbpcopy
 + ibn1f icn1f ibp1f icp1f ibnd1f ibpd1f iparef1f column_output
 xout253 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
 + ibn253f icn253f ibp253f icp253f ibnd253f ibpd253f iparef253f column_output
@@ -237,14 +243,15 @@ rq_g10 VDD vsg10 {vdd/(26*isource)}
 rr_g10 vdg10 VSS {vdd/(26*isink)}
 
 * TRANSISTOR PIXELS
-xpix1 vd1 vs1 VDDD VSSD IN1 VREF VTH TP TPEN1 T0 T1 T2 T3 T4 HIT1
+rm_pix1 vd1 vdd_pix1 10m
+xpix1 vdd_pix1 vs1 VDDD VSSD IN1 VREF VTH TP TPEN1 T1_0 T1_1 T1_2 T1_3 T1_4 HIT1
 + ibn1 icn1 ibp1 icp1 ibnd1 ibpd1 iparef1 VGF FAST BG BSTB N1B pixel inner={inner}
-xpix253 vd253 vs253 VDDD VSSD IN253 VREF VTH TP TPEN253 T0 T1 T2 T3 T4 HIT253
+xpix253 vd253 vs253 VDDD VSSD IN253 VREF VTH TP TPEN253 T253_0 T253_1 T253_2 T253_3 T253_4 HIT253
 + ibn253 icn253 ibp253 icp253 ibnd253 ibpd253 iparef253 VGF FAST BG BSTB N1B pixel inner={inner}
-xpix254 vd254 vs254 VDDD VSSD IN254 VREF VTH TP TPEN254 T0 T1 T2 T3 T4 HIT254
+xpix254 vd254 vs254 VDDD VSSD IN254 VREF VTH TP TPEN254 T254_0 T254_1 T254_2 T254_3 T254_4 HIT254
 + ibn254 icn254 ibp254 icp254 ibnd254 ibpd254 iparef254 VGF FAST BG BSTB N1B pixel inner={inner}
-xpix255 vd255 vs255 VDDD VSSD IN255 VREF VTH TP TPEN255 T0 T1 T2 T3 T4 HIT255
+xpix255 vd255 vs255 VDDD VSSD IN255 VREF VTH TP TPEN255 T255_0 T255_1 T255_2 T255_3 T255_4 HIT255
 + ibn255 icn255 ibp255 icp255 ibnd255 ibpd255 iparef255 VGF FAST BG BSTB N1B pixel inner={inner}
-xpix256 vd256 vs256 VDDD VSSD IN256 VREF VTH TP TPEN256 T0 T1 T2 T3 T4 HIT256
+xpix256 vd256 vs256 VDDD VSSD IN256 VREF VTH TP TPEN256 T256_0 T256_1 T256_2 T256_3 T256_4 HIT256
 + ibn256 icn256 ibp256 icp256 ibnd256 ibpd256 iparef256 VGF FAST BG BSTB N1B pixel inner={inner}
 .ends column
