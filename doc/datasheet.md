@@ -207,10 +207,17 @@ one run each:
 | pixel's NMOS stages against the single channel | +3.25 % | +5.41 % | column_bias |
 | pixel's own supply current, VDD / VSS | 6.21 / 6.63 uA | 6.82 / 7.24 uA | column_bias |
 
-Test pulse (testpulse bench, tt, the preamp and shaper extracted): Ctest is one cap_cmim unit,
-30.96 e per mV of TP (1625 e for 52.5 mV); in a 4 kHz train of 1640 e pulses with a 0.19 ms
-return ramp, OUT stays 132 mV or more below IN and SHO's baseline before each rising edge lies
-within 0.08 mV (~1.4 e) of its level before the train; with TPEN low a TP step injects -0.10 e.
+Test pulse (testpulse bench, the preamp and shaper extracted, commit 84e0326): Ctest is one
+cap_cmim unit; a 4 kHz train of 1640 e pulses (52.5 mV of TP) with 0.19 ms return ramps, at 0 nA.
+The charge per mV follows the MIM corner, so S-curves by test pulses are read through the corner's
+own figure:
+
+| quantity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge per mV of TP | 30.96 e | 33.52 e | 27.70 e |
+| OUT - IN at its highest through the train (row testpulse_out_below_in, at most 0) | -132.4 mV | -110.2 mV | -148.9 mV |
+| SHO's baseline before each rising edge, against its level before the train | within 0.08 mV | within 0.12 mV | within 0.03 mV |
+| charge a TP step puts into IN with TPEN low | -0.10 e | +0.07 e | -0.10 e |
 
 Pixel logic (Pixel logic, rtl/pixel.sv; RTL and the stock flow): a 12-bit hit counter that
 saturates at 4095 and also counts the calibrator's votes. Pins beside the channel's: SHUTTER
