@@ -23,10 +23,12 @@ module calibrator #(
     input  logic               clk,
     input  logic               rst_n,        // released synchronously
     input  logic               dec,          // synchronised
-    input  logic [TALLY_W-1:0] votes_taken,  // this pass, from the shared counter
+    input  logic [TALLY_W-1:0] votes_taken,  // the low half: a wait's clocks while its top bit is set, then this pass's votes
     input  logic [TALLY_W-1:0] hits_next,    // votes above, this clock's included
-    output logic               tally,        // count this vote
-    output logic               tally_clear,
+    output logic               tally_step,   // the low half counts: a clock of a wait, or a vote
+    output logic               tally_load,   // the low half takes tally_value and the high half clears
+    output logic [TALLY_W-1:0] tally_value,
+    output logic               acting,       // a look or a counted vote at this edge
     output logic [4:0]         trim,
     output logic               done,
     output logic               vote
@@ -37,7 +39,6 @@ module calibrator #(
   // vote reads the disc two clocks back through the decision synchroniser. The last counted
   // vote and done fall on the same clock.
   localparam int unsigned START       = 2;
-  localparam logic [2:0]  LAST_COARSE = 3'(5 - COARSE_BITS);
   localparam int unsigned FIRST_COUNT = START + SETTLE_FIRST + COARSE_BITS * (COARSE_VOTES - 1) * COARSE_GAP
                                         + (COARSE_BITS - 1) * SETTLE_COARSE + SETTLE_COUNT;
   localparam int unsigned PASSES      = (PASS1_VOTES == 0) ? 1 : 2;
@@ -49,43 +50,84 @@ module calibrator #(
   localparam int unsigned VOTE_W      = $clog2(VOTES_MAX);       // votes taken, 0 to VOTES_MAX - 1
   localparam int unsigned HIT_W       = $clog2(VOTES_MAX + 1);   // votes above, 0 to VOTES_MAX
   localparam int unsigned CV_W        = (COARSE_VOTES > 2) ? $clog2(COARSE_VOTES + 1) : 1;
+  localparam int unsigned GAP_W       = (VOTE_GAP > 2) ? $clog2(VOTE_GAP) : 1;
 
-  localparam int unsigned T1      = (SETTLE_COUNT > SETTLE_COARSE) ? SETTLE_COUNT : SETTLE_COARSE;
-  localparam int unsigned T2      = (T1 > VOTE_GAP) ? T1 : VOTE_GAP;
-  localparam int unsigned T3      = (T2 > COARSE_GAP) ? T2 : COARSE_GAP;
-  localparam int unsigned LONGEST = (T3 > SETTLE_FIRST) ? T3 : SETTLE_FIRST;
-  localparam int unsigned TIMER_W = (LONGEST > 2) ? $clog2(LONGEST) : 1;
+  // WAITS
+  // A wait of n clocks loads the low half with 2^TALLY_W - n, whose top bit stays set until it
+  // wraps to zero on the clock of the next look or vote, so the calibrator keeps no timer and
+  // each pass's votes start from zero. The first wait counts up from the reset value instead,
+  // because the kit's flops reset to zero.
+  localparam int unsigned HALF_SPAN   = 2 ** (TALLY_W - 1);
+  localparam logic [TALLY_W-1:0] WAIT_GAP    = TALLY_W'(2 * HALF_SPAN - (COARSE_GAP - 1));
+  localparam logic [TALLY_W-1:0] WAIT_COARSE = TALLY_W'(2 * HALF_SPAN - (SETTLE_COARSE - 1));
+  localparam logic [TALLY_W-1:0] WAIT_COUNT  = TALLY_W'(2 * HALF_SPAN - (SETTLE_COUNT - 1));
+  localparam logic [TALLY_W-1:0] WAIT_FIRST  = TALLY_W'(SETTLE_FIRST - 1);
 
   if (COARSE_BITS < 1 || COARSE_BITS > 5 || COARSE_VOTES % 2 == 0 || STEPS1 > 8 || STEPS2 > 8
       || STEPS1 % 2 != 0 || STEPS2 % 2 != 0 || LAST_START + VOTE_GAP > CYCLES + 1
-      || VOTE_W > TALLY_W || HIT_W > TALLY_W) begin : gen_check
+      || VOTE_W >= TALLY_W || HIT_W > TALLY_W || SETTLE_FIRST < 1 || SETTLE_FIRST > HALF_SPAN
+      || COARSE_GAP < 1 || COARSE_GAP > HALF_SPAN + 1 || SETTLE_COARSE < 1 || SETTLE_COARSE > HALF_SPAN + 1
+      || SETTLE_COUNT < 1 || SETTLE_COUNT > HALF_SPAN + 1 || VOTE_GAP < 1) begin : gen_check
     $error("calibrator: parameters out of range");
   end
 
   // STATE
   // The coarse bit under trial is the lowest set bit of trim: the bits below it are still clear.
-  logic [2:0]         bit_idx;
-  logic [CV_W-1:0]    looks;        // looks taken at this bit
-  logic [CV_W-1:0]    looks_above;  // of them, above
-  logic [CV_W-1:0]    above_next;
-  logic               counting;
-  logic               pass;         // 0: wide pass, 1: fine pass (or the only one)
-  logic [TIMER_W-1:0] timer;        // clocks to the next vote
-  logic [VOTE_W-1:0]  pass_last;    // last vote of this pass
-  logic               last_vote;
-  logic               last_look;
+  // The phase runs 00 (coarse), 01 (wide pass), 11 (fine pass), 10 (done), one bit a step.
+  logic [1:0]      phase;
+  logic            counting;
+  logic            pass;         // 0: wide pass, 1: fine pass (or the only one)
+  logic [4:0]      trial;        // one-hot, the coarse bit under trial
+  logic [CV_W-1:0] looks;        // looks taken at this bit
+  logic [CV_W-1:0] looks_above;  // of them, above
+  logic [CV_W-1:0] above_next;
+  logic            first;        // no look taken yet
+  logic            waiting;
+  logic            gap_clear;    // no vote gap pending
+  logic [VOTE_W-1:0] pass_last;  // last vote of this pass
+  logic            last_vote;
+  logic            last_look;
+  logic            tally;        // count this vote
 
-  always_comb begin
-    bit_idx = 3'd4;
-    for (int k = 3; k >= 0; k--) if (trim[k]) bit_idx = 3'(k);
+  assign counting = phase[0];
+  assign pass     = (PASSES == 1) || phase[1];
+  assign done     = phase[1] && !phase[0];
+
+  for (genvar k = 0; k < 5; k++) begin : gen_trial
+    assign trial[k] = trim[k] && (k == 0 || trim[k == 0 ? 0 : k-1:0] == '0);
   end
 
   assign above_next  = looks_above + CV_W'(dec);
   assign last_look   = looks == CV_W'(COARSE_VOTES - 1);
-  assign pass_last   = (pass == 1'b1 || PASSES == 1) ? VOTE_W'(VOTES_LAST - 1) : VOTE_W'(VOTES_FIRST - 1);
-  assign last_vote   = counting && !done && timer == '0 && votes_taken[VOTE_W-1:0] == pass_last;
-  assign tally       = counting && !done && timer == '0 && !last_vote;
-  assign tally_clear = last_vote;
+  assign first       = !counting && trial[4] && looks == '0;
+  assign waiting     = first ? votes_taken != WAIT_FIRST : votes_taken[TALLY_W-1];
+  assign acting      = !done && !waiting && gap_clear;
+  assign pass_last   = pass ? VOTE_W'(VOTES_LAST - 1) : VOTE_W'(VOTES_FIRST - 1);
+  assign last_vote   = counting && acting && votes_taken[VOTE_W-1:0] == pass_last;
+  assign tally       = counting && acting && !last_vote;
+  assign tally_load  = acting && (!counting || last_vote);
+  assign tally_step  = !done && (waiting || tally);
+
+  always_comb begin
+    if (counting) tally_value = pass ? '0 : WAIT_COUNT;
+    else if (!last_look) tally_value = WAIT_GAP;
+    else if (trial[5 - COARSE_BITS]) tally_value = WAIT_COUNT;
+    else tally_value = WAIT_COARSE;
+  end
+
+  // VOTE GAP
+  // Votes one clock apart need no timer; wider gaps count in one of their own.
+  if (VOTE_GAP > 1) begin : gen_gap
+    logic [GAP_W-1:0] gap;
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) gap <= '0;
+      else if (tally) gap <= GAP_W'(VOTE_GAP - 1);
+      else if (gap != '0) gap <= gap - 1'b1;
+    end
+    assign gap_clear = gap == '0;
+  end else begin : gen_no_gap
+    assign gap_clear = 1'b1;
+  end
 
   // STEP AND CLAMP
   // Each bound is the least count that reaches it, ceil(votes x bound / 1000), fixed at elaboration.
@@ -100,8 +142,8 @@ module calibrator #(
     if (LEAST1 > VOTES_MAX || LEAST2 > VOTES_MAX) begin : gen_check
       $error("calibrator: a table's bound lies above its pass's votes");
     end
-    assign above[j] = (pass == 1'b1 || PASSES == 1) ? (j < STEPS2 && hits_next[HIT_W-1:0] >= HIT_W'(LEAST2))
-                                                    : (j < STEPS1 && hits_next[HIT_W-1:0] >= HIT_W'(LEAST1));
+    assign above[j] = pass ? (j < STEPS2 && hits_next[HIT_W-1:0] >= HIT_W'(LEAST2))
+                           : (j < STEPS1 && hits_next[HIT_W-1:0] >= HIT_W'(LEAST1));
   end
 
   always_comb begin
@@ -112,57 +154,36 @@ module calibrator #(
   localparam logic signed [6:0] CENTRE1 = 7'(STEPS1 / 2);
   localparam logic signed [6:0] CENTRE2 = 7'(STEPS2 / 2);
 
-  assign target = $signed({2'b00, trim}) + $signed({3'b000, reached}) - ((pass == 1'b1 || PASSES == 1) ? CENTRE2 : CENTRE1);
+  assign target = $signed({2'b00, trim}) + $signed({3'b000, reached}) - (pass ? CENTRE2 : CENTRE1);
   assign code   = (target < 7'sd0) ? 5'd0 : (target > 7'sd31) ? 5'd31 : target[4:0];
 
   // SEARCH
+  // A majority of the looks keeps the trial bit and sets the next one.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim        <= 5'b10000;
       looks       <= '0;
       looks_above <= '0;
-      counting    <= 1'b0;
-      pass        <= (PASSES == 1) ? 1'b1 : 1'b0;
-      timer       <= TIMER_W'(SETTLE_FIRST - 1);
-      done        <= 1'b0;
+      phase       <= 2'b00;
       vote        <= 1'b0;
     end else begin
-      vote <= 1'b0;
-      if (!done) begin
-        if (timer != '0) begin
-          timer <= timer - 1'b1;
+      vote <= acting;
+      if (acting && !counting) begin
+        if (!last_look) begin
+          looks       <= looks + 1'b1;
+          looks_above <= above_next;
         end else begin
-          vote <= 1'b1;
-          if (!counting) begin
-            if (!last_look) begin
-              looks       <= looks + 1'b1;
-              looks_above <= above_next;
-              timer       <= TIMER_W'(COARSE_GAP - 1);
-            end else begin
-              // majority of the looks keeps the trial bit
-              looks              <= '0;
-              looks_above        <= '0;
-              trim[bit_idx]      <= 32'(above_next) * 2 > COARSE_VOTES;
-              if (bit_idx != 3'd0) trim[bit_idx-3'd1] <= 1'b1;
-              if (bit_idx == LAST_COARSE) begin
-                counting <= 1'b1;
-                timer    <= TIMER_W'(SETTLE_COUNT - 1);
-              end else begin
-                timer <= TIMER_W'(SETTLE_COARSE - 1);
-              end
-            end
-          end else if (last_vote) begin
-            trim <= code;
-            if (pass == 1'b1) begin
-              done <= 1'b1;
-            end else begin
-              pass  <= 1'b1;
-              timer <= TIMER_W'(SETTLE_COUNT - 1);
-            end
-          end else begin
-            timer <= TIMER_W'(VOTE_GAP - 1);
+          looks       <= '0;
+          looks_above <= '0;
+          for (int k = 0; k < 5; k++) begin
+            if (trial[k]) trim[k] <= 32'(above_next) * 2 > COARSE_VOTES;
+            else if (k < 4 && trial[k == 4 ? 4 : k+1]) trim[k] <= 1'b1;
           end
+          if (trial[5 - COARSE_BITS]) phase <= 2'b01;
         end
+      end else if (last_vote) begin
+        trim <= code;
+        phase <= pass ? 2'b10 : 2'b11;
       end
     end
   end
@@ -171,12 +192,12 @@ module calibrator #(
   // Wide shadow counts catch a shared counter too narrow for the votes, or one that missed a clear.
 `ifndef SYNTHESIS
   int unsigned shadow_votes, shadow_hits, votes_now;
-  assign votes_now = (pass == 1'b1 || PASSES == 1) ? VOTES_LAST : VOTES_FIRST;
+  assign votes_now = pass ? VOTES_LAST : VOTES_FIRST;
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       shadow_votes <= 0;
       shadow_hits  <= 0;
-    end else if (counting && !done && timer == '0) begin
+    end else if (counting && acting) begin
       assert (32'(votes_taken) == shadow_votes && 32'(hits_next) == shadow_hits + 32'(dec)
               && shadow_votes < votes_now && (!last_vote || shadow_votes == votes_now - 1))
       else $error("calibrator: vote counts out of range (votes %0d of %0d, hits %0d of %0d)",

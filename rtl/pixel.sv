@@ -50,8 +50,8 @@ module pixel #(
   assign hit_rise = hit_sync[1] && !hit_sync[2];
 
   // CALIBRATOR
-  logic [HALF-1:0] low, high, low_next, high_next;
-  logic            tally, tally_clear;
+  logic [HALF-1:0] low, high, high_next, tally_value;
+  logic            tally_step, tally_load, acting;
 
   calibrator #(
       .COARSE_BITS(COARSE_BITS), .COARSE_VOTES(COARSE_VOTES), .COARSE_GAP(COARSE_GAP),
@@ -59,20 +59,19 @@ module pixel #(
       .SETTLE_COARSE(SETTLE_COARSE), .SETTLE_COUNT(SETTLE_COUNT), .CYCLES(CYCLES),
       .STEPS1(STEPS1), .TABLE1(TABLE1), .STEPS2(STEPS2), .TABLE2(TABLE2), .TALLY_W(HALF)
   ) u_calibrator (
-      .clk, .rst_n(rst_i_n), .dec(hit_s), .votes_taken(low), .hits_next(high_next), .tally, .tally_clear,
-      .trim, .done, .vote);
+      .clk, .rst_n(rst_i_n), .dec(hit_s), .votes_taken(low), .hits_next(high_next), .tally_step,
+      .tally_load, .tally_value, .acting, .trim, .done, .vote);
 
   // COUNTER
-  // One incrementer serves both uses: while calibrating, the carry into the high half is the
-  // decision, so the halves count votes and votes above; afterwards it is the low half's carry.
+  // One incrementer serves both uses: while calibrating, the low half times the waits and counts
+  // the votes, and the carry into the high half is the decision; afterwards it is the low half's carry.
   logic mask;
-  logic full, count_hit, step;
+  logic full, count_hit, carry;
 
   assign full      = &{high, low};
-  assign count_hit = done && shutter && !mask && hit_rise && !full;
-  assign step      = done ? count_hit : tally;
-  assign low_next  = low + HALF'(1);
-  assign high_next = high + HALF'(done ? &low : hit_s);
+  assign count_hit = shutter && !mask && hit_rise && !full;
+  assign carry     = done ? &low : hit_s && acting;
+  assign high_next = high + HALF'(carry);
 
   always_ff @(posedge clk or negedge rst_i_n) begin
     if (!rst_i_n) begin
@@ -80,18 +79,18 @@ module pixel #(
       high <= '0;
       mask <= 1'b0;
     end else if (!done) begin
-      if (tally_clear) begin
-        low  <= '0;
+      if (tally_load) begin
+        low  <= tally_value;
         high <= '0;
-      end else if (step) begin
-        low  <= low_next;
+      end else if (tally_step) begin
+        low  <= low + HALF'(1);
         high <= high_next;
       end
     end else if (read) begin
       // count MSB first, then the mask
       {high, low, mask} <= {high[HALF-2:0], low, mask, din};
-    end else if (step) begin
-      low  <= low_next;
+    end else if (count_hit) begin
+      low  <= low + HALF'(1);
       high <= high_next;
     end
   end

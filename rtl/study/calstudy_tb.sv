@@ -409,7 +409,7 @@ module calstudy_tb #(
 
       if (n % SUBSTEPS == 0) begin
         // what the counted scheme reads at this edge, before it moves
-        if (released && u_new.u_calibrator.counting && u_new.u_calibrator.timer == '0 && !done_new) begin
+        if (released && u_new.u_calibrator.counting && u_new.u_calibrator.acting && !done_new) begin
           if (32'(u_new.u_calibrator.votes_taken) != tally_votes) overflow++;
           tally_votes++;
           tally_hits += int'(u_new.u_calibrator.dec);
