@@ -130,11 +130,19 @@ module calibrator #(
   end
 
   // STEP AND CLAMP
-  // Each bound is the least count that reaches it, ceil(votes x bound / 1000), fixed at elaboration.
-  logic [7:0]        above;
-  logic [3:0]        reached;
-  logic signed [6:0] target;
-  logic [4:0]        code;
+  // Each bound is the least count that reaches it, ceil(votes x bound / 1000), and each pass's
+  // step for every count is fixed at elaboration, so the tables build no comparators.
+  function automatic int step_of(input int hits, input bit fine);
+    int votes, steps, least, reached;
+    votes   = fine ? VOTES_LAST : VOTES_FIRST;
+    steps   = fine ? STEPS2 : STEPS1;
+    reached = 0;
+    for (int j = 0; j < 8; j++) begin
+      least = (votes * (fine ? int'(TABLE2[10*j +: 10]) : int'(TABLE1[10*j +: 10])) + 999) / 1000;
+      if (j < steps && hits >= least) reached = reached + 1;
+    end
+    step_of = reached - steps / 2;
+  endfunction
 
   for (genvar j = 0; j < 8; j++) begin : gen_bound
     localparam int unsigned LEAST1 = (VOTES_FIRST * int'(TABLE1[10*j +: 10]) + 999) / 1000;
@@ -142,19 +150,22 @@ module calibrator #(
     if (LEAST1 > VOTES_MAX || LEAST2 > VOTES_MAX) begin : gen_check
       $error("calibrator: a table's bound lies above its pass's votes");
     end
-    assign above[j] = pass ? (j < STEPS2 && hits_next[HIT_W-1:0] >= HIT_W'(LEAST2))
-                           : (j < STEPS1 && hits_next[HIT_W-1:0] >= HIT_W'(LEAST1));
   end
 
-  always_comb begin
-    reached = '0;
-    for (int j = 0; j < 8; j++) reached = reached + 4'(above[j]);
-  end
+  logic signed [4:0] step;
+  logic signed [6:0] target;
+  logic [4:0]        code;
 
-  localparam logic signed [6:0] CENTRE1 = 7'(STEPS1 / 2);
-  localparam logic signed [6:0] CENTRE2 = 7'(STEPS2 / 2);
+  function automatic logic [5*2**HIT_W-1:0] steps_of(input bit fine);
+    for (int h = 0; h < 2 ** HIT_W; h++) steps_of[5*h +: 5] = (h <= VOTES_MAX) ? 5'(step_of(h, fine)) : 5'd0;
+  endfunction
 
-  assign target = $signed({2'b00, trim}) + $signed({3'b000, reached}) - (pass ? CENTRE2 : CENTRE1);
+  localparam logic [5*2**HIT_W-1:0] STEPS_WIDE = steps_of(1'b0);
+  localparam logic [5*2**HIT_W-1:0] STEPS_FINE = steps_of(1'b1);
+
+  assign step = pass ? STEPS_FINE[5*hits_next[HIT_W-1:0] +: 5] : STEPS_WIDE[5*hits_next[HIT_W-1:0] +: 5];
+
+  assign target = $signed({2'b00, trim}) + 7'(step);
   assign code   = (target < 7'sd0) ? 5'd0 : (target > 7'sd31) ? 5'd31 : target[4:0];
 
   // SEARCH
