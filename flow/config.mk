@@ -8,6 +8,11 @@ export VERILOG_FILES = $(ROOT)/rtl/pixel.sv $(ROOT)/rtl/calibrator.sv
 export SDC_FILE      = $(FLOW_DIR)/pixel.sdc
 # 10 MHz leaves room: smallest cells, no speed buffers
 export ABC_AREA      = 1
+# no stronger drive than a gate's first size
+export DONT_USE_CELLS = sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_and2_2 sg13g2_and3_2 sg13g2_and4_2 \
+                        sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 sg13g2_mux2_2 \
+                        sg13g2_nand2_2 sg13g2_nand2b_2 sg13g2_nor2_2 sg13g2_nor2b_2 sg13g2_nor3_2 \
+                        sg13g2_nor4_2 sg13g2_or2_2 sg13g2_or3_2 sg13g2_or4_2 sg13g2_dfrbpq_2
 
 # CORNERS
 export CORNERS           = slow fast
@@ -16,6 +21,9 @@ export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.li
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
+# The block sits inside the pixel tile, its ports a few microns from their drivers and loads, so
+# they take no buffers of their own; the SDC's drivers and loads still time them.
+export DONT_BUFFER_PORTS = 1
 # Followpin rails only, so the core reaches to the pins' margin.
 export CORE_UTILIZATION  = 55
 export CORE_ASPECT_RATIO = 1

@@ -24,7 +24,8 @@ module calibrator #(
     input  logic               rst_n,        // released synchronously
     input  logic               dec,          // synchronised
     input  logic [TALLY_W-1:0] votes_taken,  // the low half: a wait's clocks while its top bit is set, then this pass's votes
-    input  logic [TALLY_W-1:0] hits_next,    // votes above, this clock's included
+    input  logic [TALLY_W-1:0] hits,         // votes above, the high half
+    input  logic [TALLY_W-1:0] hits_next,    // the same with this clock's
     output logic               tally_step,   // the low half counts: a clock of a wait, or a vote
     output logic               tally_load,   // the low half takes tally_value and the high half clears
     output logic [TALLY_W-1:0] tally_value,
@@ -132,14 +133,14 @@ module calibrator #(
   // STEP AND CLAMP
   // Each bound is the least count that reaches it, ceil(votes x bound / 1000), and each pass's
   // step for every count is fixed at elaboration, so the tables build no comparators.
-  function automatic int step_of(input int hits, input bit fine);
+  function automatic int step_of(input int count, input bit fine);
     int votes, steps, least, reached;
     votes   = fine ? VOTES_LAST : VOTES_FIRST;
     steps   = fine ? STEPS2 : STEPS1;
     reached = 0;
     for (int j = 0; j < 8; j++) begin
       least = (votes * (fine ? int'(TABLE2[10*j +: 10]) : int'(TABLE1[10*j +: 10])) + 999) / 1000;
-      if (j < steps && hits >= least) reached = reached + 1;
+      if (j < steps && count >= least) reached = reached + 1;
     end
     step_of = reached - steps / 2;
   endfunction
@@ -156,14 +157,19 @@ module calibrator #(
   logic signed [6:0] target;
   logic [4:0]        code;
 
-  function automatic logic [5*2**HIT_W-1:0] steps_of(input bit fine);
-    for (int h = 0; h < 2 ** HIT_W; h++) steps_of[5*h +: 5] = (h <= VOTES_MAX) ? 5'(step_of(h, fine)) : 5'd0;
+  // indexed by the votes above before this clock's and this clock's decision
+  function automatic logic [5*2**(HIT_W+1)-1:0] steps_of(input bit fine);
+    for (int h = 0; h < 2 ** HIT_W; h++) begin
+      for (int d = 0; d < 2; d++) begin
+        steps_of[5*(2*h+d) +: 5] = (h + d <= VOTES_MAX) ? 5'(step_of(h + d, fine)) : 5'd0;
+      end
+    end
   endfunction
 
-  localparam logic [5*2**HIT_W-1:0] STEPS_WIDE = steps_of(1'b0);
-  localparam logic [5*2**HIT_W-1:0] STEPS_FINE = steps_of(1'b1);
+  localparam logic [5*2**(HIT_W+1)-1:0] STEPS_WIDE = steps_of(1'b0);
+  localparam logic [5*2**(HIT_W+1)-1:0] STEPS_FINE = steps_of(1'b1);
 
-  assign step = pass ? STEPS_FINE[5*hits_next[HIT_W-1:0] +: 5] : STEPS_WIDE[5*hits_next[HIT_W-1:0] +: 5];
+  assign step = pass ? STEPS_FINE[5*{hits[HIT_W-1:0], dec} +: 5] : STEPS_WIDE[5*{hits[HIT_W-1:0], dec} +: 5];
 
   assign target = $signed({2'b00, trim}) + 7'(step);
   assign code   = (target < 7'sd0) ? 5'd0 : (target > 7'sd31) ? 5'd31 : target[4:0];

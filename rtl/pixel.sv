@@ -59,7 +59,7 @@ module pixel #(
       .SETTLE_COARSE(SETTLE_COARSE), .SETTLE_COUNT(SETTLE_COUNT), .CYCLES(CYCLES),
       .STEPS1(STEPS1), .TABLE1(TABLE1), .STEPS2(STEPS2), .TABLE2(TABLE2), .TALLY_W(HALF)
   ) u_calibrator (
-      .clk, .rst_n(rst_i_n), .dec(hit_s), .votes_taken(low), .hits_next(high_next), .tally_step,
+      .clk, .rst_n(rst_i_n), .dec(hit_s), .votes_taken(low), .hits(high), .hits_next(high_next), .tally_step,
       .tally_load, .tally_value, .acting, .trim, .done, .vote);
 
   // COUNTER
