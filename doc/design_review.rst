@@ -144,7 +144,7 @@ also stands in signoff/pending.
      - medium
      - an area budget per block; the hit counter also counts the votes; followpin rails only
      - the stock flow on the pixel logic (flow/pixel.sh, followpin rails, TopMetal1 straps, no
-       ring) prints 4,093 um2 of standard cells and a die of 7,561 um2 against the budget of
+       ring) prints 3,411 um2 of standard cells and a die of 6,615 um2 against the budget of
        2,500 um2 (pending ``pixel-logic-area``); the placed tile is not built (pending
        ``pixel-tile``)
    * - R17

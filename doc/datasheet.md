@@ -217,7 +217,7 @@ saturates at 4095 and also counts the calibrator's votes. Pins beside the channe
 (counting window), READ (shift), DIN and DOUT (the readout chain, 13 bits per pixel, count MSB
 first, then the mask bit), all timed from the falling edge of the 10 MHz CLK at the column's
 foot; TP (global test-pulse step) and TPEN (the pixel's enable) on the analog side. A 256-pixel
-column reads out in 3,328 clocks, 332.8 us at 10 MHz. The logic routes at 4,093 um2 of
-standard cells (die 7,561 um2) against the tile's 2,500 um2 (`bash flow/pixel.sh`, commit
-7c1d5ad with a 0.05 ns hold margin), with 0.343 / 0.082 ns of slack at the slow / fast corner.
+column reads out in 3,328 clocks, 332.8 us at 10 MHz. The logic routes at 3,411 um2 of
+standard cells (die 6,615 um2) against the tile's 2,500 um2 (`bash flow/pixel.sh`, Pixel logic,
+Area), with 0.273 / 0.056 ns of slack at the slow / fast corner.
 The pixel's analog power with its share of the bank is not computed yet.

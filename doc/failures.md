@@ -475,8 +475,18 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
 - **The column bench's reference was one clock off.** The expected count took HIT one clock
   earlier than the pixel's synchroniser does, and reported failures on correct logic. Fix: the
   reference follows the counting rule of Pixel logic (SHUTTER sampled two edges after HIT).
-- **Over the area budget.** The pixel logic routes at 4,093 um2 of standard cells against
-  2,500 um2: 31 flops take 1,519 um2 and the counter's incrementer, shift, clear and saturation
-  ~790 um2. Open (pending `pixel-logic-area`): a pseudo-random counter decoded at the column's
-  foot and a shorter timer.
+- **Over the area budget.** The pixel logic routed at 4,093 um2 of standard cells against
+  2,500 um2: 31 flops took 1,519 um2 and the counter's incrementer, shift, clear and saturation
+  ~790 um2. Fix, in part: the counter's low half times the calibrator's waits, two phase bits
+  hold counting, pass and done, the step is a table, the gates keep their first drive and the
+  ports take no buffers; 3,411 um2 with 26 flops. Open (pending `pixel-logic-area`): the code's
+  step, sum and clamp still take ~690 um2.
+- **A ripple carry written out was larger.** The counter's two incrementers as explicit XOR and
+  AND chains, to keep Yosys from its Kogge-Stone carry, synthesised to 3,412 um2 against
+  3,367 um2 with `+`, and the same for the code's sum gave no gain. Cause: ABC rebuilds the
+  chain either way. Fix: `+` kept.
+- **The wide pass's fixed low code bits made the sum larger.** Feeding the sum the coarse
+  result's known low bits (set bit, then zeros) in the wide pass synthesised to 3,347 um2
+  against 3,318 um2. Cause: the extra multiplexer on the sum's input outweighs the constants.
+  Fix: the sum takes the code as it is.
 

@@ -2,12 +2,16 @@
 
 The pixel's logic is the calibrator and a 12-bit hit counter that share one set of flops
 (`rtl/pixel.sv`, `rtl/calibrator.sv`). After reset the counter belongs to the calibrator: its low
-six bits count the votes of a pass and its high six bits the votes above, and the calibrator keeps
-no counters of its own. From DONE on, it counts hits while SHUTTER is high and shifts out through
+six bits time the waits between looks and count the votes of a pass, its high six bits count the
+votes above, and the calibrator keeps no counter or timer of its own. A wait of n clocks loads the
+low half with 64 - n, whose top bit stays set until it wraps to zero on the clock of the next look
+or vote. Three phases and done are held in two flops, one bit changing a step. From DONE on, it counts hits while SHUTTER is high and shifts out through
 DIN and DOUT while READ is high, so a column of pixels reads out as one chain. The calibrator's
 cycle plan and decisions are those of the landed calibrator: the calibrator bench (10,000 seeds)
 and the six study cases print the same figures before and after the change. Each table bound is
-a constant count fixed at elaboration, ceil(votes x bound / 1000), so no multiplier is built.
+a constant count fixed at elaboration, ceil(votes x bound / 1000), and each pass's step for every
+count and decision is a table fixed at elaboration, so neither a multiplier nor a comparator is
+built.
 
 ## Pins
 
@@ -82,25 +86,26 @@ Figures of `make rtl-bench` on commit 7c1d5ad (CPU with the machine shared):
 
 The stock flow (`bash flow/pixel.sh`) takes the pixel logic as one block at 10 MHz with followpin
 rails tied by TopMetal1 straps and no ring. It routes with no violation and meets timing at the
-slow and fast corners with the 5 % derate. The area misses the tile's logic budget of 2,500 um2.
+slow and fast corners with the 5 % derate. Gates are kept to their first drive strength, and the
+ports take no buffers of their own because the block sits inside the pixel tile. The area still
+misses the tile's logic budget of 2,500 um2.
 
-Figures of `bash flow/pixel.sh` on commit 7c1d5ad with the hold margin of the next commit:
+Figures of `bash flow/pixel.sh` (run by `signoff sim signoff/girnel.toml flow`) on commit 8762c06,
+beside those of commit 7c1d5ad with the hold margin of the next commit:
 
-| figure | value |
-|---|---|
-| detailed-route violations | 0 |
-| worst slack, slow / fast Liberty, 5 % derate | 0.343 / 0.082 ns |
-| standard-cell area, fill left out (cell_area_um2) | 4,093 um2 |
-| of it: 31 flops (sg13g2_dfrbpq_1) | 1,519 um2 |
-| of it: 260 gates of logic | 2,201 um2 |
-| of it: clock tree (9 buffers) | 131 um2 |
-| of it: port, fanout and hold buffers, DOUT latch, ties | 242 um2 |
-| die area at 55 % utilisation (die_area_um2) | 7,561 um2, 87 um x 87 um |
-| synthesised area (Yosys) | 3,785 um2 |
+| figure | before | now |
+|---|---|---|
+| detailed-route violations | 0 | 0 |
+| worst slack, slow / fast Liberty, 5 % derate | 0.343 / 0.082 ns | 0.273 / 0.056 ns |
+| standard-cell area, fill left out (cell_area_um2) | 4,093 um2 | 3,411 um2 |
+| of it: flops (sg13g2_dfrbpq_1) | 31, 1,519 um2 | 26, 1,274 um2 |
+| of it: gates of logic | 260, 2,201 um2 | 240, 1,967 um2 |
+| of it: clock tree | 9 buffers, 131 um2 | 5 buffers, 73 um2 |
+| of it: port, fanout and hold buffers, DOUT latch, ties | 242 um2 | 98 um2 |
+| die area at 55 % utilisation (die_area_um2) | 7,561 um2 | 6,615 um2 |
+| synthesised area (Yosys) | 3,785 um2 | 3,289 um2 |
 
-The flops alone take 61 % of the budget, so the gates would have to shrink to about 850 um2 to
-meet it. In a synthesis of the calibrator alone, the code's step and clamp with the two tables
-take about 280 um2 and the indexed coarse bit about 100 um2; the counter's incrementer, its
-shift, clear and saturation take about 790 um2. Further savings would need a pseudo-random
-(LFSR) counter decoded at the column's foot, whose shift path doubles as its count path, and
-a shorter timer; neither is done.
+The five flops saved are the calibrator's four-bit timer and its done flag. The flops alone take
+51 % of the budget, so the gates would have to shrink to about 1,000 um2 to meet it. In the
+flow's synthesis the code's step, sum and clamp take about 690 um2 (the step table about 270 of
+them), the coarse bit's update about 140 um2, and the counter's shift and hit path about 190 um2.
