@@ -17,7 +17,7 @@ corner_ss_temp := -20
 corner_ff_temp := 70
 TEMP ?= $(corner_$(CORNER)_temp)
 
-.PHONY: all cosim sim noise mc test check layout drc lvs pex strays mismatch-groups flow scan scan-args model-params datasheet-plots clean args
+.PHONY: all cosim sim noise mc test check layout drc lvs pex strays mismatch-groups flow scan scan-args model-params datasheet-plots column-calibration clean args
 
 all: cosim
 
@@ -122,6 +122,12 @@ build/scan/%/scan.txt: build/scan/%/Vscan_tb scan-args
 
 scan: scan-args $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/scan.txt)
 	$(PYTHON) model/scan.py build/scan "make scan SCAN_SEEDS=$(SCAN_SEEDS) SCAN_TRIALS=$(SCAN_TRIALS)"
+
+# THE COLUMN: each of four pixels calibrating alone and then all four at once, on transistors
+# with two mismatch seeds (~40 minutes of CPU a seed); CI runs the same bench with the four at
+# once only
+column-calibration: cosim layout
+	signoff sim $(CONFIG) column --corner tt --samples 2 --at alone=1 -j 2 --out build/column-calibration
 
 datasheet-plots: layout
 	@test -d build/model-params/spec/model || { echo "make: run make model-params first" >&2; exit 2; }

@@ -232,9 +232,13 @@ def main():
 
     # ALONE = 1 (signoff sim --at alone=1) calibrates each pixel alone first: ~4 times the CPU
     alone = environment_value("SIGNOFF_ALONE", "0")
-    if alone not in ("0", "1"):
+    try:
+        alone_on = float(alone)
+    except ValueError:
+        raise SimulationError(f"column: alone must be 0 or 1, not {alone!r}") from None
+    if alone_on not in (0.0, 1.0):
         raise SimulationError(f"column: alone must be 0 or 1, not {alone!r}")
-    times = plan(alone == "1")
+    times = plan(alone_on == 1.0)
     body, count = column_body(times, vth_set, vddd, library)
     run(folder, "column", deck("four pixels of the column", header, netlist, body), minutes=60)
     t, waves = read_wrdata(folder / "column_wave.txt", count)

@@ -490,3 +490,18 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
   against 3,318 um2. Cause: the extra multiplexer on the sum's input outweighs the constants.
   Fix: the sum takes the code as it is.
 
+
+## The column on transistors
+
+- **Meters in the supply stopped the column's operating point.** Three 0 V sources in the bank's,
+  pixel 1's outputs' and pixel 1's own VDD, for the pixel's power, left the column_bias bench at
+  tt ending its transient fallback with 'timestep too small'. Fix: 10 mohm straps in their place,
+  whose currents the benches read (rm_bank, rm_out1, rm_pix1).
+- **A .nodeset from the single channel did not help.** Every pixel's preamp, shaper, disc and DAC
+  nodes set from the single channel's operating point (292 lines) still sent the four-pixel
+  deck into gmin stepping at tt. Not kept: the deck reaches its point by source stepping in
+  under 2 minutes of CPU.
+- **Calibrating each pixel alone took 40 minutes of CPU.** Four windows alone and one at once,
+  ~48 us of transient with four pixels switching their trim codes, then the test pulses and the
+  readout: 2,438 s of CPU for one seed at tt. Fix: CI runs the four at once only; the pixels
+  alone against at once is the make target `column-calibration`, with its results recorded.
