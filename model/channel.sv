@@ -54,7 +54,8 @@ module girnel_channel #(
   real offset_v;                  // discriminator offset of this instance
   int  seed;
   bit  noise_on;
-  logic [DELAY_STEPS-1:0] decision;
+  logic decision [DELAY_STEPS];   // ring of past decisions, newest at index newest
+  int  newest;
   int  delay_steps;
 
   localparam real A_RISE  = $exp(-STEP_NS / TAU_RISE_NS);   // one step of each pole
@@ -84,7 +85,8 @@ module girnel_channel #(
     leakage = LEAKAGE_V_PER_NA * ileak_na;
     restorer = leakage;
     undershoot = 0.0;
-    disc_follow = 0.0; series_last = 0.0; decision = '0;
+    disc_follow = 0.0; series_last = 0.0;
+    foreach (decision[i]) decision[i] = 1'b0;
     pending.delete(); pending_at.delete();
   endtask
 
@@ -119,6 +121,7 @@ module girnel_channel #(
   initial begin
     offset_v = 0.0;
     seed = 1;
+    newest = 0;
     noise_on = 1'b0;
     delay_steps = int'(DISC_DELAY_NS / STEP_NS);
     if (delay_steps < 1) delay_steps = 1;
@@ -182,8 +185,9 @@ module girnel_channel #(
     if (beyond > DISC_KNEE_V) decided = disc_follow + beyond - DISC_KNEE_V;
     else if (beyond < -DISC_KNEE_V) decided = disc_follow + beyond + DISC_KNEE_V;
     else decided = disc_follow;
-    decision = {decision[DELAY_STEPS-2:0], decided > 0.0};
-    hit <= decision[delay_steps-1];
+    newest = (newest + 1) % DELAY_STEPS;
+    decision[newest] = decided > 0.0;
+    hit <= decision[(newest - delay_steps + 1 + DELAY_STEPS) % DELAY_STEPS];
   end
 
 endmodule
