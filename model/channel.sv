@@ -31,7 +31,8 @@ module girnel_channel #(
     parameter real DISC_KNEE_V      = 4.0e-3,  // overdrive past which the pole is bypassed
     parameter real DISC_DELAY_NS    = 150.0,   // decision delay
     // SIMULATION
-    parameter real STEP_NS          = 2.0
+    parameter real STEP_NS          = 2.0,
+    parameter bit  OWN_STEP         = 1'b1     // 0: the bench calls step() every STEP_NS, one clock for many instances
 ) (
     input  real        ileak_na,  // sensor leakage
     input  real        vth_v,     // threshold
@@ -133,7 +134,7 @@ module girnel_channel #(
   end
 
   // TIME STEP
-  always #(STEP_NS) begin
+  task automatic step();
     real charge, gain_v, signal_v, tau_ns, limit_v, sigma_p, sigma_s, noise_s;
     real threshold, overdrive, beyond, decided;
     charge = 0.0;
@@ -188,6 +189,10 @@ module girnel_channel #(
     newest = (newest + 1) % DELAY_STEPS;
     decision[newest] = decided > 0.0;
     hit <= decision[(newest - delay_steps + 1 + DELAY_STEPS) % DELAY_STEPS];
+  endtask
+
+  if (OWN_STEP) begin : gen_own_step
+    always #(STEP_NS) step();
   end
 
 endmodule
