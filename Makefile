@@ -107,7 +107,7 @@ scan_spread_ff_hot  := 111
 
 build/scan/%/Vscan_tb: model/params/%.svh rtl/pixel.sv rtl/calibrator.sv model/channel.sv model/scan_tb.sv
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
-	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -j 2 --top-module scan_tb -Mdir $(dir $@)obj \
+	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -j 1 --top-module scan_tb -Mdir $(dir $@)obj \
 	  -o ../Vscan_tb $^ > $(dir $@)verilator.log 2>&1 || { tail -20 $(dir $@)verilator.log; exit 1; }
 
 scan-args:
@@ -115,13 +115,36 @@ scan-args:
 	  echo "make: SCAN_SEEDS must be a whole number of 2 or more (got '$(SCAN_SEEDS)')" >&2; exit 2; fi
 	@if ! [[ "$(SCAN_TRIALS)" =~ ^[0-9]+$$ ]] || [ "$(SCAN_TRIALS)" -lt 1 ]; then \
 	  echo "make: SCAN_TRIALS must be a whole number of 1 or more (got '$(SCAN_TRIALS)')" >&2; exit 2; fi
+	@if ! [[ "$(SCAN_PULSES)" =~ ^[0-9]+$$ ]] || [ "$(SCAN_PULSES)" -lt 1 ] || [ "$(SCAN_PULSES)" -gt 4095 ]; then \
+	  echo "make: SCAN_PULSES must be a whole number from 1 to 4095 (got '$(SCAN_PULSES)')" >&2; exit 2; fi
+	@if ! [[ "$(SCAN_SHUTTER_US)" =~ ^[0-9]+$$ ]] || [ "$(SCAN_SHUTTER_US)" -lt 10 ]; then \
+	  echo "make: SCAN_SHUTTER_US must be a whole number of 10 or more (got '$(SCAN_SHUTTER_US)')" >&2; exit 2; fi
 
 build/scan/%/scan.txt: build/scan/%/Vscan_tb scan-args
 	build/scan/$*/Vscan_tb +corner=$* +spread_e=$(scan_spread_$*) +seeds=$(SCAN_SEEDS) +trials=$(SCAN_TRIALS) > $@.part
 	mv $@.part $@
 
-scan: scan-args $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/scan.txt)
-	$(PYTHON) model/scan.py build/scan "make scan SCAN_SEEDS=$(SCAN_SEEDS) SCAN_TRIALS=$(SCAN_TRIALS)"
+# The column: 256 pixels in one chain, S-curves by test pulses and count rate through the readout.
+SCAN_PULSES     ?= 30
+SCAN_SHUTTER_US ?= 3000
+
+.SECONDARY: $(foreach c,$(MODEL_CORNERS),build/column-scan/$(c)/Vcolumn_scan_tb)
+
+build/column-scan/%/Vcolumn_scan_tb: model/params/%.svh rtl/pixel.sv rtl/calibrator.sv model/channel.sv \
+                                     model/column_scan_tb.sv rtl/tb/random.svh
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -j 1 -MAKEFLAGS OPT_FAST=-O2 --top-module column_scan_tb \
+	  -Irtl/tb -Mdir $(dir $@)obj -o ../Vcolumn_scan_tb $(filter %.sv %.svh,$(filter-out rtl/tb/random.svh,$^)) \
+	  > $(dir $@)verilator.log 2>&1 || { tail -20 $(dir $@)verilator.log; exit 1; }
+
+build/column-scan/%/column.txt: build/column-scan/%/Vcolumn_scan_tb scan-args
+	build/column-scan/$*/Vcolumn_scan_tb +corner=$* +spread_e=$(scan_spread_$*) +pulses=$(SCAN_PULSES) \
+	  +shutter_us=$(SCAN_SHUTTER_US) +seed=1 > $@.part
+	mv $@.part $@
+
+scan: scan-args $(foreach c,$(MODEL_CORNERS),build/scan/$(c)/scan.txt build/column-scan/$(c)/column.txt)
+	$(PYTHON) model/scan.py build/scan build/column-scan \
+	  "make -j 2 scan SCAN_SEEDS=$(SCAN_SEEDS) SCAN_TRIALS=$(SCAN_TRIALS) SCAN_PULSES=$(SCAN_PULSES) SCAN_SHUTTER_US=$(SCAN_SHUTTER_US)"
 
 datasheet-plots: layout
 	@test -d build/model-params/spec/model || { echo "make: run make model-params first" >&2; exit 2; }

@@ -90,3 +90,101 @@ def dead_time(rates, counted):
         else:
             low = a
     return (low + high) / 2
+
+
+# THE COLUMN
+FULL_COUNT = 4095
+
+
+def parse_column(text):
+    """{'pixels': n, 'charges': [...], 'offsets': {pixel: (offset_e, code)}, 'curves': {pixel: (code,
+    pulses, [counts])}, 'counts': [(pixel, rate, window_ns, sent, counted)], 'failures': n} of one
+    corner's column run (model/column_scan_tb.sv)."""
+    pixels, charges, failures = None, None, None
+    offsets, curves, counts = {}, {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] not in ("column", "pixel", "charges", "count", "failures"):
+            continue
+        try:
+            if words[0] == "column" and words[2] == "pixels":
+                pixels = int(words[3])
+                if pixels < 1:
+                    raise ValueError
+            elif words[0] == "charges":
+                count, first, step = int(words[2]), float(words[3]), float(words[4])
+                if count < 2 or step <= 0:
+                    raise ValueError
+                charges = [first + step * k for k in range(count)]
+            elif words[0] == "pixel":
+                pixel, offset_e, code = int(words[2]), float(words[3]), int(words[4])
+                if len(words) != 5 or pixel in offsets or not 0 <= code <= 31:
+                    raise ValueError
+                offsets[pixel] = (offset_e, code)
+            elif words[0] == "column":
+                pixel, code, pulses = int(words[2]), int(words[3]), int(words[4])
+                values = [int(w) for w in words[5:]]
+                if charges is None or len(values) != len(charges) or pixel in curves or pulses < 1:
+                    raise ValueError
+                if any(not 0 <= v <= pulses for v in values):
+                    raise ValueError
+                curves[pixel] = (code, pulses, values)
+            elif words[0] == "count":
+                pixel, rate, window_ns = int(words[2]), float(words[3]), float(words[4])
+                sent, counted = int(words[5]), int(words[6])
+                if len(words) != 7 or rate <= 0 or window_ns <= 0 or sent < 0 or not 0 <= counted <= FULL_COUNT:
+                    raise ValueError
+                counts.append((pixel, rate, window_ns, sent, counted))
+            else:
+                failures = int(words[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"column scan: line {number} can't be read: {line.strip()!r}") from None
+    if pixels is None or failures is None:
+        raise MeasureError("column scan: the run printed no header or no failures line (cut short?)")
+    for name, table in (("pixel", offsets), ("column", curves)):
+        if sorted(table) != list(range(pixels)):
+            raise MeasureError(f"column scan: {name} lines for {len(table)} of {pixels} pixels")
+    if counts and sorted(c[0] for c in counts) != list(range(pixels)):
+        raise MeasureError(f"column scan: count lines for {len(counts)} of {pixels} pixels")
+    return {"pixels": pixels, "charges": charges, "offsets": offsets, "curves": curves, "counts": counts,
+            "failures": failures}
+
+
+def fifty_percent_point(charges, counts, pulses):
+    """Charge at which a pixel's S-curve, counts of pulses at each charge, rises through one half."""
+    if pulses < 1 or len(counts) != len(charges):
+        raise MeasureError("fifty_percent_point: need one count per charge and one pulse or more")
+    if any(not 0 <= c <= pulses for c in counts):
+        raise MeasureError("fifty_percent_point: a count lies outside 0 to the pulses sent")
+    return crossing(charges, [c / pulses for c in counts])
+
+
+def column_thresholds(run):
+    """{pixel: 50 % point} of every pixel of a column run."""
+    return {pixel: fifty_percent_point(run["charges"], values, pulses)
+            for pixel, (_, pulses, values) in run["curves"].items()}
+
+
+def count_rate(rows):
+    """One entry per rate sent, lowest first: {'rate', 'pixels', 'sent_rate', 'counted_rate',
+    'share', 'saturated'}; rates in 1/s over the window, shared by every pixel of the column."""
+    if not rows:
+        raise MeasureError("count_rate: no pixels")
+    windows = {window_ns for _, _, window_ns, _, _ in rows}
+    if len(windows) != 1:
+        raise MeasureError("count_rate: the pixels' windows differ")
+    window_s = windows.pop() * 1e-9
+    groups = {}
+    for _, rate, window_ns, sent, counted in rows:
+        if rate <= 0 or window_ns <= 0 or sent < 0 or not 0 <= counted <= FULL_COUNT:
+            raise MeasureError("count_rate: a rate, window, sent or counted value out of range")
+        groups.setdefault(rate, []).append((sent, counted))
+    out = []
+    for rate in sorted(groups):
+        members = groups[rate]
+        sent_rate = sum(s for s, _ in members) / (len(members) * window_s)
+        counted_rate = sum(c for _, c in members) / (len(members) * window_s)
+        out.append({"rate": rate, "pixels": len(members), "sent_rate": sent_rate, "counted_rate": counted_rate,
+                    "share": counted_rate / sent_rate if sent_rate > 0 else float("nan"),
+                    "saturated": sum(1 for _, c in members if c == FULL_COUNT)})
+    return out

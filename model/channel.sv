@@ -31,8 +31,7 @@ module girnel_channel #(
     parameter real DISC_KNEE_V      = 4.0e-3,  // overdrive past which the pole is bypassed
     parameter real DISC_DELAY_NS    = 150.0,   // decision delay
     // SIMULATION
-    parameter real STEP_NS          = 2.0,
-    parameter bit  OWN_STEP         = 1'b1     // 0: the bench calls step() every STEP_NS, one clock for many instances
+    parameter real STEP_NS          = 2.0
 ) (
     input  real        ileak_na,  // sensor leakage
     input  real        vth_v,     // threshold
@@ -191,8 +190,6 @@ module girnel_channel #(
     hit <= decision[(newest - delay_steps + 1 + DELAY_STEPS) % DELAY_STEPS];
   endtask
 
-  if (OWN_STEP) begin : gen_own_step
-    always #(STEP_NS) step();
-  end
+  always #(STEP_NS) step();
 
 endmodule

@@ -23,6 +23,8 @@ def make(*words):
     (["noise", "CORNER=xx"], "CORNER must be tt, ss or ff"),
     (["scan", "SCAN_SEEDS=1"], "SCAN_SEEDS must be a whole number of 2 or more"),
     (["scan", "SCAN_TRIALS=many"], "SCAN_TRIALS must be a whole number of 1 or more"),
+    (["scan", "SCAN_PULSES=4096"], "SCAN_PULSES must be a whole number from 1 to 4095"),
+    (["scan", "SCAN_SHUTTER_US=5ms"], "SCAN_SHUTTER_US must be a whole number of 10 or more"),
 ])
 def test_bad_arguments_fail_with_a_message(words, says):
     done = make(*words)

@@ -64,3 +64,75 @@ def test_dead_time_refuses_too_few_counted_rates():
         scan.dead_time([1e6, 1e7], [1e4, 1e3])
     with pytest.raises(MeasureError):
         scan.dead_time([1e6], [5e5])
+
+
+# THE COLUMN
+COLUMN = """column tt pixels 2 seed 1 pulses 20 gap_ns 5000 shutter_us 5000
+pixel tt 0 -35.2 18
+pixel tt 1 102.0 9
+charges tt 4 800 25
+column tt 0 18 20 0 4 16 20
+column tt 1 9 20 0 0 10 20
+count tt 0 1e+05 1000000.0 101 97
+count tt 1 1e+06 1000000.0 1003 4095
+failures tt 0
+"""
+
+
+def test_parse_column_reads_a_run():
+    run = scan.parse_column(COLUMN)
+    assert run["pixels"] == 2
+    assert run["charges"] == [800, 825, 850, 875]
+    assert run["offsets"][1] == (102.0, 9)
+    assert run["curves"][0] == (18, 20, [0, 4, 16, 20])
+    assert run["counts"][1] == (1, 1e6, 1e6, 1003, 4095)
+    assert run["failures"] == 0
+
+
+@pytest.mark.parametrize("bad", [COLUMN.replace("0 4 16 20", "0 4 16"), COLUMN.replace("0 4 16 20", "0 4 16 21"),
+                                 COLUMN.replace("1003 4095", "1003 4096"), COLUMN.replace("failures tt 0\n", ""),
+                                 COLUMN.replace("column tt 1 9", "column tt 0 9"),
+                                 COLUMN.replace("pixel tt 1 102.0 9\n", ""), COLUMN.replace("-35.2", "x"), ""])
+def test_parse_column_refuses_garbled_runs(bad):
+    with pytest.raises(MeasureError):
+        scan.parse_column(bad)
+
+
+def test_fifty_percent_point_known_answer():
+    assert scan.fifty_percent_point([800, 825, 850, 875], [0, 4, 16, 20], 20) == pytest.approx(837.5)
+    # counts against twice the pulses move the point to the top of the scan
+    assert scan.fifty_percent_point([800, 825, 850, 875], [0, 4, 16, 20], 40) == pytest.approx(875.0)
+
+
+@pytest.mark.parametrize("charges, counts, pulses", [([800, 825, 850], [20, 10, 0], 20),    # falling edge
+                                                      ([850, 825, 800], [0, 10, 20], 20),    # charges reversed
+                                                      ([800, 825, 850], [0, 10, 21], 20),    # more than sent
+                                                      ([800, 825, 850], [0, 10], 20),        # a count missing
+                                                      ([], [], 20), ([800, 825], [0, 20], 0)])
+def test_fifty_percent_point_refuses(charges, counts, pulses):
+    with pytest.raises(MeasureError):
+        scan.fifty_percent_point(charges, counts, pulses)
+
+
+def test_column_thresholds_of_every_pixel():
+    found = scan.column_thresholds(scan.parse_column(COLUMN))
+    assert found == {0: pytest.approx(837.5), 1: pytest.approx(850.0)}
+
+
+def test_count_rate_known_answer():
+    rows = [(0, 1e5, 1e6, 100, 96), (2, 1e5, 1e6, 104, 98), (1, 1e6, 1e6, 990, 4095), (3, 1e6, 1e6, 1010, 400)]
+    low, high = scan.count_rate(rows)
+    assert low["rate"] == 1e5 and low["pixels"] == 2
+    assert low["sent_rate"] == pytest.approx(1.02e5)
+    assert low["counted_rate"] == pytest.approx(0.97e5)
+    assert low["share"] == pytest.approx(97 / 102)
+    assert low["saturated"] == 0
+    assert high["counted_rate"] == pytest.approx((4095 + 400) / 2 / 1e-3)
+    assert high["saturated"] == 1
+
+
+@pytest.mark.parametrize("rows", [[], [(0, 1e5, 1e6, 100, 96), (1, 1e5, 2e6, 100, 96)], [(0, 1e5, 1e6, 100, 4096)],
+                                  [(0, 1e5, 1e6, -1, 0)], [(0, 0.0, 1e6, 100, 96)]])
+def test_count_rate_refuses(rows):
+    with pytest.raises(MeasureError):
+        scan.count_rate(rows)
