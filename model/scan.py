@@ -111,7 +111,7 @@ def write_column_plots(columns, found, image_folder):
 
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     values = [v for corner in CORNERS for v in found[corner].values()]
-    bins = [700 + 10 * k for k in range(int((max(values) - 700) // 10) + 2)]
+    bins = [810 + 5 * k for k in range(int((max(values) - 810) // 5) + 3)]
     for corner in CORNERS:
         ax.hist(list(found[corner].values()), bins=bins, histtype="step", color=colours[corner],
                 label=f"{corner}, {len(found[corner])} pixels")
@@ -151,17 +151,23 @@ def column_lines(columns, found, folder):
     tt = header["tt"]
     lines = ["## The column",
              "",
-             f"A column of {columns['tt']['pixels']} pixels, each its own channel model and pixel logic "
-             "(rtl/pixel.sv), chained DIN to DOUT",
-             "as one readout chain (model/column_scan_tb.sv). Every pixel draws its offset from the corner's "
-             "untrimmed spread",
-             f"(seed {tt['seed']}), and the column calibrates at once with VTH at VREF. VTH is then set at "
-             "VREF + 820 e x G, and",
-             f"for each charge a frame is taken: SHUTTER open over {tt['pulses']} test pulses into every pixel "
-             f"at a {float(tt['gap_ns']) / 1e3:g} us period",
-             "(the model's charge input standing in for TP with TPEN high), then READ for 13 bits per pixel "
-             "with zeros",
-             "shifted in behind. Each pixel's 50 % point comes from the counts read out of the chain.",
+             f"A column of {columns['tt']['pixels']} pixels, each with its own channel model and pixel logic "
+             "(rtl/pixel.sv), is",
+             "chained DIN to DOUT as one readout chain (model/column_scan_tb.sv). Every pixel draws its "
+             "offset from the",
+             f"corner's untrimmed spread (seed {tt['seed']}), and the column calibrates at once with VTH at "
+             "VREF. VTH is then set",
+             "at VREF + 820 e x G, and one frame is taken for each charge: SHUTTER open over "
+             f"{tt['pulses']} test pulses into",
+             f"every pixel at a {float(tt['gap_ns']) / 1e3:g} us period (the model's charge input standing "
+             "in for TP with TPEN high),",
+             "then READ for 13 bits per pixel with zeros shifted in behind. Each pixel's 50 % point comes "
+             "from the counts",
+             f"read out of the chain; with {tt['pulses']} pulses a charge it carries a counting error of a "
+             "few electrons, which",
+             "the sigma includes. The worst pixel is the one farthest from 820 e. A readout failure is a "
+             "mask bit read back",
+             "set or a count left after calibration.",
              "",
              "| corner | pixels | code, mean (range) | 50 % point, mean (e) | sigma (e) | mean less 820 e | "
              "worst pixel (e) | readout failures |",
@@ -175,6 +181,9 @@ def column_lines(columns, found, folder):
                      f"{mean:.0f} | {sigma:.1f} | {mean - 820.0:+.0f} | pixel {worst}: {points[worst]:.0f} | "
                      f"{run['failures']} |")
     window_us = columns["tt"]["counts"][0][2] / 1e3
+    rows = {corner: scan.count_rate(columns[corner]["counts"]) for corner in CORNERS}
+    highest = max(r["counted_rate"] for corner in CORNERS for r in rows[corner])
+    saturated = sum(r["saturated"] for corner in CORNERS for r in rows[corner])
     lines += ["",
               "The 50 % points lie above the 820 e set by about what the single-pixel scans show. The model's "
               "pulse path",
@@ -186,20 +195,34 @@ def column_lines(columns, found, folder):
               "moves the mean",
               "after trim from 916 to 856 e. On the transistors the test pulse's slow return ramp keeps the "
               "period at 0.2 ms",
-              "or more, where the shift is below 3 e; the model's scans here are not paced like that, to keep "
+              "or more, where the shift is below 3 e. The model's scans are not paced like that, to keep "
               "their run time.",
+              "",
+              "Within a frame the baseline falls by most of that shift, the same in every pixel, so the "
+              "train's later pulses",
+              "meet a higher effective threshold than its first ones. That fall, not the noise, sets most of "
+              "a pixel's S-curve",
+              "width here, and pixels whose trimmed thresholds lie close read the same counts, which groups "
+              "the 50 % points",
+              "in steps. Near the threshold HIT is also shorter than one clock (60 to 100 ns at tt in a "
+              "4-pixel run of the same",
+              "bench), and the pixel's synchroniser misses some of those hits: at 925 e it counted 10 of 14 "
+              "and 9 of 13.",
               "",
               "### Count rate",
               "",
-              f"Poisson photons of 5.9 keV over a window of {window_us:g} us inside the shutter, each pixel at "
-              "one of the rates below,",
-              "the rates interleaved along the column, and the counts read out through the chain. The counter "
-              "holds at 4095.",
+              f"Poisson photons of 5.9 keV arrive over a window of {window_us:g} us inside the shutter, each "
+              "pixel at one of the",
+              "rates below, the rates interleaved along the column, and the counts are read out through the "
+              "chain.",
+              (f"{saturated} pixels reach" if saturated else "No pixel reaches") +
+              f" the counter's 4095 in this window, so every loss here is pile-up. The highest count rate",
+              f"read, {highest:.3g}/s, would fill the counter in {scan.FULL_COUNT / highest * 1e3:.1f} ms.",
               "",
               "| corner | photons sent (1/s) | pixels | counts read out (1/s) | share | pixels at 4095 |",
               "|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        for row in scan.count_rate(columns[corner]["counts"]):
+        for row in rows[corner]:
             lines.append(f"| {corner} | {row['sent_rate']:.3g} | {row['pixels']} | {row['counted_rate']:.3g} | "
                          f"{row['share']:.3f} | {row['saturated']} |")
     lines += ["", "Plots: doc/img/column_threshold.png, doc/img/column_count_rate.png.", ""]
@@ -218,10 +241,10 @@ def main():
 
     lines = ["# Scans of the channel model",
              "",
-             f"Generated by `{command}` (model/scan.py) from model/scan_tb.sv and",
-             "model/column_scan_tb.sv; do not edit. Every figure here",
-             "comes from the real-number model with each corner's fitted parameters (model/params), the",
-             "calibrator's RTL and the model's seeded noise, not from transistors.",
+             f"Generated by `{command}`",
+             "(model/scan.py) from model/scan_tb.sv and model/column_scan_tb.sv; do not edit. Every figure",
+             "here comes from the real-number model with each corner's fitted parameters (model/params),",
+             "the pixel logic's RTL and the model's seeded noise, not from transistors.",
              "",
              "Each seed draws a discriminator offset from the corner's untrimmed spread, calibrates at zero",
              "leakage, and then sees pulses from 500 to 1150 e with VTH at VREF + 820 e x G, first at the",
@@ -238,9 +261,9 @@ def main():
                      f"{after[0]:.0f} | {after[1]:.1f} |")
     offsets = [scan.mean_sigma(found[c]["after"])[0] - 820.0 for c in CORNERS]
     lines += ["",
-              f"After trim the mean lies {min(offsets):+.0f} to {max(offsets):+.0f} e from the 820 e set. The pulses come every 5 us,",
-              "and the train lowers the baseline by its mean charge (The column, below), while on the transistors a",
-              "single short pulse trips within 30 e of the static trip (pulse_threshold bench).",
+              f"After trim the mean lies {min(offsets):+.0f} to {max(offsets):+.0f} e from the 820 e set. The pulses come every",
+              "5 us, and the train lowers the baseline by its mean charge (The column, below), while on the",
+              "transistors a single short pulse trips within 30 e of the static trip (pulse_threshold bench).",
               "",
               "## S-curves",
               "",
