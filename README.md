@@ -121,8 +121,8 @@ holds the trim range (the mean code sits 2 to 3.5 codes above 16), the CI time, 
 S-curve centre, the restorer's margin at two crossings, the n-well capacitance that no extraction
 carries (a `tool:` row, with the core's own rows standing in), and what the column and the pixel
 tile still lack: the column's first cut (bias bank split, test pulse, pixel and column netlists,
-their two benches) and the pixel logic are built, the four-pixel transistor benches, the
-model's 256-pixel scans, the logic's area and the tile are not.
+their two benches), the pixel logic and the model's 256-pixel column scans are built, the
+four-pixel transistor benches, the logic's area and the tile are not.
 
 CPU time: one channel seed (two gain runs, .noise, the 21 us calibration transient with d_cosim,
 two coarse ramps and a 5-step bisection) took 217 s of CPU on average in this run, against 156 to
@@ -152,8 +152,9 @@ from the kit's PCells under build/layout, then the sign-off's DRC, LVS and extra
 `make rtl-bench` (the calibrator's self-checking bench on the channel model, the column bench of 16
 pixels read out through the chain, the reset test in Icarus and the study's figures), `make flow` (the pixel logic through the kit's stock OpenROAD flow
 at 10 MHz, timed at the slow and fast corners, with its area), `make model-params` (the real-number model fitted
-at the three corners, kept in model/params), `make scan` (S-curves and count rate through the
-model, written to Scans of the channel model), `make datasheet-plots` (ENC against leakage, the
+at the three corners, kept in model/params), `make -j 2 scan` (S-curves and count rate through the
+model, one pixel at a time and a 256-pixel column read out through the chain, written to Scans of
+the channel model), `make datasheet-plots` (ENC against leakage, the
 supply step and the short-pulse threshold on transistors, and the datasheet's plots) and
 `make crossings` (the short benches at the crossings of the ranges). The last four run outside
 CI, and their results are recorded in doc/.
@@ -162,8 +163,9 @@ CPU measured with all 8 cores busy in the run above (seconds of CPU per run): th
 217 per seed; pulse about 35 per run, pulse_threshold about 150, disc 90. The column's
 benches, which no row runs yet, took 71 s (column_bias, tt) and 22 s (testpulse, tt, schematic)
 on one core. Outside CI, `make sim` takes about 3.5 minutes, `make mc SEEDS=20` about 10 minutes on 8
-cores, `make model-params` 6 minutes, `make calstudy` 75 s and `make crossings` about 20 minutes
-on two cores.
+cores, `make model-params` 6 minutes, `make calstudy` 75 s, `make crossings` about 20 minutes
+and `make -j 2 scan` 25 minutes (2,400 s of CPU, 600 s for each corner's 256-pixel column) on two
+cores.
 
 The project needs `signoff`, the sign-off tool installed on this machine (with ngspice 45 with
 d_cosim, Verilator and the IHP SG13G2 kit under $PDK_ROOT). `make check` ends with its verdict:

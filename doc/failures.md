@@ -301,6 +301,18 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   and is negative.
 - **Scan binaries removed by make.** `make scan` deleted the Verilator binaries as intermediate
   files after each run. Fix: they are marked secondary.
+- **S-curve centre 87 to 113 e above the set threshold.** The scans sent their pulses every 5 us.
+  The model's pulse path passes no DC, as the restorer does, so the train lowered the baseline by
+  its mean charge, Q x (area / peak) / period, about 90 e for 900 e pulses of 506 ns area/peak.
+  With the period at 20 us, the single-pixel scan's mean after trim moved from 916 to 856 e (tt, 10
+  seeds). Fix: none yet. The scans keep the 5 us period for their run time, and the figure is
+  reported as the model's at that period; the test pulse on silicon runs at 0.2 ms or slower.
+- **Channel model too slow for a 256-pixel column.** The discriminator's delay was a 4096-bit
+  vector shifted every 2 ns step, which took most of the model's time. Fix: a ring of past
+  decisions with an index, and the step as a task shared by every instance; the single-pixel scan
+  prints the same lines and runs in half the time. Stepping every model from one bench clock
+  instead of each model's own delay ran 1.7 times faster again but left some pixels of a 4-pixel
+  column four codes from their own-delay codes, for a reason not found, so it was dropped.
 
 ## The trimmed spread, attempt by attempt
 
