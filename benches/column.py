@@ -66,11 +66,16 @@ def rising_clock_edges(runs):
 
 
 def clock_points(runs, vddd):
-    """A clock that runs only inside each (start, stop) of runs, with 2 ns edges: the points of a
-    PWL source, flat low elsewhere."""
+    """A triangle clock that runs only inside each (start, stop) of runs, rising through vddd/2
+    on the grid and falling through it half a period later; flat low elsewhere. The points of a
+    PWL source."""
     points = [(0.0, 0.0)]
-    for t in rising_clock_edges(runs):
-        points += [(t, 0.0), (t + 2e-9, vddd), (t + CLOCK / 2, vddd), (t + CLOCK / 2 + 2e-9, 0.0)]
+    for start, stop in runs:
+        edges = rising_clock_edges([(start, stop)])
+        for t in edges:
+            points += [(t - CLOCK / 4, 0.0), (t + CLOCK / 4, vddd)]
+        if edges:
+            points.append((edges[-1] + 3 * CLOCK / 4, 0.0))
     return points
 
 
@@ -158,9 +163,12 @@ def column_body(times, vth_set, vddd, library):
         "+ column both=1",
         f'.include "{ROOT / "cells" / "column.spice"}"',
         f'.include "{ROOT / "cells" / "pixel.spice"}"',
-        "* The column's foot, on vddd: clock, each pixel's RST_N, SHUTTER, READ and DIN from 50 ohm",
-        "* drivers with 2 ns edges; the clock runs only while the logic has work.",
-        f"vclk clk_src 0 PWL({pwl(clock_points(runs, vddd))})",
+        "* The column's foot, on vddd: each pixel's RST_N, SHUTTER, READ and DIN from 50 ohm drivers",
+        "* with 2 ns edges. The clock is a 10 MHz triangle that the logic's input bridge squares,",
+        "* rising through vddd/2 on the grid, and runs only while the logic has work: its two corners a",
+        "* cycle, 50 ns apart, let the transient's step grow between them, where a square wave's four",
+        "* corners with 2 ns edges cost ~60 time points a cycle.",
+        f"vclk clk 0 PWL({pwl(clock_points(runs, vddd))})",
     ]
     for k in range(4):
         lines.append(f"vrst{k} rst{k}_src 0 PWL({pwl(resets[k])})")
@@ -169,7 +177,7 @@ def column_body(times, vth_set, vddd, library):
         f"vrd rd_src 0 PWL({pwl(read)})",
         "vdin din_src 0 0",
     ]
-    for node in ["clk"] + [f"rst{k}" for k in range(4)] + ["sh", "rd", "din"]:
+    for node in [f"rst{k}" for k in range(4)] + ["sh", "rd", "din"]:
         lines += [f"r{node} {node}_src {node} 50", f"c{node} {node} 0 50f"]
     hits = " ".join(f"HIT{k}" for k in PIXELS)
     hits_d = " ".join(f"h{k}_d" for k in range(4))
@@ -242,6 +250,8 @@ def main():
     body, count = column_body(times, vth_set, vddd, library)
     run(folder, "column", deck("four pixels of the column", header, netlist, body), minutes=60)
     t, waves = read_wrdata(folder / "column_wave.txt", count)
+    if t[-1] < times["read"][1]:
+        raise SimulationError(f"column: the waveform ends at {t[-1]:g} s, before the readout ends")
     hit = dict(zip(PIXELS, waves[:4]))
     trims = waves[5:5 + 20]
     out_tp, in_tp, sho_tp = waves[25:28]
@@ -283,9 +293,9 @@ def main():
     out["tp_other_hits"] = sum(measure.count_hits(t, hit[q], level, p - 0.1e-6, p + COUNT_WINDOW)
                                for p in times["pulses"] for q in PIXELS if q != TP_PIXEL)
     out["ramp_hits"] = sum(measure.count_hits(t, hit[q], level, p + COUNT_WINDOW,
-                                              min(p + TP_HOLD + TP_RAMP, times["end"]))
+                                              min(p + TP_HOLD + TP_RAMP, t[-1]))
                            for p in times["pulses"] for q in PIXELS)
-    out["foot_pixel_hits"] = measure.count_hits(t, waves[4], level, times["vth"], times["end"])
+    out["foot_pixel_hits"] = measure.count_hits(t, waves[4], level, times["vth"], t[-1])
 
     # counts read out through the chain: DOUT before each rising clock edge with READ high
     read_edges = [e for e in rising_clock_edges(times["runs"]) if times["read"][0] < e < times["read"][1]]
