@@ -95,7 +95,8 @@ XMPV2 pv vcpi VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28
 * MASTER COPY FOR THE PIXELS' MASTERS
 * The master copied, 16 stacked strings with their cascodes, so that its PMOS diode carries the
 * bench current itself, and each pixel's IBN line, a 1:1 copy of that diode, feeds its pixel's
-* master today's 500 nA.
+* master today's 500 nA. A second cascode holds the first cascodes' drains at the master's own
+* drain level, ~0.6 V below the PMOS diode.
 XMNK1a nk1a IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNK1b nk1b IBIAS nk1a VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNK1c nk IBIAS nk1b VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -144,11 +145,24 @@ XMNK15c nk IBIAS nk15b VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68
 XMNK16a nk16a IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNK16b nk16b IBIAS nk16a VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNK16c nk IBIAS nk16b VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNKC1 vbpcopy vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNKC2 vbpcopy vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNKC3 vbpcopy vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNKC4 vbpcopy vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNKC5 vbpcopy vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNKC1 nkd vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNKC2 nkd vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNKC3 nkd vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNKC4 nkd vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNKC5 nkd vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second cascode, one on each first cascode
+XMNKD1 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNKD2 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNKD3 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNKD4 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNKD5 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* its gate: a cascode unit at the same density on a diode-connected master string, so that VKD
+* less one cascode VGS is the master's drain level (a string's VGS) at every corner
+XMKP vkd ps VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKL vkd vkd kl VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKSa ksa kl VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKSb ksb kl ksa VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKSc kl kl ksb VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * PMOS diode: five units of the VBP master's 2u/2u with its cascode, ~100 nA per unit
 XMPK1 pk1 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPKC1 vbpcopy vcpi pk1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -455,15 +455,25 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
 - **The pixels' master current 3.2 % high.** Each pixel's IBN line copies the bench current
   through a copy of the master, whose cascodes' drains sit on a PMOS diode at ~0.65 V, not at
   the master's own ~0.45 V; the l=0.5u cascodes pass that as +3.2 % in every NMOS stage of the
-  pixel (pre_in_channel_pct +3.25 at tt, column_bias bench). Not fixed in the first cut: the
-  copy's drain is to be held at the master's level (a second cascode level or a diode in the
-  copy's place).
+  pixel (pre_in_channel_pct +3.25 at tt, column_bias bench). Fix: a second cascode on the copy,
+  its gate a cascode unit on a diode-connected master string, so that the first cascodes' drains
+  sit at the master's drain level: master_channel_pct +3.24 to +0.40 at tt and +5.39 to +2.07 at
+  ff_hot (bank, pixel 1 and the channel only, schematic). The rest at ff_hot is the PMOS side: the
+  IBN outputs' cascodes sit ~0.85 V lower than the copy's PMOS diode. Open: a second PMOS cascode
+  on each output, or the same drain level by another route.
 - **The column's operating point took 200 s of CPU.** Six channels' operating point through
   dynamic gmin stepping with the default sparse solver. Fix: KLU (`.options klu`), 71 s at tt.
 - **The column's operating point at ss_cold does not converge.** Newton, gmin and source stepping
   all fail on six channels at 1.14 V, -20 C, and the 500 us transient fallback had run 15 min of
   CPU unfinished when it was stopped. Open: a .nodeset from the single channel's operating point
-  or a shorter start-up transient for this bench.
+  or a shorter start-up transient for this bench. Found since: the single channel alone converges
+  by plain Newton in ~4 s (tt, ss_cold); the bank with pixel 1 needs gmin stepping at tt and
+  ff_hot (~5 s) and fails at ss_cold, the bank with pixel_bias alone converges at ss_cold, so the
+  trouble lies in the pixel's channel blocks on the column's shared lines. Two pixels took 49 s at
+  tt, five fail. A 1 ms power-up transient (alterparam ramp0=0, tran 2u 1m 0 5u uic) settles the
+  bank with pixel 1 at ss_cold in 22 s (SHO 0.2705 V by 330 us), but on the whole column it
+  stopped at 1.8 us with 'timestep too small' on IBIAS (tt), and with trtol=1 it crawled (6 us in
+  90 s). ngspice's own fallback with 2 us steps ended with SHO at 0.69 V: not settled.
 
 ## The pixel logic
 
