@@ -43,12 +43,28 @@ chitch HITCH 0 20f
 xch VDD VSS IBIASCH INCH VREF VTH T0 T1 T2 T3 T4 HITCH channel
 .include ../cells/channel.spice
 .include ../cells/pixel.spice
+* the bench current, for the bank's share of the pixel's power
+.csparam ibench={ibias0}
 * KLU: the default sparse solver took ~200 s of CPU on this operating point
 .options klu
 .control
 set num_threads=1
-optran 1 1 1 100n 500u 10u
+* The operating point by Newton, then gmin and source stepping: gmin stepping finds it at ff_hot,
+* source stepping at tt.
 op
+* A point that ngspice's fallback transient left unsettled shows in SHO: the restorer holds every
+* settled pixel's SHO within a few mV of VREF, and the pixels' with the channel's.
+let shos = vector(6)
+let shos[0] = v(xch.xcore.sho)
+let shos[1] = v(xcol.xpix1.sho)
+let shos[2] = v(xcol.xpix253.sho)
+let shos[3] = v(xcol.xpix254.sho)
+let shos[4] = v(xcol.xpix255.sho)
+let shos[5] = v(xcol.xpix256.sho)
+let sho_spread_mv = (vecmax(shos) - vecmin(shos))*1000
+let sho_vref_mv = vecmax(abs(shos - v(VREF)))*1000
+echo "sho_spread_mv = $&sho_spread_mv"
+echo "sho_from_vref_mv = $&sho_vref_mv"
 * stage currents: one unit of each stage, and each bias diode of the pixel (the disc's output
 * stage is left out: at idle it carries only leakage)
 set stages = ( pre_in pre_sink mf sh_sink blr_tail blr_out blr_copy disc_tail disc_load dac_ref ipa master vcn_diode vbp_diode vcp_diode vbnd_diode vbpd_diode ipa_diode )
@@ -91,7 +107,7 @@ echo "pixel_vss_ua = $&ipixs"
 * column's 256 pixels; its line outputs at the foot are its own)
 let ipix = abs(@r.xcol.rm_pix1[i])
 let iout = abs(@r.xcol.rm_out1[i])
-let ibank = abs(@r.xcol.rm_bank[i]) + {ibias0}
+let ibank = abs(@r.xcol.rm_bank[i]) + ibench
 let ppix = v(VDD)*(ipix + iout + ibank/256)*1e6
 let pbank = v(VDD)*ibank*1e6
 let ipixua = ipix*1e6

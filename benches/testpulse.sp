@@ -25,8 +25,8 @@ ctpline TP 0 3p
 vtpen TPEN 0 {tpen*vddd}
 * reference charge: 10 ns current pulse with 1 ns edges into IN (holes), 1640 e at 790 us
 iq 0 IN PULSE(0 {1640*1.602177e-19/10n} 790u 1n 1n 9n 1)
-xbank VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy VGF FAST BG BSTB N1B column_bias
-xout VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy IBN ICN IBP ICP IBND IBPD IPAREF column_output
+xbank VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp VGF FAST BG BSTB N1B column_bias
+xout VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp IBN ICN IBP ICP IBND IBPD IPAREF column_output
 xpix VDD VSS VDDD VSSD IN VREF VTH TP TPEN T0 T1 T2 T3 T4 HIT
 + IBN ICN IBP ICP IBND IBPD IPAREF VGF FAST BG BSTB N1B pixel
 .include ../cells/pixel.spice

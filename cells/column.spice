@@ -26,16 +26,16 @@
 * the pixel's power with its share of the bank
 rm_bank VDD vdd_bank 10m
 rm_out1 VDD vdd_out1 10m
-xbank vdd_bank VSS IBIAS vcni ps vbpi vcpi vbpcopy VGF FAST BG BSTB N1B column_bias
-xout1 vdd_out1 VSS IBIAS vcni ps vbpi vcpi vbpcopy
+xbank vdd_bank VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp VGF FAST BG BSTB N1B column_bias
+xout1 vdd_out1 VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp
 + ibn1f icn1f ibp1f icp1f ibnd1f ibpd1f iparef1f column_output
-xout253 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
+xout253 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp
 + ibn253f icn253f ibp253f icp253f ibnd253f ibpd253f iparef253f column_output
-xout254 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
+xout254 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp
 + ibn254f icn254f ibp254f icp254f ibnd254f ibpd254f iparef254f column_output
-xout255 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
+xout255 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp
 + ibn255f icn255f ibp255f icp255f ibnd255f ibpd255f iparef255f column_output
-xout256 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy
+xout256 VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp
 + ibn256f icn256f ibp256f icp256f ibnd256f ibpd256f iparef256f column_output
 
 * SHARED LINES: the route (~2.6 pF) and 251 pixels' gates (VGF ~1.5 pF per pixel, others ~2 to 5 fF)

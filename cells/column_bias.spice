@@ -5,8 +5,9 @@
 * takes those currents into diodes of its own (pixel_bias). VGF, FAST, BSTB, N1B and BG go up the
 * column as voltages: VGF drives gates only and sets OUT against the pixel's own Mf, and the
 * others are logic levels or act during start-up only. IBIAS takes the 500 nA bench current;
-* vcni, ps, vbpi, vcpi and vbpcopy are the bank's gate nodes, for the output devices beside it.
-.subckt column_bias VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy VGF FAST BG BSTB N1B
+* vcni, ps, vbpi, vcpi, vbpcopy and vkp are the bank's gate nodes, for the output devices beside
+* it.
+.subckt column_bias VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp VGF FAST BG BSTB N1B
 
 * NMOS MASTER
 * 16 strings of three l=2u units in series: 96 um2 of gate, so that the master's mismatch, which
@@ -156,13 +157,19 @@ XMNKD2 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.
 XMNKD3 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNKD4 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNKD5 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* its gate: a cascode unit at the same density on a diode-connected master string, so that VKD
-* less one cascode VGS is the master's drain level (a string's VGS) at every corner
+* its gate: a cascode unit on two diode-connected master strings, so that VKD less one cascode
+* VGS is the master's drain level (a string's VGS) at every corner
+* ~60 nA from the VCN generator's mirror, ~30 nA a string as in the master
 XMKP vkd ps VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKL vkd vkd kl VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* w=0.8u, not the 0.6u of equal density: the diode's low VDS raises its VGS above the copy's
+* cascodes' (DIBL); 0.8u puts their drains within ~1 mV (tt) to 10 mV (ff_hot) of the master's
+XMKL vkd vkd kl VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMKSa ksa kl VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKSb ksb kl ksa VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKSc kl kl ksb VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKS2a ks2a kl VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKS2b ks2b kl ks2a VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKS2c kl kl ks2b VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * PMOS diode: five units of the VBP master's 2u/2u with its cascode, ~100 nA per unit
 XMPK1 pk1 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPKC1 vbpcopy vcpi pk1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -174,6 +181,14 @@ XMPK4 pk4 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMPKC4 vbpcopy vcpi pk4 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPK5 pk5 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPKC5 vbpcopy vcpi pk5 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gate of the IBN outputs' second cascodes: a diode unit of the PMOS diode and a cascode unit
+* diode-connected below it, so that VKP plus one cascode VSG holds the outputs' first cascodes'
+* drains at the diode's level, as in the copy, and not at the pixel master's ~0.2 V
+XMKQ kq kq VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKR vkp vkp kq VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ~100 nA, a VBP master unit's current, the outputs' density; uncascoded, as its current moves
+* VKP only by the log of it
+XMKN vkp IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VSF REPLICA
 * twelve w=0.3u l=0.5u in series at ~50 nA, the CSA input's length so that VT and mobility track IN

@@ -2,18 +2,24 @@
 * copies of the bank's devices that fed each line's diode in the single channel, so that a pixel's
 * diodes carry today's currents. Every output is cascoded or long, so that the line's far-end
 * level moves its current little.
-.subckt column_output VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy IBN ICN IBP ICP IBND IBPD IPAREF
-* IBN: five units 1:1 with the master copy's diode, 500 nA into the pixel's master
+.subckt column_output VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp IBN ICN IBP ICP IBND IBPD IPAREF
+* IBN: five units 1:1 with the master copy's diode, 500 nA into the pixel's master, each with a
+* second cascode on VKP, so that its first cascode's drain sits at the copy's diode level
 XMOB1 ob1 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOC1 IBN vcpi ob1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOC1 oc1 vcpi ob1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOD1 IBN vkp oc1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOB2 ob2 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOC2 IBN vcpi ob2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOC2 oc2 vcpi ob2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOD2 IBN vkp oc2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOB3 ob3 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOC3 IBN vcpi ob3 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOC3 oc3 vcpi ob3 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOD3 IBN vkp oc3 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOB4 ob4 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOC4 IBN vcpi ob4 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOC4 oc4 vcpi ob4 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOD4 IBN vkp oc4 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOB5 ob5 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOC5 IBN vcpi ob5 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOC5 oc5 vcpi ob5 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOD5 IBN vkp oc5 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ICN: the VCN generator's PMOS, 50 nA
 XMOS ICN ps VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * IBP: the VBP master's NMOS unit and cascode

@@ -458,9 +458,15 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
   pixel (pre_in_channel_pct +3.25 at tt, column_bias bench). Fix: a second cascode on the copy,
   its gate a cascode unit on a diode-connected master string, so that the first cascodes' drains
   sit at the master's drain level: master_channel_pct +3.24 to +0.40 at tt and +5.39 to +2.07 at
-  ff_hot (bank, pixel 1 and the channel only, schematic). The rest at ff_hot is the PMOS side: the
-  IBN outputs' cascodes sit ~0.85 V lower than the copy's PMOS diode. Open: a second PMOS cascode
-  on each output, or the same drain level by another route.
+  ff_hot (bank, pixel 1 and the channel only, schematic). The rest at ff_hot was two parts. The
+  copy's own strings ran 1.6 % above the master's: the second cascode's gate reference carried
+  ~60 nA into one string (the master's carry ~31 nA), which put the first cascodes' drains 50 mV
+  above the master's. Fix: two strings under the reference, and its cascode unit at w=0.8u, wider
+  than equal density, because its diode's low VDS raises its VGS above the copy's cascodes'
+  (DIBL). The IBN outputs' first cascodes sat at the pixel master's ~0.14 V, ~0.85 V below the
+  copy's diode: +0.3 %. Fix: a second PMOS cascode on each output, its gate VKP a cascode unit
+  diode-connected below a diode unit of the copy's PMOS diode. Pixel 1's master against the
+  channel's: +0.002 % at tt, +0.71 % at ff_hot (reduced deck, as above).
 - **The column's operating point took 200 s of CPU.** Six channels' operating point through
   dynamic gmin stepping with the default sparse solver. Fix: KLU (`.options klu`), 71 s at tt.
 - **The column's operating point at ss_cold does not converge.** Newton, gmin and source stepping
