@@ -480,6 +480,14 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
   bank with pixel 1 at ss_cold in 22 s (SHO 0.2705 V by 330 us), but on the whole column it
   stopped at 1.8 us with 'timestep too small' on IBIAS (tt), and with trtol=1 it crawled (6 us in
   90 s). ngspice's own fallback with 2 us steps ended with SHO at 0.69 V: not settled.
+  Since the second cascodes (column_bias bench, schematic): plain op finds the point by source
+  stepping at tt (77 s of CPU) and by gmin stepping at ff_hot (38 s); the bench prints SHO's
+  spread and its distance from VREF, which flag a point the fallback left unsettled. At ss_cold
+  all fail, and so do a VDD-only sweep from 0.3 V and a temperature sweep from 30 C (their first
+  points fail), and itl1=2000 with spice3 gmin steps (singular matrix at an internal node of the
+  channel's rhigh R2); the fallback ends unsettled (SHO 0.68 V from VREF, 253 s). A power-up
+  transient of the whole bench with uic runs but costs 0.5 to 0.9 s of CPU a time point (40 us
+  in 257 s at ss_cold, in 1236 s at tt), against ~330 us of settling. Still open.
 
 ## The pixel logic
 
