@@ -467,15 +467,39 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
 - **The pixels' master current 3.2 % high.** Each pixel's IBN line copies the bench current
   through a copy of the master, whose cascodes' drains sit on a PMOS diode at ~0.65 V, not at
   the master's own ~0.45 V; the l=0.5u cascodes pass that as +3.2 % in every NMOS stage of the
-  pixel (pre_in_channel_pct +3.25 at tt, column_bias bench). Not fixed in the first cut: the
-  copy's drain is to be held at the master's level (a second cascode level or a diode in the
-  copy's place).
+  pixel (pre_in_channel_pct +3.25 at tt, column_bias bench). Fix: a second cascode on the copy,
+  its gate a cascode unit on a diode-connected master string, so that the first cascodes' drains
+  sit at the master's drain level: master_channel_pct +3.24 to +0.40 at tt and +5.39 to +2.07 at
+  ff_hot (bank, pixel 1 and the channel only, schematic). The rest at ff_hot was two parts. The
+  copy's own strings ran 1.6 % above the master's: the second cascode's gate reference carried
+  ~60 nA into one string (the master's carry ~31 nA), which put the first cascodes' drains 50 mV
+  above the master's. Fix: two strings under the reference, and its cascode unit at w=0.8u, wider
+  than equal density, because its diode's low VDS raises its VGS above the copy's cascodes'
+  (DIBL). The IBN outputs' first cascodes sat at the pixel master's ~0.14 V, ~0.85 V below the
+  copy's diode: +0.3 %. Fix: a second PMOS cascode on each output, its gate VKP a cascode unit
+  diode-connected below a diode unit of the copy's PMOS diode. Pixel 1's master against the
+  channel's: +0.002 % at tt, +0.71 % at ff_hot (reduced deck, as above).
 - **The column's operating point took 200 s of CPU.** Six channels' operating point through
   dynamic gmin stepping with the default sparse solver. Fix: KLU (`.options klu`), 71 s at tt.
 - **The column's operating point at ss_cold does not converge.** Newton, gmin and source stepping
   all fail on six channels at 1.14 V, -20 C, and the 500 us transient fallback had run 15 min of
   CPU unfinished when it was stopped. Open: a .nodeset from the single channel's operating point
-  or a shorter start-up transient for this bench.
+  or a shorter start-up transient for this bench. Found since: the single channel alone converges
+  by plain Newton in ~4 s (tt, ss_cold); the bank with pixel 1 needs gmin stepping at tt and
+  ff_hot (~5 s) and fails at ss_cold, the bank with pixel_bias alone converges at ss_cold, so the
+  trouble lies in the pixel's channel blocks on the column's shared lines. Two pixels took 49 s at
+  tt, five fail. A 1 ms power-up transient (alterparam ramp0=0, tran 2u 1m 0 5u uic) settles the
+  bank with pixel 1 at ss_cold in 22 s (SHO 0.2705 V by 330 us), but on the whole column it
+  stopped at 1.8 us with 'timestep too small' on IBIAS (tt), and with trtol=1 it crawled (6 us in
+  90 s). ngspice's own fallback with 2 us steps ended with SHO at 0.69 V: not settled.
+  Since the second cascodes (column_bias bench, schematic): plain op finds the point by source
+  stepping at tt (77 s of CPU) and by gmin stepping at ff_hot (38 s); the bench prints SHO's
+  spread and its distance from VREF, which flag a point the fallback left unsettled. At ss_cold
+  all fail, and so do a VDD-only sweep from 0.3 V and a temperature sweep from 30 C (their first
+  points fail), and itl1=2000 with spice3 gmin steps (singular matrix at an internal node of the
+  channel's rhigh R2); the fallback ends unsettled (SHO 0.68 V from VREF, 253 s). A power-up
+  transient of the whole bench with uic runs but costs 0.5 to 0.9 s of CPU a time point (40 us
+  in 257 s at ss_cold, in 1236 s at tt), against ~330 us of settling. Still open.
 
 ## The pixel logic
 
