@@ -75,6 +75,14 @@ module girnel_channel #(
     offset_v = volts;
   endtask
 
+  // The pulse path at rest, as after a gap of many of its high-pass time constants: a test pulse
+  // returns over >= 0.2 ms on the chip, so a bench that sends test pulses closer skips the gap.
+  task automatic rest();
+    rise = 0.0; integ = 0.0; shaped = 0.0;
+    undershoot = 0.0;
+    pending.delete(); pending_at.delete();
+  endtask
+
   task automatic set_noise(input bit on, input int new_seed);
     noise_on = on;
     seed = new_seed;

@@ -15,6 +15,7 @@ module column_scan_tb;
   localparam real FIRST_E      = 750.0;
   localparam real STEP_E       = 25.0;
   localparam real LEAD_NS      = 2000.0;  // shutter edge to the nearest test pulse
+  localparam real REST_NS      = 1000.0;  // the pulse path at rest to a test pulse
   localparam int  RATES        = 8;
   localparam real PI           = 3.14159265358979;
 
@@ -38,7 +39,7 @@ module column_scan_tb;
   int   noise_seed [PIXELS];
   real  pulse_e;
   real  photon_at [PIXELS][$];
-  event configure, test_pulse, frame_start;
+  event configure, test_rest, test_pulse, frame_start;
 
   assign chain[0] = chain_in;
 
@@ -55,6 +56,9 @@ module column_scan_tb;
     end
 
     // TP is global; the model's charge input stands in for Ctest with TPEN high
+    // the chip's >= 0.2 ms between test pulses (the return ramp) is skipped: the pulse path is
+    // set to rest REST_NS ahead of each pulse, so no pulse sits on the last one's undershoot
+    always @(test_rest) if (tpen[k]) u_channel.rest();
     always @(test_pulse) if (tpen[k]) u_channel.photon(pulse_e);
 
     always @(frame_start) begin
@@ -166,8 +170,10 @@ module column_scan_tb;
       @(negedge clk) shutter = 1'b1;
       #(LEAD_NS);
       repeat (pulses) begin
+        -> test_rest;
+        #(REST_NS);
         -> test_pulse;
-        #(pulse_gap_ns);
+        #(pulse_gap_ns - REST_NS);
       end
       @(negedge clk) shutter = 1'b0;
       repeat (20) @(negedge clk);

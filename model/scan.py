@@ -159,8 +159,8 @@ def column_lines(columns, found, folder):
              "VREF. VTH is then set",
              "at VREF + 820 e x G, and one frame is taken for each charge: SHUTTER open over "
              f"{tt['pulses']} test pulses into",
-             f"every pixel at a {float(tt['gap_ns']) / 1e3:g} us period (the model's charge input standing "
-             "in for TP with TPEN high),",
+             f"every pixel, {float(tt['gap_ns']) / 1e3:g} us apart, each from a pulse path at rest (the model's "
+             "charge input standing in for TP with TPEN high),",
              "then READ for 13 bits per pixel with zeros shifted in behind. Each pixel's 50 % point comes "
              "from the counts",
              f"read out of the chain; with {tt['pulses']} pulses a charge it carries a counting error of a "
@@ -185,29 +185,17 @@ def column_lines(columns, found, folder):
     highest = max(r["counted_rate"] for corner in CORNERS for r in rows[corner])
     saturated = sum(r["saturated"] for corner in CORNERS for r in rows[corner])
     lines += ["",
-              "The 50 % points lie above the 820 e set by about what the single-pixel scans show. The model's "
-              "pulse path",
-              "passes no DC (its high-pass stands for the restorer), so a train of pulses lowers the baseline "
-              "by its mean",
-              "charge, Q x (area / peak) / period: about 90 e for 900 e pulses, whose area is 506 ns times "
-              "their peak, every",
-              "5 us. The single-pixel scan at tt with 10 seeds, run with the period at 20 us in place of 5 us, "
-              "moves the mean",
-              "after trim from 916 to 856 e. On the transistors the test pulse's slow return ramp keeps the "
-              "period at 0.2 ms",
-              "or more, where the shift is below 3 e. The model's scans are not paced like that, to keep "
-              "their run time.",
-              "",
-              "Within a frame the baseline falls by most of that shift, the same in every pixel, so the "
-              "train's later pulses",
-              "meet a higher effective threshold than its first ones. That fall, not the noise, sets most of "
-              "a pixel's S-curve",
-              "width here, and pixels whose trimmed thresholds lie close read the same counts, which groups "
-              "the 50 % points",
-              "in steps. Near the threshold HIT is also shorter than one clock (60 to 100 ns at tt in a "
-              "4-pixel run of the same",
-              "bench), and the pixel's synchroniser misses some of those hits: at 925 e it counted 10 of 14 "
-              "and 9 of 13.",
+              "The test pulse on the chip returns over 0.2 ms or more (design review R18), so its pulses come "
+              "far apart, while",
+              "the model's pulse path passes no DC (its high-pass stands for the restorer) and a 5 us train "
+              "would lower the",
+              "baseline by its mean charge, ~90 e at 900 e. The bench skips the gap: 1 us ahead of each test "
+              "pulse the model's",
+              "pulse path is set to rest, as after 0.2 ms. Near the threshold HIT is shorter than one clock "
+              "(60 to 100 ns at",
+              "tt in a 4-pixel run of the same bench), and the pixel's level synchroniser misses some of those "
+              "hits, which lifts",
+              "the 50 % points (pending hit-capture).",
               "",
               "### Count rate",
               "",
@@ -261,8 +249,8 @@ def main():
                      f"{after[0]:.0f} | {after[1]:.1f} |")
     offsets = [scan.mean_sigma(found[c]["after"])[0] - 820.0 for c in CORNERS]
     lines += ["",
-              f"After trim the mean lies {min(offsets):+.0f} to {max(offsets):+.0f} e from the 820 e set. The pulses come every",
-              "5 us, and the train lowers the baseline by its mean charge (The column, below), while on the",
+              f"After trim the mean lies {min(offsets):+.0f} to {max(offsets):+.0f} e from the 820 e set. Each pulse starts",
+              "from a pulse path at rest, as the test pulses on the chip do (The column, below); on the",
               "transistors a single short pulse trips within 30 e of the static trip (pulse_threshold bench).",
               "",
               "## S-curves",

@@ -9,6 +9,7 @@ module scan_tb;
   localparam real SETTLE_NS    = 2000.0;   // rst_n low while the model settles
   localparam real PULSE_GAP_NS = 5000.0;   // S-curve pulses, past each pulse's tail
   localparam real WINDOW_NS    = 1500.0;   // a pulse counts if HIT rises within this
+  localparam real REST_NS      = 1000.0;   // the pulse path at rest to each pulse
   localparam int  CHARGES      = 27;       // 500 to 1150 e in 25 e steps
   localparam int  RATES        = 9;
 
@@ -93,6 +94,10 @@ module scan_tb;
         counts[k] = 0;
         for (int n = 0; n < trials; n++) begin
           int edges = hit_edges;
+          // the chip's >= 0.2 ms between test pulses is skipped: the pulse path rests first
+          u_channel.rest();
+          #(REST_NS);
+          edges = hit_edges;
           u_channel.photon(charge_at(k));
           #(WINDOW_NS);
           if (hit_edges > edges) counts[k]++;

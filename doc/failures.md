@@ -305,8 +305,9 @@ Each entry: what failed, why, and what was changed. Figures name the run that sh
   The model's pulse path passes no DC, as the restorer does, so the train lowered the baseline by
   its mean charge, Q x (area / peak) / period, about 90 e for 900 e pulses of 506 ns area/peak.
   With the period at 20 us, the single-pixel scan's mean after trim moved from 916 to 856 e (tt, 10
-  seeds). Fix: none yet. The scans keep the 5 us period for their run time, and the figure is
-  reported as the model's at that period; the test pulse on silicon runs at 0.2 ms or slower.
+  seeds), and with 100 us to 837 e (6 seeds). Fix: the test pulse on silicon runs every 0.2 ms
+  or slower (its return ramp), so the scans skip that gap: 1 us ahead of each S-curve pulse the
+  model's pulse path is set to rest (`rest()` in model/channel.sv); 840 e on the same 6 seeds.
 - **Channel model too slow for a 256-pixel column.** The discriminator's delay was a 4096-bit
   vector shifted every 2 ns step, which took most of the model's time. Fix: a ring of past
   decisions with an index, and the step as a task shared by every instance; the single-pixel scan

@@ -14,12 +14,12 @@ one half.
 
 | corner | seeds | before trim, mean (e) | before, sigma (e) | after trim, mean (e) | after, sigma (e) |
 |---|---|---|---|---|---|
-| tt | 100 | 899 | 104.3 | 921 | 18.8 |
-| ss_cold | 100 | 919 | 100.8 | 934 | 17.0 |
-| ff_hot | 100 | 862 | 117.1 | 906 | 19.5 |
+| tt | 100 | 812 | 94.3 | 834 | 15.4 |
+| ss_cold | 100 | 815 | 89.5 | 831 | 15.9 |
+| ff_hot | 100 | 792 | 107.9 | 836 | 19.5 |
 
-After trim the mean lies +86 to +114 e from the 820 e set. The pulses come every
-5 us, and the train lowers the baseline by its mean charge (The column, below), while on the
+After trim the mean lies +11 to +16 e from the 820 e set. Each pulse starts
+from a pulse path at rest, as the test pulses on the chip do (The column, below); on the
 transistors a single short pulse trips within 30 e of the static trip (pulse_threshold bench).
 
 ## S-curves
@@ -29,32 +29,32 @@ Hit probability over every seed and trial.
 | charge (e) | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|
 | 500 | 0.000 | 0.000 | 0.000 | 0.000 | 0.001 | 0.000 |
-| 525 | 0.000 | 0.000 | 0.000 | 0.000 | 0.002 | 0.000 |
-| 550 | 0.000 | 0.000 | 0.000 | 0.000 | 0.007 | 0.000 |
-| 575 | 0.000 | 0.000 | 0.000 | 0.000 | 0.008 | 0.000 |
-| 600 | 0.000 | 0.000 | 0.000 | 0.000 | 0.017 | 0.000 |
-| 625 | 0.004 | 0.000 | 0.000 | 0.000 | 0.017 | 0.000 |
-| 650 | 0.010 | 0.000 | 0.004 | 0.000 | 0.031 | 0.000 |
-| 675 | 0.020 | 0.000 | 0.009 | 0.000 | 0.058 | 0.000 |
-| 700 | 0.021 | 0.000 | 0.013 | 0.000 | 0.079 | 0.000 |
-| 725 | 0.054 | 0.000 | 0.028 | 0.000 | 0.142 | 0.000 |
-| 750 | 0.089 | 0.000 | 0.048 | 0.000 | 0.184 | 0.000 |
-| 775 | 0.134 | 0.000 | 0.088 | 0.000 | 0.253 | 0.005 |
-| 800 | 0.193 | 0.002 | 0.130 | 0.000 | 0.309 | 0.016 |
-| 825 | 0.268 | 0.006 | 0.205 | 0.003 | 0.397 | 0.029 |
-| 850 | 0.350 | 0.034 | 0.281 | 0.007 | 0.464 | 0.105 |
-| 875 | 0.421 | 0.138 | 0.355 | 0.046 | 0.542 | 0.244 |
-| 900 | 0.523 | 0.290 | 0.443 | 0.175 | 0.610 | 0.440 |
-| 925 | 0.597 | 0.520 | 0.529 | 0.399 | 0.672 | 0.627 |
-| 950 | 0.655 | 0.763 | 0.595 | 0.663 | 0.720 | 0.819 |
-| 975 | 0.716 | 0.898 | 0.663 | 0.843 | 0.784 | 0.927 |
-| 1000 | 0.784 | 0.979 | 0.747 | 0.966 | 0.834 | 0.980 |
-| 1025 | 0.850 | 0.993 | 0.806 | 0.989 | 0.899 | 0.995 |
-| 1050 | 0.906 | 1.000 | 0.866 | 1.000 | 0.932 | 1.000 |
-| 1075 | 0.944 | 1.000 | 0.916 | 1.000 | 0.958 | 1.000 |
-| 1100 | 0.981 | 1.000 | 0.968 | 1.000 | 0.985 | 1.000 |
-| 1125 | 0.991 | 1.000 | 0.977 | 1.000 | 0.993 | 1.000 |
-| 1150 | 1.000 | 1.000 | 0.999 | 1.000 | 0.999 | 1.000 |
+| 525 | 0.003 | 0.000 | 0.001 | 0.000 | 0.006 | 0.000 |
+| 550 | 0.005 | 0.000 | 0.003 | 0.000 | 0.011 | 0.000 |
+| 575 | 0.006 | 0.000 | 0.002 | 0.000 | 0.024 | 0.000 |
+| 600 | 0.013 | 0.000 | 0.010 | 0.000 | 0.037 | 0.000 |
+| 625 | 0.018 | 0.000 | 0.014 | 0.000 | 0.057 | 0.000 |
+| 650 | 0.041 | 0.000 | 0.030 | 0.000 | 0.095 | 0.000 |
+| 675 | 0.079 | 0.000 | 0.062 | 0.000 | 0.153 | 0.000 |
+| 700 | 0.126 | 0.000 | 0.108 | 0.000 | 0.216 | 0.001 |
+| 725 | 0.199 | 0.001 | 0.182 | 0.000 | 0.280 | 0.002 |
+| 750 | 0.288 | 0.006 | 0.268 | 0.011 | 0.391 | 0.017 |
+| 775 | 0.369 | 0.050 | 0.352 | 0.046 | 0.438 | 0.067 |
+| 800 | 0.466 | 0.168 | 0.458 | 0.183 | 0.523 | 0.196 |
+| 825 | 0.548 | 0.398 | 0.540 | 0.442 | 0.598 | 0.396 |
+| 850 | 0.631 | 0.658 | 0.622 | 0.728 | 0.670 | 0.601 |
+| 875 | 0.698 | 0.876 | 0.696 | 0.917 | 0.721 | 0.829 |
+| 900 | 0.778 | 0.967 | 0.786 | 0.986 | 0.790 | 0.938 |
+| 925 | 0.853 | 0.998 | 0.860 | 1.000 | 0.857 | 0.976 |
+| 950 | 0.896 | 0.999 | 0.907 | 1.000 | 0.891 | 0.995 |
+| 975 | 0.954 | 1.000 | 0.963 | 1.000 | 0.947 | 0.999 |
+| 1000 | 0.980 | 1.000 | 0.985 | 1.000 | 0.966 | 1.000 |
+| 1025 | 0.997 | 1.000 | 0.997 | 1.000 | 0.991 | 1.000 |
+| 1050 | 0.997 | 1.000 | 0.999 | 1.000 | 0.996 | 1.000 |
+| 1075 | 1.000 | 1.000 | 1.000 | 1.000 | 0.999 | 1.000 |
+| 1100 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| 1125 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| 1150 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 
 ## Count rate
 
@@ -79,7 +79,7 @@ A column of 256 pixels, each with its own channel model and pixel logic (rtl/pix
 chained DIN to DOUT as one readout chain (model/column_scan_tb.sv). Every pixel draws its offset from the
 corner's untrimmed spread (seed 1), and the column calibrates at once with VTH at VREF. VTH is then set
 at VREF + 820 e x G, and one frame is taken for each charge: SHUTTER open over 30 test pulses into
-every pixel at a 5 us period (the model's charge input standing in for TP with TPEN high),
+every pixel, 5 us apart, each from a pulse path at rest (the model's charge input standing in for TP with TPEN high),
 then READ for 13 bits per pixel with zeros shifted in behind. Each pixel's 50 % point comes from the counts
 read out of the chain; with 30 pulses a charge it carries a counting error of a few electrons, which
 the sigma includes. The worst pixel is the one farthest from 820 e. A readout failure is a mask bit read back
@@ -87,22 +87,16 @@ set or a count left after calibration.
 
 | corner | pixels | code, mean (range) | 50 % point, mean (e) | sigma (e) | mean less 820 e | worst pixel (e) | readout failures |
 |---|---|---|---|---|---|---|---|
-| tt | 256 | 16.7 (6 to 29) | 901 | 7.9 | +81 | pixel 114: 914 | 0 |
-| ss_cold | 256 | 16.4 (5 to 30) | 891 | 11.2 | +71 | pixel 11: 903 | 0 |
-| ff_hot | 256 | 17.3 (8 to 28) | 902 | 7.3 | +82 | pixel 3: 911 | 0 |
+| tt | 256 | 16.7 (6 to 29) | 842 | 6.8 | +22 | pixel 3: 852 | 0 |
+| ss_cold | 256 | 16.4 (5 to 30) | 835 | 5.6 | +15 | pixel 253: 843 | 0 |
+| ff_hot | 256 | 17.3 (8 to 28) | 852 | 8.0 | +32 | pixel 6: 870 | 0 |
 
-The 50 % points lie above the 820 e set by about what the single-pixel scans show. The model's pulse path
-passes no DC (its high-pass stands for the restorer), so a train of pulses lowers the baseline by its mean
-charge, Q x (area / peak) / period: about 90 e for 900 e pulses, whose area is 506 ns times their peak, every
-5 us. The single-pixel scan at tt with 10 seeds, run with the period at 20 us in place of 5 us, moves the mean
-after trim from 916 to 856 e. On the transistors the test pulse's slow return ramp keeps the period at 0.2 ms
-or more, where the shift is below 3 e. The model's scans are not paced like that, to keep their run time.
-
-Within a frame the baseline falls by most of that shift, the same in every pixel, so the train's later pulses
-meet a higher effective threshold than its first ones. That fall, not the noise, sets most of a pixel's S-curve
-width here, and pixels whose trimmed thresholds lie close read the same counts, which groups the 50 % points
-in steps. Near the threshold HIT is also shorter than one clock (60 to 100 ns at tt in a 4-pixel run of the same
-bench), and the pixel's synchroniser misses some of those hits: at 925 e it counted 10 of 14 and 9 of 13.
+The test pulse on the chip returns over 0.2 ms or more (design review R18), so its pulses come far apart, while
+the model's pulse path passes no DC (its high-pass stands for the restorer) and a 5 us train would lower the
+baseline by its mean charge, ~90 e at 900 e. The bench skips the gap: 1 us ahead of each test pulse the model's
+pulse path is set to rest, as after 0.2 ms. Near the threshold HIT is shorter than one clock (60 to 100 ns at
+tt in a 4-pixel run of the same bench), and the pixel's level synchroniser misses some of those hits, which lifts
+the 50 % points (pending hit-capture).
 
 ### Count rate
 
