@@ -4,8 +4,11 @@
 * drop is four times the middle's with both ends fed; the rails' drops at pixel 256 are printed
 * (--at feed=1 runs the column fed from both ends). The same currents of the single channel,
 * with its whole bias bank on its own bench current, give the pixel at the foot against today's
-* channel as 100 x (I(pixel 1) / I(channel) - 1).
-.param ileak=0 vref0=0.27 vth0=0.6 ibias0=500n feed=0
+* channel as 100 x (I(pixel 1) / I(channel) - 1). On the extracted core, as the sign-off runs it,
+* the preamp's and shaper's devices carry other names: their stages are judged through the
+* pixel's bias diodes that set them and through the pixel's whole VDD current (supply_pct);
+* --at core=1 on the schematic (--schematic) adds each of their stages.
+.param ileak=0 vref0=0.27 vth0=0.6 ibias0=500n feed=0 core=0
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 .include fixture.inc
 .include trimbits.inc
@@ -45,6 +48,8 @@ xch VDD VSS IBIASCH INCH VREF VTH T0 T1 T2 T3 T4 HITCH channel
 .include ../cells/pixel.spice
 * the bench current, for the bank's share of the pixel's power
 .csparam ibench={ibias0}
+.csparam core={core}
+.csparam feed={feed}
 * KLU: the default sparse solver took ~200 s of CPU on this operating point
 .options klu
 .control
@@ -65,10 +70,18 @@ let sho_spread_mv = (vecmax(shos) - vecmin(shos))*1000
 let sho_vref_mv = vecmax(abs(shos - v(VREF)))*1000
 echo "sho_spread_mv = $&sho_spread_mv"
 echo "sho_from_vref_mv = $&sho_vref_mv"
+* Beyond 20 mV the point is not the circuit's: no figure is printed, so every row on them fails.
+if sho_vref_mv > 20
+  echo "column_bias: the operating point is not settled (SHO $&sho_vref_mv mV from VREF); no figures"
+else
 * stage currents: one unit of each stage, and each bias diode of the pixel (the disc's output
 * stage is left out: at idle it carries only leakage)
-set stages = ( pre_in pre_sink mf sh_sink blr_tail blr_out blr_copy disc_tail disc_load dac_ref ipa master vcn_diode vbp_diode vcp_diode vbnd_diode vbpd_diode ipa_diode )
-set devices = ( xpre.xmin1.nsg13_lv_pmos xpre.xmsn1.nsg13_lv_nmos xpre.xmf1.nsg13_lv_nmos xsh.xa.xm4a.nsg13_lv_nmos xsh.xb.xmts.nsg13_lv_pmos xsh.xb.xmr.nsg13_lv_pmos xsh.xb.xmrc.nsg13_lv_pmos xdisc.xmpt1.nsg13_lv_pmos xdisc.xmnda.nsg13_lv_nmos xdac.xmnr0.nsg13_lv_nmos xbias.xmpo.nsg13_lv_pmos xbias.xmnm1c.nsg13_lv_nmos xbias.xmng2.nsg13_lv_nmos xbias.xmpb1.nsg13_lv_pmos xbias.xmpv2.nsg13_lv_pmos xbias.xmdn1.nsg13_lv_nmos xbias.xmdp3.nsg13_lv_pmos xbias.xmpa1.nsg13_lv_pmos )
+set stages = ( disc_tail disc_load dac_ref ipa master vcn_diode vbp_diode vcp_diode vbnd_diode vbpd_diode ipa_diode )
+set devices = ( xdisc.xmpt1.nsg13_lv_pmos xdisc.xmnda.nsg13_lv_nmos xdac.xmnr0.nsg13_lv_nmos xbias.xmpo.nsg13_lv_pmos xbias.xmnm1c.nsg13_lv_nmos xbias.xmng2.nsg13_lv_nmos xbias.xmpb1.nsg13_lv_pmos xbias.xmpv2.nsg13_lv_pmos xbias.xmdn1.nsg13_lv_nmos xbias.xmdp3.nsg13_lv_pmos xbias.xmpa1.nsg13_lv_pmos )
+if core > 0.5
+  set stages = ( pre_in pre_sink mf sh_sink blr_tail blr_out blr_copy $stages )
+  set devices = ( xpre.xmin1.nsg13_lv_pmos xpre.xmsn1.nsg13_lv_nmos xpre.xmf1.nsg13_lv_nmos xsh.xa.xm4a.nsg13_lv_nmos xsh.xb.xmts.nsg13_lv_pmos xsh.xb.xmr.nsg13_lv_pmos xsh.xb.xmrc.nsg13_lv_pmos $devices )
+end
 let worst = 0
 let worstch = 0
 let k = 1
@@ -91,6 +104,15 @@ foreach s $stages
     let worstch = abs(pctch)
   end
   let k = k + 1
+end
+* pixel 256's whole VDD current from its rail segment (exact with the foot feed only) against
+* pixel 1's from its strap
+if feed < 0.5
+  let supply_pct = 100*(abs(@r.xcol.rd_256[i])/abs(@r.xcol.rm_pix1[i]) - 1)
+  echo "supply_pct = $&supply_pct"
+  if abs(supply_pct) > worst
+    let worst = abs(supply_pct)
+  end
 end
 echo "worst_channel_pct = $&worstch"
 echo "worst_pct = $&worst"
@@ -116,5 +138,6 @@ echo "pixel_own_ua = $&ipixua"
 echo "pixel_outputs_ua = $&ioutua"
 echo "bank_power_uw = $&pbank"
 echo "pixel_power_uw = $&ppix"
+end
 .endc
 .end

@@ -121,12 +121,14 @@ also stands in signoff/pending.
      - high
      - the column's bank sends currents into diodes in each pixel or group; rails sized or fed
        from both ends for <= ~3.5 mV
-     - first cut of the column step: ``column_bias`` bench (column.spice: pixel 1 at the foot,
-       pixels 253 to 256 on transistors at the far end, schematic, fed from the foot only)
-       gives every stage current of pixel 256 within 1.43 % (tt) and 1.16 % (ff_hot) of pixel
-       1's, with 8.0 / 11.9 mV of drop on VDD / VSS; fed from both ends (``--at feed=1``, tt)
-       within 0.003 %. At ss_cold its operating point is not found (pending ``column-bench``);
-       no row gates it yet
+     - ``column_stage_currents`` (own row, within 10 %): pixel 256 at the far end of a
+       256-pixel column fed from its foot only against pixel 1 at the foot, the worst of its
+       bias diodes', disc's and DAC's currents and its whole VDD current: 0.26 % at tt and
+       ff_hot on the extracted core (column_bias bench), with 8.0 / 11.9 mV of drop on VDD /
+       VSS; on the schematic with each preamp and shaper stage (``--at core=1``) 1.43 % (tt)
+       and 1.16 % (ff_hot), the restorer's copy the worst. At ss_cold the operating point is
+       not found and the row fails (pending). Pixel 1 against the single channel: 0.04 % (tt),
+       0.70 % (ff_hot) after second cascodes on the master copy and its IBN outputs
    * - R15
      - Flattening the gain against leakage with more Cpz clips X: ~63 units for +-3 %, G(0 nA)
        26 to 36 % higher, X at 1.05 to 1.11 V for 6100 e at ss_cold against 0.94 V
@@ -164,12 +166,13 @@ also stands in signoff/pending.
      - medium
      - the photon's polarity on the fast edge, the return on a ramp of >= 0.7 ms, counting
        gated off meanwhile
-     - ``testpulse`` bench at tt, 0 nA, extracted core: a 4 kHz train of 1640 e pulses with a
-       0.19 ms return ramp gives OUT - IN of -134.7 to -134.8 mV before each rising edge and
-       -132.4 mV at its highest, and SHO before each edge within 0.08 mV (~1.4 e) of its level
-       before the train; 30.96 e per mV of TP; -0.10 e with TPEN low. Not run at ss_cold and
-       ff_hot; counting gated off during the ramp is the column's controller's rule, not yet
-       in a bench
+     - ``testpulse_out_below_in`` (own row, OUT - IN at most 0 mV) on the ``testpulse`` bench,
+       0 nA, extracted core: a 4 kHz train of 1640 e pulses with 0.19 ms return ramps keeps OUT
+       at least 133.8 / 111.3 / 150.8 mV below IN at tt / ss_cold / ff_hot, and SHO before each
+       rising edge within 0.07 / 0.11 / 0.03 mV of its level before the train; 30.97 / 33.56 /
+       27.70 e per mV of TP. In the ``column`` bench (four pixels and their logic, tt) SHUTTER
+       is shut through each return ramp: no hit in any pixel during the ramps, and the enabled
+       pixel's counts read through the chain equal the pulses sent
    * - case 1
      - After a supply ramp IN charges from picoamps; a test of SHO alone passes with a dead
        preamplifier

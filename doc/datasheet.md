@@ -105,9 +105,9 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
 | hits | one 1640 e or one 6100 e photon; 5 us of baseline | 1; 0 | 1; 0 | 1; 0 | hits | E, every seed |
 | largest supply step with no false hit | 10 ns edge, downward (worst) | 2.29 | 2.30 | 2.32 | mV | E, sweep, cefd404 |
 | supply step response | downward / upward, per mV | 353 / 17.6 | 356 / 21.1 | 357 / 23.0 | e | E, sweep, cefd404 |
-| dead time, paralyzable fit | 5.9 keV, threshold 820 e | 504 | 697 | 795 | ns | M, 503beb9 |
-| HIT width | 5.9 keV / 22 keV | 391 / 676 | 467 / 815 | 569 / 982 | ns | M, 503beb9 |
-| S-curve 50 % point after trim | VTH at 820 e, pulses every 5 us, mean of 100 seeds | 906 | 921 | 934 | e | M, 503beb9 (lowered baseline of the pulse train; see the notes) |
+| dead time, paralyzable fit | 5.9 keV, threshold 820 e | 504 | 697 | 795 | ns | M, c8ae28c |
+| HIT width | 5.9 keV / 22 keV | 391 / 676 | 467 / 815 | 569 / 982 | ns | M, c8ae28c |
+| S-curve 50 % point after trim | VTH at 820 e, each pulse from a pulse path at rest, mean of 100 seeds | 831 | 834 | 836 | e | M, c8ae28c |
 | core area | preamp 6,039 um2 and shaper 24,690 um2 | | 30,729 | | um2 | drawn core (make layout) |
 
 Notes on the table:
@@ -121,11 +121,11 @@ Notes on the table:
 - A pulse as short as the shaper's trips within 30 e of the static trip. The disc's input
   capacitors XCN and XCP offset the pair's extra load on SHO near balance; the margin is thin at
   ss_cold and ff_hot.
-- The model's S-curves after trim centre 86 to 114 e above the 820 e set, while on the
-  transistors a single short pulse trips within 30 e of the static trip. The scans send a pulse
-  every 5 us, and the pulse path passes no DC, so the train lowers the baseline by about 90 e;
-  with a 20 us period the mean at tt moves from 916 to 856 e (Scans of the channel model). The
-  test pulse on silicon cannot run faster than every 0.2 ms, where the shift is below 3 e.
+- The model's S-curves after trim centre 11 to 16 e above the 820 e set (one pixel, 100 seeds)
+  and 15 to 32 e above it (256 pixels), each test pulse from a pulse path at rest as the chip's
+  0.2 ms return ramp leaves it; a 5 us train would lower the baseline by ~90 e (Scans of the
+  channel model). Near the threshold HIT can be shorter than a clock, and the level
+  synchroniser misses some of those hits (pending hit-capture).
 - The trim range covers 3.5 to 3.9 sigma of the code's spread above the mean code (18.1 to 19.5,
   channel bench on the circuits of commit 4cc22bd) and more than 4 below it, short of the 4 sigma
   planned (an open item): SHO's baseline sits 1.3 to 3.1 mV above VREF over the seeds.
@@ -233,27 +233,26 @@ The pixel's analog power with its share of the bank is not computed yet.
 
 ## The column through the model
 
-A column of 256 pixels runs on the real-number model (`make -j 2 scan`, commit 503beb9), each
+A column of 256 pixels runs on the real-number model (`make -j 2 scan`, commit c8ae28c), each
 pixel with its own channel model, its own offset from the corner's untrimmed spread and the pixel
 logic's RTL, chained DIN to DOUT. Every figure below is read out through the chain, 13 bits per
-pixel, and comes from the model, not from transistors. The run takes 25 minutes on two cores
-(2,400 s of CPU for the three corners, of which 1,790 s are the column's).
+pixel, and comes from the model, not from transistors. The run takes 26 minutes on two cores
+(2,520 s of CPU for the three corners).
 
 ![Column thresholds](img/column_threshold.png)
 
-After the column has calibrated, 30 test pulses every 5 us at each charge from 750 to 1100 e
-give each pixel's 50 % point with VTH at VREF + 820 e x G:
+After the column has calibrated, 30 test pulses at each charge from 750 to 1100 e, each from a
+pulse path at rest (the chip's test pulse comes every 0.2 ms or slower), give each pixel's 50 %
+point with VTH at VREF + 820 e x G:
 
 | corner | 50 % point, mean of 256 pixels | sigma | worst pixel | codes |
 |---|---|---|---|---|
-| tt | 901 e | 7.9 e | 914 e | 6 to 29 |
-| ss_cold | 891 e | 11.2 e | 903 e | 5 to 30 |
-| ff_hot | 902 e | 7.3 e | 911 e | 8 to 28 |
+| tt | 842 e | 6.8 e | 852 e | 6 to 29 |
+| ss_cold | 835 e | 5.6 e | 843 e | 5 to 30 |
+| ff_hot | 852 e | 8.0 e | 870 e | 8 to 28 |
 
-The mean sits 71 to 82 e above the 820 e set for the reason given in the notes above: the
-5 us train lowers the baseline. Over a frame the baseline falls the same in every pixel, which
-sets most of the S-curve's width and groups the 50 % points in steps. Near the threshold HIT lasts
-less than one clock and the pixel's synchroniser misses some of those hits.
+The mean sits 15 to 32 e above the 820 e set; near the threshold HIT is shorter than one clock
+and the pixel's level synchroniser misses some of those hits (pending hit-capture).
 
 ![Column count rate](img/column_count_rate.png)
 
