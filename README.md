@@ -27,9 +27,11 @@ discriminator so that every pixel counts 5.9 keV photons (1640 e) at one global 
               [calibrator, SV] <-- HIT (2-flop synchroniser); CLK 10 MHz, RST_N, DONE
 ```
 
-The column (first cut): one bias bank at the foot sends each pixel its line currents, which the
-pixel's own diodes turn into its bias; each pixel has a test-pulse capacitor on IN and the pixel
-logic (calibrator and 12-bit counter), read out as one chain.
+The column: one bias bank at the foot sends each pixel its line currents, which the pixel's own
+diodes turn into its bias; each pixel has a test-pulse capacitor on IN and the pixel logic
+(calibrator and 12-bit counter), read out as one chain. Its benches run four pixels at the far end
+of a 256-pixel column on transistors with their logic in d_cosim, and the whole column on the
+model.
 
 ```
  IBIAS -> [column_bias] -> [column_output] x K --- line currents (IBN ICN IBP ICP IBND IBPD IPAREF)
@@ -156,8 +158,9 @@ at the three corners, kept in model/params), `make -j 2 scan` (S-curves and coun
 model, one pixel at a time and a 256-pixel column read out through the chain, written to Scans of
 the channel model), `make datasheet-plots` (ENC against leakage, the
 supply step and the short-pulse threshold on transistors, and the datasheet's plots) and
-`make crossings` (the short benches at the crossings of the ranges). The last four run outside
-CI, and their results are recorded in doc/.
+`make crossings` (the short benches at the crossings of the ranges) and `make column-calibration`
+(the four transistor pixels of the column bench calibrating each alone and then all at once, on
+two mismatch seeds). The last five run outside CI, and their results are recorded in doc/.
 
 CPU measured with all 8 cores busy in the run above (seconds of CPU per run): the channel bench
 217 per seed; pulse about 35 per run, pulse_threshold about 150, disc 90. The column's
@@ -194,9 +197,9 @@ list of open items, signoff/pending, which the run prints. The tests need pytest
   configuration, SDC and power grid.
 - `benches/`: plain ngspice decks (pulse, undershoot, baseline, loops, startup, power, noise,
   ratio, core, disc, pulse_threshold, the datasheet's enc_leakage and supply_step, and the
-  column's column_bias and testpulse, which no row gates yet), the bench
-  fixture, `channel.py`,
-  the calibration bench, `model.py`, the model's fit and its agreement, and `mismatch_groups.py`;
+  column's column_bias and testpulse), the bench fixture, `channel.py`, the calibration bench,
+  `column.py`, four pixels of the column with their logic, `model.py`, the model's fit and its
+  agreement, and `mismatch_groups.py`;
   `benches/blocks/`: each block's own deck.
 - `girnel/`: the measurements the benches make (hits, trip points, cycles, the noise split and
   autocorrelations, the model's fits, the scans' thresholds and dead time), with tests in

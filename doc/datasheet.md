@@ -192,34 +192,38 @@ balance and 8 dummy units of Mf's device and 114 MIM units of Cf and Cpz.
 ![Preamplifier](img/preamp.png)
 ![Shaper](img/shaper.png)
 
-## The column (first cut, not yet signed off)
+## The column
 
 A column shares one bias bank (`column_bias`) at its foot. Each pixel takes seven line currents
 from its own output devices beside the bank (`column_output`) into diodes of its own
 (`pixel_bias`), so that every gate voltage is made against the pixel's own rails. `pixel` wires
 the pixel's bias, the channel's blocks and the test pulse (`testpulse`); `column` places pixel 1
 at the foot and pixels 253 to 256 at the far end of a 256-pixel column, with the 251 between as
-lumped loads on the rails. Figures on the schematic (preamp and shaper from their schematics),
-one run each:
+lumped loads on the rails and lines. The column is fed from its foot only, the worst case
+(column_bias bench, circuits of commit 826e8a6, one run each; E: preamp and shaper extracted, S:
+every block from its schematic with each preamp and shaper stage, `--at core=1`):
 
-| quantity | tt | ff_hot | bench |
-|---|---|---|---|
-| stage currents, pixel 256 against pixel 1, worst, feed from the foot only | 1.43 % | 1.16 % | column_bias |
-| rail drop at pixel 256, feed from the foot only: VDD / VSS | 8.0 / 11.9 mV | 8.0 / 11.9 mV | column_bias |
-| pixel's NMOS stages against the single channel | +3.25 % | +5.41 % | column_bias |
-| pixel's own supply current, VDD / VSS | 6.21 / 6.63 uA | 6.82 / 7.24 uA | column_bias |
+| quantity | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| pixel 256 against pixel 1: bias diodes, disc, DAC and the whole VDD current, worst (row column_stage_currents, within 10 %) | 0.26 % | no operating point found | 0.26 % | E |
+| the same with every preamp and shaper stage | 1.43 % | | 1.16 % | S |
+| rail drop at pixel 256: VDD / VSS | 8.0 / 11.9 mV | | 8.0 / 11.9 mV | E |
+| pixel 1's stages against the single channel, worst | 0.04 % | | 0.70 % | S |
+| the pixel's own VDD current, and its line outputs at the foot | 6.08 + 0.66 uA | | 6.63 + 0.67 uA | E |
+| the bank's power, once a column | 3.12 uW | | 3.62 uW | E |
+| the pixel's analog power with its share of the bank (row column_pixel_power, < 9 uW at tt) | 8.11 uW | | 9.21 uW | E |
 
-Test pulse (testpulse bench, the preamp and shaper extracted, commit 84e0326): Ctest is one
-cap_cmim unit; a 4 kHz train of 1640 e pulses (52.5 mV of TP) with 0.19 ms return ramps, at 0 nA.
-The charge per mV follows the MIM corner, so S-curves by test pulses are read through the corner's
-own figure:
+Test pulse (testpulse bench, the preamp and shaper extracted, circuits of commit 826e8a6): Ctest
+is one cap_cmim unit; a 4 kHz train of 1640 e pulses (52.5 mV of TP) with 0.19 ms return ramps, at
+0 nA. The charge per mV follows the MIM corner, so S-curves by test pulses are read through the
+corner's own figure:
 
 | quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| charge per mV of TP | 30.96 e | 33.52 e | 27.70 e |
-| OUT - IN at its highest through the train (row testpulse_out_below_in, at most 0) | -132.4 mV | -110.2 mV | -148.9 mV |
-| SHO's baseline before each rising edge, against its level before the train | within 0.08 mV | within 0.12 mV | within 0.03 mV |
-| charge a TP step puts into IN with TPEN low | -0.10 e | +0.07 e | -0.10 e |
+| charge per mV of TP | 30.97 e | 33.56 e | 27.70 e |
+| OUT - IN at its highest through the train (row testpulse_out_below_in, at most 0) | -133.8 mV | -111.3 mV | -150.8 mV |
+| SHO's baseline before each rising edge, against its level before the train | within 0.07 mV | within 0.11 mV | within 0.03 mV |
+| charge a TP step puts into IN with TPEN low | +0.14 e | -0.03 e | +0.15 e |
 
 Pixel logic (Pixel logic, rtl/pixel.sv; RTL and the stock flow): a 12-bit hit counter that
 saturates at 4095 and also counts the calibrator's votes. Pins beside the channel's: SHUTTER
@@ -229,7 +233,6 @@ foot; TP (global test-pulse step) and TPEN (the pixel's enable) on the analog si
 column reads out in 3,328 clocks, 332.8 us at 10 MHz. The logic routes at 3,411 um2 of
 standard cells (die 6,615 um2) against the tile's 2,500 um2 (`bash flow/pixel.sh`, Pixel logic,
 Area), with 0.273 / 0.056 ns of slack at the slow / fast corner.
-The pixel's analog power with its share of the bank is not computed yet.
 
 ## The column through the model
 
