@@ -321,6 +321,29 @@ and ff_hot. The mean code lies 2 to 3.5 codes above 16: SHO's baseline over the 
 to 3.1 mV above VREF (0.1 to 1.0 mV in the CI run of cefd404), so the range above the mean is
 short of 4 sigma (signoff/pending, trim-range).
 
+## The column: pixels calibrating at once
+
+Four pixels at the far end of a 256-pixel column, on transistors with their logic in one d_cosim
+instance (`benches/column.py`, the preamp and shaper extracted), calibrate each alone, the other
+three held in reset, and then all four at once; the code of each is read at the end of its
+windows. `make column-calibration` runs it at tt on two mismatch seeds (circuits of commit
+826e8a6, 849 and 879 s of CPU a seed):
+
+| seed | pixel 253 alone / at once | 254 | 255 | 256 |
+|---|---|---|---|---|
+| 1 | 16 / 16 | 24 / 24 | 16 / 16 | 16 / 16 |
+| 2 | 20 / 20 | 16 / 16 | 12 / 12 | 12 / 12 |
+
+Every pixel lands on the same code at once as alone. The bench injects no noise, so every count
+is 0 or full and the passes step in whole coarse steps: the codes sit on a grid of four, and the
+comparison shows that no coupling between the pixels moves a coarse decision, not that none moves
+a fraction of an LSB. With noise, each pixel's noise would have to repeat in its two windows for
+the codes to be compared seed by seed; that run is not built (pending `column-calibration-noise`).
+The same bench, after the common calibration, sends a 6100 e photon into pixel 254 and two 1640 e
+test pulses through TP into pixel 255 and reads the counts out through the chain: 0, 2, 1, 0
+(pixels 256 to 253, the order they leave the chain) on both seeds, no hit in the neighbours and
+none during the test pulses' return ramps, with SHUTTER shut.
+
 ## Open points
 
 - Decision noise at the worst corner is 14.3 e (ff_hot, 0 nA), above the 12 e line of the
