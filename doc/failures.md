@@ -542,3 +542,12 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
   ~48 us of transient with four pixels switching their trim codes, then the test pulses and the
   readout: 2,438 s of CPU for one seed at tt. Fix: CI runs the four at once only; the pixels
   alone against at once is the make target `column-calibration`, with its results recorded.
+- **The column bench without mismatch ran past 28 minutes of CPU.** With every far pixel alike,
+  the run at the nominal corner had not finished after 28 minutes, where the same bench on a
+  mismatch seed took 462 to 534 s. Cause not found. Fix: the column's rows run on two mismatch
+  seeds, which also give each pixel an offset and a code of its own.
+- **A square-wave clock cost ~60 time points a cycle.** The PWL clock's four corners with 2 ns
+  edges restarted the transient's step at every corner (6,000 points per 9.5 us window). Fix: a
+  triangle clock with its corners 50 ns apart, squared by the logic's input bridge: the window
+  alone took 70 s of CPU in place of ~5 minutes, and the pixel landed on the same code. A sine
+  clock (no corners) let the step grow past whole cycles and lost clock edges.
