@@ -52,14 +52,13 @@ the leakage's N-fold DC copy is absorbed by the baseline restorer.
 
 The figures below come from one run of `.ci/run` (`make check`: the project's tests, then
 `signoff run` on signoff/core.toml and on signoff/girnel.toml) on a clean clone of commit
-e488a94, with an empty HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V,
+85c1f09, with an empty HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V,
 -20 C, wcs passives), ff_hot (ff, 1.26 V, 70 C, bcs passives). Every channel bench simulates the
 preamp and shaper from their extraction (Magic, capacitance only) and the bias bank,
-discriminator and trim DAC from their schematics with junction areas and estimated wire loads.
-Noise is a .noise estimate. The later commits change documents and comments only, apart from
-the logic benches' random numbers moved into one include file, after which `make rtl-bench`
-printed the same figures. The datasheet (Girnel pixel channel) gives every other figure, with
-its minimum, typical and maximum, and the model beside the transistors.
+discriminator and trim DAC from their schematics with junction areas and estimated wire loads;
+the column's benches do the same with the column's cells. Noise is a .noise estimate. The
+datasheet (Girnel pixel channel) gives every other figure, with its minimum, typical and
+maximum, and the model beside the transistors.
 
 ### The drawn core (signoff/core.toml): SIGNOFF PASS
 
@@ -109,31 +108,38 @@ Rows marked "own" hold the second generation's budgets; the rest are locked.
 | calibrator bench failures, 10,000 seeds, a third reset mid-search, and the 16-pixel column bench read out through the chain (0) | 0 | | | RTL | rtl |
 | unknown outputs after reset, Icarus (0) | 0 | | | RTL | rtl |
 | detailed-route violations (0) | 0 | | | flow | flow |
-| worst slack at 10 MHz, 5 % derate, slow / fast Liberty (>= 0 ns) | 0.343 / 0.082 ns | | | flow | flow |
+| worst slack at 10 MHz, 5 % derate, slow / fast Liberty (>= 0 ns) | 0.273 / 0.056 ns | | | flow | flow |
+| column: pixel 256 at the far end against pixel 1 at the foot, worst current (own, within 10 %) | 0.26 % | no operating point: **not met** | 0.26 % | E | column_bias |
+| column: the pixel's analog power with its share of the bank (own, < 9 uW, tt) | 8.11 uW | | | E | column_bias |
+| column: OUT - IN at its highest through a 4 kHz test-pulse train (own, <= 0 mV) | -133.8 | -111.3 | -150.8 | E | testpulse |
+| column: hits in three neighbours for a 6100 e photon in pixel 254, 2 seeds (own, 0) | 0 | | | E + RTL | column |
+| column: hits in pixel 254 for its photon, 2 seeds (own, exactly 1) | 1 | | | E + RTL | column |
+| column: counts read through the chain against those sent, 2 seeds (own, 0 errors) | 0 | | | E + RTL | column |
 
 The planted faults are caught: on the core, a layout slip that straps a third unit of the
 Mf/Mpz array to FB (LVS); on the channel, Cpz of 2N units of Cf (gain row), Rf's n-well tied to
 VSS (undershoot row; the model's gain and shape move with it), a calibrator whose counted passes
 step against the count, and a hit counter that wraps at 4095 instead of saturating (logic bench).
-The four channel faults took 418 s.
+The four channel faults took 358 s.
 
 What failed stands in signoff/pending with its reason and best figure: the trimmed spread held to
-15 e (19.3 e at ff_hot, where the code's residual is 20 e and the gain term 4 e). The list also
-holds the trim range (the mean code sits 2 to 3.5 codes above 16), the CI time, the model's
-S-curve centre, the restorer's margin at two crossings, the n-well capacitance that no extraction
-carries (a `tool:` row, with the core's own rows standing in), and what the column and the pixel
-tile still lack: the column's first cut (bias bank split, test pulse, pixel and column netlists,
-their two benches), the pixel logic and the model's 256-pixel column scans are built, the
-four-pixel transistor benches, the logic's area and the tile are not.
+15 e (19.3 e at ff_hot, where the code's residual is 20 e and the gain term 4 e), and the column's
+far-end currents at ss_cold, where the column_bias bench finds no operating point (0.26 % at tt
+and ff_hot). The list also holds the trim range (the mean code sits 2 to 3.5 codes above 16), the
+CI time, the restorer's margin at two crossings, short hits near the threshold that the pixel's
+level synchroniser misses (found in the model's column), the calibration at once against alone
+with injected noise, the n-well capacitance that no extraction carries (a `tool:` row, with the
+core's own rows standing in), the pixel's line filters' area, the logic's area (3,411 against
+2,500 um2) and the pixel tile.
 
 CPU time: one channel seed (two gain runs, .noise, the 21 us calibration transient with d_cosim,
-two coarse ramps and a 5-step bisection) took 217 s of CPU on average in this run, against 156 to
-172 s in the runs of the same circuits made here the same day: every bench of this run ran about
-1.3 to 2 times slower than in the run of commit cefd404 (model 1618 against 988 s, startup 805
-against 404 s). The channel's spec checks, with the model, rtl and flow benches beside them, took
-2538 s, the four planted faults 418 s, and the whole CI run 3050 s (51 minutes) on 8 cores,
-against the 30 minutes aimed at; a machine half as fast needs about twice that, inside the 120
-minutes allowed only with little room.
+two coarse ramps and a 5-step bisection) took 295 s of CPU on average in this run, against 217 s
+in the run of commit e488a94 and 156 to 172 s in runs of the same circuits made on a quieter
+machine. The column bench took 550 and 531 s a seed, and started only after the channel's runs,
+in the order the configuration lists the benches. The channel's spec checks, with the column's,
+the model, rtl and flow benches beside them, took 3438 s, the four planted faults 358 s, and the
+whole CI run 3905 s (65 minutes) on 8 cores, against the 30 minutes aimed at; a machine half as
+fast needs about twice that, over the 120 minutes allowed.
 
 ## Commands
 
@@ -163,12 +169,12 @@ supply step and the short-pulse threshold on transistors, and the datasheet's pl
 two mismatch seeds). The last five run outside CI, and their results are recorded in doc/.
 
 CPU measured with all 8 cores busy in the run above (seconds of CPU per run): the channel bench
-217 per seed; pulse about 35 per run, pulse_threshold about 150, disc 90. The column's
-benches, which no row runs yet, took 71 s (column_bias, tt) and 22 s (testpulse, tt, schematic)
-on one core. Outside CI, `make sim` takes about 3.5 minutes, `make mc SEEDS=20` about 10 minutes on 8
+295 per seed, the column bench 530 to 550 per seed; pulse about 35 per run, pulse_threshold about
+150, disc 90; column_bias 40 to 100 per corner (250 at ss_cold, where it finds no point), testpulse
+about 65 per corner. Outside CI, `make sim` takes about 3.5 minutes, `make mc SEEDS=20` about 10 minutes on 8
 cores, `make model-params` 6 minutes, `make calstudy` 75 s, `make crossings` about 20 minutes
-and `make -j 2 scan` 25 minutes (2,400 s of CPU, 600 s for each corner's 256-pixel column) on two
-cores.
+`make -j 2 scan` 26 minutes (2,520 s of CPU, ~600 s for each corner's 256-pixel column) and
+`make column-calibration` 15 minutes (850 to 880 s of CPU a seed) on two cores.
 
 The project needs `signoff`, the sign-off tool installed on this machine (with ngspice 45 with
 d_cosim, Verilator and the IHP SG13G2 kit under $PDK_ROOT). `make check` ends with its verdict:
