@@ -151,7 +151,8 @@ XMNKC2 nkd vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMNKC3 nkd vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNKC4 nkd vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNKC5 nkd vcni nk VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* second cascode, one on each first cascode
+* second cascode, one on each first cascode, of the first's size, so that at the same current
+* density its VGS is the one its gate reference copies
 XMNKD1 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNKD2 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNKD3 vbpcopy vkd nkd VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -4,7 +4,8 @@
 * level moves its current little.
 .subckt column_output VDD VSS IBIAS vcni ps vbpi vcpi vbpcopy vkp IBN ICN IBP ICP IBND IBPD IPAREF
 * IBN: five units 1:1 with the master copy's diode, 500 nA into the pixel's master, each with a
-* second cascode on VKP, so that its first cascode's drain sits at the copy's diode level
+* second cascode on VKP, so that its first cascode's drain sits at the copy's diode level; the
+* second cascode has the first's size, whose VSG the VKP reference copies
 XMOB1 ob1 vbpcopy VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOC1 oc1 vcpi ob1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOD1 IBN vkp oc1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
