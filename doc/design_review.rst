@@ -2,13 +2,13 @@ Design review
 =============
 
 The plan was reviewed three times by reading: before the first circuit, after the first cut, and
-before the second generation (the threshold for photons, the column, the pixel tile), each time
-by reviewers who had no part in it and worked concrete cases through it. Their findings are R1 to
-R18; a second reading of the first plan found cases 1 to 3. Each row gives the failing case,
-its severity, the fix (or the reason for none) and the test or run that covers it, with what that
-run shows now. Figures are on the extracted core unless marked schematic, and come from the
-sign-off run named in README's table of results unless another run is named. An item still open
-also stands in signoff/pending.
+before the second generation (the threshold for photons, the column, the pixel tile), each time by
+reviewers who had no part in it and worked concrete cases through it. Their findings are R1 to R18;
+a second reading of the first plan found cases 1 to 3, and a start-up run with a slow supply ramp
+found case 4. Each row gives the failing case, its severity, the fix (or the reason for none) and
+the test or run that covers it, with what that run shows now. Figures are on the extracted core
+unless marked schematic, and come from the sign-off run named in README's table of results unless
+another run is named. An item still open also stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +191,8 @@ also stands in signoff/pending.
      - the restorer carries all of Rf's DC current
      - loops bench at 0 and 1 nA, the worse printed: 63.3 / 61.1 / 67.6 deg, extracted; 55.4 and
        58.7 deg at the crossings ff and ss, 1.26 V, -20 C (pending)
+   * - case 4
+     - A 1 ms supply ramp ends the IPA boost early, and start-up runs far past the startup row
+     - medium
+     - none in the circuit, and the datasheet's start-up time names its 1 us ramp
+     - a 1 ms ramp, outside the sign-off benches

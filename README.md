@@ -83,13 +83,13 @@ Rows marked "own" hold the second generation's budgets; the rest are locked.
 | peaking time (150 to 450 ns) | 296 | 341 | 241 | E | pulse |
 | gain change, 0 to 1 nA (own, +-3 %) | -0.50 % | -0.05 % | -1.22 % | E | pulse |
 | gain change over 20 mismatch seeds (own, +-3 %) | -2.04 to +2.06 % | | | E | pulse |
-| undershoot after 6100 e, 0 nA (< 5 %) | 0.81 | 0.62 | 0.59 | E | undershoot |
-| undershoot after 6100 e, 1 nA (< 5 %) | 1.25 | 0.95 | 0.99 | E | undershoot |
+| undershoot after 6100 e, 0 nA, discriminator idle (< 5 %) | 0.81 | 0.62 | 0.59 | E | undershoot |
+| undershoot after 6100 e, 1 nA, discriminator idle (< 5 %) | 1.25 | 0.95 | 0.99 | E | undershoot |
 | baseline shift, 0 to 1 nA (< 20 mV) | 0.15 | 0.15 | 0.21 | E | baseline |
 | CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 111.1 | 110.7 | 107.2 | E | loops |
 | integrator phase margin (>= 60 deg) | 103.9 | 107.3 | 98.6 | E | loops |
 | restorer phase margin (>= 60 deg) | 63.6 | 61.4 | 68.0 | E | loops |
-| start-up: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 279 | 272 | 204 | E | startup |
+| start-up after a 1 us supply ramp: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 279 | 272 | 204 | E | startup |
 | analog power at idle (< 9 uW, tt) | 8.30 uW | | | E | power |
 | the same against the budget (own, <= 8.5 uW) | 8.30 uW | | | E | power |
 | disc first-stage time constant (own, <= 60 ns) | 29.1 | 16.2 | 42.7 | E | disc |
@@ -102,8 +102,8 @@ Rows marked "own" hold the second generation's budgets; the rest are locked.
 | hits for one 1640 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
 | hits in 5 us of baseline, every seed (0) | 0 | 0 | 0 | E | channel |
 | hits for one 6100 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
-| ENC at 1 nA, a .noise estimate (stretch: < 100 e) | 78.6 e | 82.5 e | 76.4 e | E | noise |
-| undershoot at 1 nA, worst of 20 mismatch seeds (< 5 %, own row, design review R5) | 1.90 | | | E | ratio |
+| ENC at 1 nA, a .noise estimate, discriminator idle (stretch: < 100 e) | 78.6 e | 82.5 e | 76.4 e | E | noise |
+| undershoot at 1 nA, worst of 20 mismatch seeds, discriminator idle (< 5 %, own row, design review R5) | 1.90 | | | E | ratio |
 | model peak error at 1000, 3000, 5000 e, 0 and 1 nA, worst (< 5 %) | 0.42 % | 0.37 % | 0.37 % | M vs E | model |
 | calibrator bench failures, 10,000 seeds, a third reset mid-search, and the 16-pixel column bench read out through the chain (0) | 0 | | | RTL | rtl |
 | unknown outputs after reset, Icarus (0) | 0 | | | RTL | rtl |

@@ -44,7 +44,7 @@ starved output inverter, trimmed by a 5-bit binary current DAC.
 | T0 to T4 | input | trim code, from the calibrator (code 16 is mid-scale, no trim) |
 | HIT | output | one full-swing pulse per photon, about 20 fF load |
 | CLK | input | calibrator clock, 10 MHz |
-| RST_N | input | calibrator reset, asynchronous assertion; release once the channel has settled |
+| RST_N | input | calibrator reset, asserted asynchronously. Release it only after the channel has settled, which after a slow supply ramp is much later than the start-up time |
 | DONE | output | high from clock 80 after the release of RST_N; the code then holds |
 
 ## Operating conditions
@@ -80,12 +80,12 @@ tt; minimum and maximum are the smallest and largest of the three. Sources:
 | gain at SHO | 1640 e, 0 nA | 0.294 | 0.363 | 0.421 | V/fC | E |
 | gain change | 1640 e, 0 to 1 nA | -1.22 | -0.50 | -0.05 | % | E; -2.04 to +2.06 % over 20 mismatch seeds at tt |
 | peaking time | 1640 e, 0 nA, from the start of the 10 ns pulse | 241 | 296 | 341 | ns | E |
-| undershoot after 6100 e | 0 nA | 0.59 | 0.81 | 0.81 | % | E |
-| undershoot after 6100 e | 1 nA | 0.95 | 1.25 | 1.25 | % | E |
+| undershoot after 6100 e | 0 nA, VTH far above the pulse (discriminator idle) | 0.59 | 0.81 | 0.81 | % | E |
+| undershoot after 6100 e | 1 nA, discriminator idle | 0.95 | 1.25 | 1.25 | % | E |
 | baseline shift | leakage 0 to 1 nA | 0.15 | 0.15 | 0.21 | mV | E |
 | X headroom to VDD - 0.2 V | 6100 e, 0 and 1 nA | 0.19 | 0.34 | 0.48 | V | E |
-| ENC, a .noise estimate | 0 nA | 30.4 | 35.5 | 42.4 | e rms | E, cefd404 |
-| ENC, a .noise estimate | 1 nA, with its shot noise | 76.4 | 78.6 | 82.5 | e rms | E |
+| ENC, a .noise estimate | 0 nA, VTH far above SHO (discriminator idle) | 30.4 | 35.5 | 42.4 | e rms | E, cefd404 |
+| ENC, a .noise estimate | 1 nA, with its shot noise, discriminator idle | 76.4 | 78.6 | 82.5 | e rms | E |
 | phase margin, preamplifier loop | 50 fF detector, worst of 0 and 1 nA | 107.2 | 111.1 | 111.1 | deg | E |
 | phase margin, integrator loop | | 98.6 | 103.9 | 107.3 | deg | E |
 | phase margin, restorer loop | worst of 0 and 1 nA | 61.4 | 63.6 | 68.0 | deg | E |
@@ -114,7 +114,17 @@ Notes on the table:
 
 - The gain moves by -1.2 to 0 % from 0 to 1 nA of leakage, so a threshold set at 0 nA holds at
   1 nA within 10 e at 820 e. The peaking time still grows by 15 to 25 ns at 1 nA.
-- The start-up time is longest at tt (279 us); ss_cold settles in 272 us and ff_hot in 204 us.
+- The start-up time is longest at tt (279 us), and ss_cold settles in 272 us and ff_hot in
+  204 us. These times hold for a supply that ramps in 1 us. The bias bank's start-up timers (the
+  IPA boost and the restorer's FAST mode) count from the start of the ramp, so a slow ramp ends
+  the boost before the supply is up, IN then charges from the picoamp IPA alone, and start-up
+  takes much longer. A 1 ms ramp of the supplies, the bench current and VREF together was seen
+  not to settle within these times (a transient outside the sign-off benches, on the same
+  netlists).
+- With VTH at the counting threshold, the discriminator's switching deepens the undershoot and
+  its input adds to SHO's noise. Both were seen above the idle figures, most at ss_cold, in a run
+  outside the sign-off benches. The 5 % undershoot limit and the 100 e ENC goal at 1 nA hold
+  either way.
 - A downward step on VDD carries IN with it, and Cdet dV passes through the preamplifier like a
   photon's charge (50 fF x 1 mV = 312 e), so the largest step with no false hit is the budget
   for supply noise and steps faster than the peaking time, at the 820 e threshold.
@@ -131,6 +141,8 @@ Notes on the table:
   planned (an open item): SHO's baseline sits 1.3 to 3.1 mV above VREF over the seeds.
 
 ![ENC against leakage](img/enc_leakage.png)
+
+ENC against leakage with the discriminator idle (a .noise estimate, E, sweep):
 
 | leakage (nA) | 0 | 0.1 | 0.2 | 0.5 | 1 |
 |---|---|---|---|---|---|

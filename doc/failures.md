@@ -551,3 +551,18 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
   triangle clock with its corners 50 ns apart, squared by the logic's input bridge: the window
   alone took 70 s of CPU in place of ~5 minutes, and the pixel landed on the same code. A sine
   clock (no corners) let the step grow past whole cycles and lost clock edges.
+
+## Conditions of the datasheet's figures
+
+- **Start-up after a slow supply ramp.** With the supplies, the bench current and VREF ramped
+  together over 1 ms, the channel had not settled within the startup row's times (a transient
+  outside the sign-off benches, on the same netlists, at tt and ss_cold). Cause: the bias bank's
+  boost and FAST timers charge from the first volts of the ramp, so the boost ends before the
+  supply is up and IN charges from IPA alone. The startup bench ramps in 1 us, where the boost
+  acts. Fix: none in the circuit, since no start-up time is required. The datasheet's start-up
+  figure names its 1 us ramp, and RST_N is released only once the channel has settled.
+- **Undershoot and ENC with the discriminator idle.** The undershoot and noise benches hold VTH
+  at 0.9 and 0.6 V, far above the pulse. With VTH at the counting threshold the undershoot came
+  out deeper and the ENC higher, most at ss_cold (a run outside the sign-off benches). Cause: the
+  discriminator's switching deepens SHO's tail, and its input adds to SHO's noise. Fix: the
+  datasheet's and README's rows name the idle discriminator.
