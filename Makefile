@@ -17,7 +17,7 @@ corner_ss_temp := -20
 corner_ff_temp := 70
 TEMP ?= $(corner_$(CORNER)_temp)
 
-.PHONY: all cosim sim noise mc test check layout drc lvs pex strays mismatch-groups flow scan scan-args model-params datasheet-plots column-calibration clean args
+.PHONY: all cosim sim noise mc test check layout drc lvs pex rules strays mismatch-groups flow scan scan-args model-params datasheet-plots column-calibration clean args
 
 all: cosim
 
@@ -59,7 +59,7 @@ mismatch-groups:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: cosim layout test
+check: cosim layout rules test
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
@@ -73,6 +73,12 @@ layout:
 
 drc lvs pex: layout
 	signoff run signoff/core.toml --only $@
+
+# Two of the kit's rule forms as they are written (space beside a wide metal line, reach of a
+# substrate tie), which the sign-off's DRC reads more leniently: layout/rules.py on both cells.
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/preamp.gds
+	$(PYTHON) layout/rules.py build/layout/shaper.gds
 
 # Cf and Cpz with the extracted wiring beside them, and the ratio they set
 strays: layout

@@ -528,11 +528,12 @@ def cap_terms(cell, x, y, w, top_dir):
     tw = max(1.64, w - 0.13)
     cx = x + w / 2
     box(cell, 'TM1', cx - tw / 2, y + 0.065, cx + tw / 2, y + w - 0.065)
+    # the island stands 0.3 um off the bottom plate's M5: 0.24 um beside a line wider than 0.39 um
     if top_dir == 'up':
-        ty = y + w + 0.6 + 0.21 + 0.7
+        ty = y + w + 0.6 + 0.3 + 0.7
         box(cell, 'TM1', cx - 0.82, y + w - 0.5, cx + 0.82, ty + 0.82)
     else:
-        ty = y - 0.6 - 0.21 - 0.7
+        ty = y - 0.6 - 0.3 - 0.7
         box(cell, 'TM1', cx - 0.82, ty - 0.82, cx + 0.82, y + 0.5)
     box(cell, 'M5', cx - 0.7, ty - 0.7, cx + 0.7, ty + 0.7)
     box(cell, 'TV1', cx - 0.21, ty - 0.21, cx + 0.21, ty + 0.21)
@@ -588,6 +589,13 @@ def shaper():
         else:
             t = ptap(top, xb + 0.3, yN - 1.5)
             R.add('mid', 'VSS', t[0], t[1], 1)
+            if l >= 20:                            # long device: ties over its quarters, joined by M1
+                a = ext[2] - ext[0]                # to the one at its end; no N+ 20 um from a tie
+                xq = [ext[0] + a * q - 0.5 for q in (0.25, 0.75)]
+                for xt in xq:
+                    ptap(top, xt, yN + 0.4)        # pSD 0.3 um off the gates
+                box(top, 'M1', xq[0] + 0.08, yN + 0.75, t[0] + 0.15, yN + 1.05)
+                box(top, 'M1', t[0] - 0.15, t[1], t[0] + 0.15, yN + 1.05)
             x = xb + 1.9
     # amplifier (shaper_amp), restorer (shaper_blr); bulks at their rail but Mpa/Mpb (tail)
     put('p', 2, 0.5, [{'s': 'VDD', 'd': 'd1'}] * 2, 'SHI')

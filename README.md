@@ -141,6 +141,18 @@ the model, rtl and flow benches beside them, took 3438 s, the four planted fault
 whole CI run 3905 s (65 minutes) on 8 cores, against the 30 minutes aimed at; a machine half as
 fast needs about twice that, over the 120 minutes allowed.
 
+## Known issues
+
+The sign-off's DRC (the kit's KLayout deck) reads two rule forms of the kit's layout rules more
+leniently than they are written, and passes a layout that breaks them. Beside a metal line wider
+than 0.39 um (0.30 um on Metal1) over a run of more than 1.0 um the space must be 0.24 um (0.22
+um), and its check of that space is shielded by the wide line's own edge (M1.e to M5.e). Every
+part of an N+ Activ outside an n-well must lie within 20 um of a substrate tie, and it asks only
+that some part of it does (LU.b). Its DRC row alone therefore says nothing of these two rules.
+`make rules` (layout/rules.py, which `make check` runs before the sign-off) checks both as
+written on the preamp and the shaper, and fails CI on any marker. On the layout as it stands it
+finds none, so core:drc:shaper/M5.e and core:drc:shaper/LU.b are not open.
+
 ## Commands
 
     make sim CORNER=ss TEMP=-20   # the main job: the whole channel on transistors, calibrator in
@@ -154,6 +166,7 @@ calibrator's d_cosim library). Also `make noise` (ENC from .noise, an estimate),
 CORNER=tt` (each seed's threshold before and after trim, its gain term and the code's residual,
 the mean code and the range left on each side), `make layout drc lvs pex` (the drawn core: GDS
 from the kit's PCells under build/layout, then the sign-off's DRC, LVS and extraction),
+`make rules` (the two rule forms of Known issues, as written, on both cells),
 `make strays` (the extracted Cf and Cpz beside their wiring strays and the ratio they set),
 `make mismatch-groups` (the gain's mismatch with one group of devices varying at a time),
 `make calstudy` (the calibrator RTL against a noisy discriminator model, 10,000 seeds per case),
@@ -179,8 +192,9 @@ cores, `make model-params` 6 minutes, `make calstudy` 75 s, `make crossings` abo
 The project needs `signoff`, the sign-off tool installed on this machine (with ngspice 45 with
 d_cosim, Verilator and the IHP SG13G2 kit under $PDK_ROOT). `make check` ends with its verdict:
 only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means every item that failed is on the
-list of open items, signoff/pending, which the run prints. The tests need pytest and NumPy
-(.ci/run installs them); `make datasheet-plots` and `make scan` also need Matplotlib.
+list of open items, signoff/pending, which the run prints. The tests and `make rules` need
+pytest, NumPy and KLayout's Python module (.ci/run installs them); `make datasheet-plots` and
+`make scan` also need Matplotlib.
 
 ## Layout of the project
 
@@ -190,7 +204,8 @@ list of open items, signoff/pending, which the run prints. The tests need pytest
   (`pixel.spice`, `column.spice`: pixel 1 at the foot and pixels 253 to 256 at the far end of a
   256-pixel column, the rest as rail and line loads).
 - `layout/`: `core.py`, the KLayout script that draws `preamp` and `shaper` from the kit's
-  PCells, and `png.py`, which renders doc/img/preamp.png and doc/img/shaper.png.
+  PCells, `rules.py`, the check of two rule forms as the kit writes them (Known issues), and
+  `png.py`, which renders doc/img/preamp.png and doc/img/shaper.png.
 - `rtl/`: `pixel.sv` (the pixel's logic: the calibrator and the hit counter read out as a chain)
   and `calibrator.sv` (synthesisable), `calibrator_cosim.sv`, the d_cosim wrapper of one pixel's
   logic, and `column_cosim.sv`, four pixels' logic as one chain, built by `make cosim` with

@@ -198,8 +198,11 @@ no clipping: it holds up to 6100 e, the largest charge it was fitted on.
 ## Layout
 
 The drawn core is the preamplifier and the shaper, from the kit's PCells by layout/core.py, with
-zero DRC errors and an LVS match (signoff/core.toml). The preamplifier holds 112 Mpz, 2 Mf, 38
-balance and 8 dummy units of Mf's device and 114 MIM units of Cf and Cpz.
+zero DRC errors and an LVS match (signoff/core.toml). Two rule forms that the sign-off's DRC
+reads more leniently than the kit writes them, the space beside a wide metal line and the reach
+of a substrate tie, are checked as written by `make rules`, which finds no marker on either
+cell. The preamplifier holds 112 Mpz, 2 Mf, 38 balance and 8 dummy units of Mf's device and 114
+MIM units of Cf and Cpz.
 
 ![Preamplifier](img/preamp.png)
 ![Shaper](img/shaper.png)

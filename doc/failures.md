@@ -566,3 +566,17 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
   out deeper and the ENC higher, most at ss_cold (a run outside the sign-off benches). Cause: the
   discriminator's switching deepens SHO's tail, and its input adds to SHO's noise. Fix: the
   datasheet's and README's rows name the idle discriminator.
+
+## Two layout rules that the sign-off's DRC did not flag
+
+- **Top-plate islands 0.21 um off their capacitors' plates.** The shaper's C2, Cfs and Cint each
+  take their top plate to an M5 island over 1.4 um beside the MIM's M5 bottom plate, 0.21 um
+  from it; Metal5 must keep 0.24 um beside a line wider than 0.39 um over a run of more than
+  1.0 um (M5.e). The sign-off's DRC passed it: its check is shielded by the wide plate's own
+  edge. Fix: the islands stand 0.3 um off.
+- **N+ Activ more than 20 um from a substrate tie.** The restorer's long NMOS units (l = 40 um)
+  had ties only at their ends, so their left 7.7 um lay beyond 20 um of any tie (LU.b). The
+  sign-off's DRC passed it: it asks only that some part of each Activ be in reach. Fix: two ties
+  over each long group, at its quarters, joined by Metal1 to the tie at its end.
+- Both rules are now checked as they are written on both cells, by layout/rules.py in
+  `make check`.
