@@ -590,7 +590,7 @@ def shaper():
             t = ptap(top, xb + 0.3, yN - 1.5)
             R.add('mid', 'VSS', t[0], t[1], 1)
             if l >= 20:                            # long device: ties over its quarters, joined by M1
-                a = ext[2] - ext[0]                # to the one at its end; no N+ 20 um from a tie
+                a = ext[2] - ext[0]                # to the one at its end: no N+ beyond 20 um
                 xq = [ext[0] + a * q - 0.5 for q in (0.25, 0.75)]
                 for xt in xq:
                     ptap(top, xt, yN + 0.4)        # pSD 0.3 um off the gates

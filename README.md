@@ -52,7 +52,7 @@ the leakage's N-fold DC copy is absorbed by the baseline restorer.
 
 The figures below come from one run of `.ci/run` (`make check`: the project's tests, then
 `signoff run` on signoff/core.toml and on signoff/girnel.toml) on a clean clone of commit
-85c1f09, with an empty HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V,
+ecc3fd4, with an empty HOME, at the three locked corners: tt (1.20 V, 27 C), ss_cold (ss, 1.14 V,
 -20 C, wcs passives), ff_hot (ff, 1.26 V, 70 C, bcs passives). Every channel bench simulates the
 preamp and shaper from their extraction (Magic, capacitance only) and the bias bank,
 discriminator and trim DAC from their schematics with junction areas and estimated wire loads;
@@ -67,8 +67,8 @@ DRC zero and an LVS match on both cells; preamp 6,039 um2, shaper 24,690 um2.
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | core gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.363 | 0.421 | 0.294 |
-| core peaking time (150 to 450 ns) | 296 | 341 | 241 |
-| the same gain with Rf's n-well on X (design review R10, own row) | 0.358 | 0.418 | 0.288 |
+| core peaking time (150 to 450 ns) | 291 | 341 | 241 |
+| the same gain with Rf's n-well on X (design review R10, own row) | 0.358 | 0.419 | 0.289 |
 | the same peaking time with the n-well | 331 | 386 | 276 |
 
 ### The channel (signoff/girnel.toml): SIGNOFF OPEN
@@ -80,31 +80,31 @@ Rows marked "own" hold the second generation's budgets; the rest are locked.
 | row (limit) | tt | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|
 | gain, 1640 e at 0 nA (0.25 to 0.5 V/fC) | 0.363 | 0.421 | 0.294 | E | pulse |
-| peaking time (150 to 450 ns) | 296 | 341 | 241 | E | pulse |
-| gain change, 0 to 1 nA (own, +-3 %) | -0.50 % | -0.05 % | -1.22 % | E | pulse |
-| gain change over 20 mismatch seeds (own, +-3 %) | -2.04 to +2.06 % | | | E | pulse |
-| undershoot after 6100 e, 0 nA, discriminator idle (< 5 %) | 0.81 | 0.62 | 0.59 | E | undershoot |
-| undershoot after 6100 e, 1 nA, discriminator idle (< 5 %) | 1.25 | 0.95 | 0.99 | E | undershoot |
+| peaking time (150 to 450 ns) | 291 | 341 | 241 | E | pulse |
+| gain change, 0 to 1 nA (own, +-3 %) | -0.51 % | -0.06 % | -1.22 % | E | pulse |
+| gain change over 20 mismatch seeds (own, +-3 %) | -2.04 to +2.05 % | | | E | pulse |
+| undershoot after 6100 e, 0 nA, discriminator idle (< 5 %) | 0.82 | 0.62 | 0.59 | E | undershoot |
+| undershoot after 6100 e, 1 nA, discriminator idle (< 5 %) | 1.26 | 0.95 | 0.99 | E | undershoot |
 | baseline shift, 0 to 1 nA (< 20 mV) | 0.15 | 0.15 | 0.21 | E | baseline |
 | CSA phase margin, worst of 0 and 1 nA (>= 60 deg) | 111.1 | 110.7 | 107.2 | E | loops |
-| integrator phase margin (>= 60 deg) | 103.9 | 107.3 | 98.6 | E | loops |
-| restorer phase margin (>= 60 deg) | 63.6 | 61.4 | 68.0 | E | loops |
-| start-up after a 1 us supply ramp: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 279 | 272 | 204 | E | startup |
+| integrator phase margin (>= 60 deg) | 103.8 | 107.3 | 98.5 | E | loops |
+| restorer phase margin (>= 60 deg) | 63.5 | 61.4 | 67.9 | E | loops |
+| start-up after a 1 us supply ramp: SHO within 0.5 mV and OUT within 2 mV of the operating point (<= 500 us) | 279 | 272 | 205 | E | startup |
 | analog power at idle (< 9 uW, tt) | 8.30 uW | | | E | power |
 | the same against the budget (own, <= 8.5 uW) | 8.30 uW | | | E | power |
 | disc first-stage time constant (own, <= 60 ns) | 29.1 | 16.2 | 42.7 | E | disc |
 | short pulse's first hit less the static trip (own, within 30 e) | +1.5 e | -25.0 e | +27.6 e | E | pulse_threshold |
 | calibration cycles, every seed (<= 80) | 80 | 80 | 80 | E | channel |
-| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 15.3 e | 14.9 e | 19.3 e | E | channel |
-| the same with margin (own, <= 15 e) | 15.3 e: **not met** | 14.9 e | 19.3 e: **not met** | E | channel |
+| trimmed threshold spread, sigma of 20 seeds (<= 20 e) | 15.3 e | 14.9 e | 19.1 e | E | channel |
+| the same with margin (own, <= 15 e) | 15.3 e: **not met** | 14.9 e | 19.1 e: **not met** | E | channel |
 | gain mismatch, sigma/mean of 20 seeds (own, <= 0.8 %) | 0.51 % | 0.71 % | 0.52 % | E | channel |
 | threshold spread before trim, sigma of 20 seeds (printed) | 74 e | 74 e | 80 e | E | channel |
 | hits for one 1640 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
 | hits in 5 us of baseline, every seed (0) | 0 | 0 | 0 | E | channel |
 | hits for one 6100 e photon, every seed (exactly 1) | 1 | 1 | 1 | E | channel |
 | ENC at 1 nA, a .noise estimate, discriminator idle (stretch: < 100 e) | 78.6 e | 82.5 e | 76.4 e | E | noise |
-| undershoot at 1 nA, worst of 20 mismatch seeds, discriminator idle (< 5 %, own row, design review R5) | 1.90 | | | E | ratio |
-| model peak error at 1000, 3000, 5000 e, 0 and 1 nA, worst (< 5 %) | 0.42 % | 0.37 % | 0.37 % | M vs E | model |
+| undershoot at 1 nA, worst of 20 mismatch seeds, discriminator idle (< 5 %, own row, design review R5) | 1.91 | | | E | ratio |
+| model peak error at 1000, 3000, 5000 e, 0 and 1 nA, worst (< 5 %) | 0.43 % | 0.37 % | 0.37 % | M vs E | model |
 | calibrator bench failures, 10,000 seeds, a third reset mid-search, and the 16-pixel column bench read out through the chain (0) | 0 | | | RTL | rtl |
 | unknown outputs after reset, Icarus (0) | 0 | | | RTL | rtl |
 | detailed-route violations (0) | 0 | | | flow | flow |
@@ -120,10 +120,11 @@ The planted faults are caught: on the core, a layout slip that straps a third un
 Mf/Mpz array to FB (LVS); on the channel, Cpz of 2N units of Cf (gain row), Rf's n-well tied to
 VSS (undershoot row; the model's gain and shape move with it), a calibrator whose counted passes
 step against the count, and a hit counter that wraps at 4095 instead of saturating (logic bench).
-The four channel faults took 358 s.
+The four channel faults took 456 s.
 
 What failed stands in signoff/pending with its reason and best figure: the trimmed spread held to
-15 e (19.3 e at ff_hot, where the code's residual is 20 e and the gain term 4 e), and the column's
+15 e (19.1 e at ff_hot; in the channel bench's breakdown of that corner in the run of commit
+4cc22bd, the code's residual is 20 e and the gain term 4 e), and the column's
 far-end currents at ss_cold, where the column_bias bench finds no operating point (0.26 % at tt
 and ff_hot). The list also holds the trim range (the mean code sits 2 to 3.5 codes above 16), the
 CI time, the restorer's margin at two crossings, short hits near the threshold that the pixel's
@@ -133,13 +134,14 @@ core's own rows standing in), the pixel's line filters' area, the logic's area (
 2,500 um2) and the pixel tile.
 
 CPU time: one channel seed (two gain runs, .noise, the 21 us calibration transient with d_cosim,
-two coarse ramps and a 5-step bisection) took 295 s of CPU on average in this run, against 217 s
-in the run of commit e488a94 and 156 to 172 s in runs of the same circuits made on a quieter
-machine. The column bench took 550 and 531 s a seed, and started only after the channel's runs,
-in the order the configuration lists the benches. The channel's spec checks, with the column's,
-the model, rtl and flow benches beside them, took 3438 s, the four planted faults 358 s, and the
-whole CI run 3905 s (65 minutes) on 8 cores, against the 30 minutes aimed at; a machine half as
-fast needs about twice that, over the 120 minutes allowed.
+two coarse ramps and a 5-step bisection) took 375 s of CPU on average in this run, against 295 s
+in the run of commit 85c1f09, 217 s in that of commit e488a94 and 156 to 172 s in runs of the
+same circuits made on a quieter machine. The column bench took 644 and 560 s a seed, and started
+only after the channel's runs, in the order the configuration lists the benches. The channel's
+spec checks, with the column's, the model, rtl and flow benches beside them, took 4267 s, the
+four planted faults 456 s, and the whole CI run 4857 s (81 minutes) on 8 cores, against 2738 s
+(46 minutes) in the run of commit 0095de8 and the 30 minutes aimed at; a machine half as fast
+needs about twice that, over the 120 minutes allowed.
 
 ## Known issues
 
@@ -181,8 +183,8 @@ supply step and the short-pulse threshold on transistors, and the datasheet's pl
 (the four transistor pixels of the column bench calibrating each alone and then all at once, on
 two mismatch seeds). The last five run outside CI, and their results are recorded in doc/.
 
-CPU measured with all 8 cores busy in the run above (seconds of CPU per run): the channel bench
-295 per seed, the column bench 530 to 550 per seed; pulse about 35 per run, pulse_threshold about
+CPU measured with all 8 cores busy in the run of commit 85c1f09 (seconds of CPU per run): the
+channel bench 295 per seed, the column bench 530 to 550 per seed; pulse about 35 per run, pulse_threshold about
 150, disc 90; column_bias 40 to 100 per corner (250 at ss_cold, where it finds no point), testpulse
 about 65 per corner. Outside CI, `make sim` takes about 3.5 minutes, `make mc SEEDS=20` about 10 minutes on 8
 cores, `make model-params` 6 minutes, `make calstudy` 75 s, `make crossings` about 20 minutes

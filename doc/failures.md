@@ -578,5 +578,11 @@ missed at tt and ff_hot; the cause of the larger residual at ff_hot is not isola
   had ties only at their ends, so their left 7.7 um lay beyond 20 um of any tie (LU.b). The
   sign-off's DRC passed it: it asks only that some part of each Activ be in reach. Fix: two ties
   over each long group, at its quarters, joined by Metal1 to the tie at its end.
+- **The new ties 0.27 um from the NMOS gates.** Placed 0.3 um above the long groups, the ties'
+  pSD came 0.27 um from the gates (pSD.j, 0.30 um; 4 markers from the sign-off's DRC). Fix: the
+  ties stand 0.4 um above the groups.
+- **A KLayout start for every test case.** The rules' tests first ran layout/rules.py under the
+  KLayout binary, which takes 3 s to start: 21 cases took 128 s. Fix: the check runs on KLayout's
+  Python module, and the 21 cases take 5 s.
 - Both rules are now checked as they are written on both cells, by layout/rules.py in
   `make check`.
